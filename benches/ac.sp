@@ -1,0 +1,33 @@
+brolix ac gain and input match
+
+* ------------------------------------------------------------------------------
+* ac.sp  Voltage gain and S11 across 2.40 to 2.48 GHz
+* ------------------------------------------------------------------------------
+
+.include ../circuit/brolix.spice
+.include ../benches/trim.spice
+
+* ------------------------------------------------------------------------------
+* Source, supply and mixer load
+* ------------------------------------------------------------------------------
+
+Vdd   vdd     0      {vdd}
+Vsrc  src     0      dc 0 ac 1
+Rsrc  src     rf_in  50
+Cmix  rf_out  0      200f
+
+Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
+
+* ------------------------------------------------------------------------------
+* Sweep
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+ac lin 17 2.40e9 2.48e9
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt v(rf_in) v(rf_out) v(src)
+.endc
+
+.end

@@ -1,0 +1,62 @@
+brolix two-tone IIP3
+
+* ------------------------------------------------------------------------------
+* iip3.sp  Two tones at 2.40 and 2.48 GHz, -31 and -25 dBm each
+* ------------------------------------------------------------------------------
+
+.include ../circuit/brolix.spice
+.include ../benches/trim.spice
+
+* ------------------------------------------------------------------------------
+* Source, supply and mixer load
+* ------------------------------------------------------------------------------
+
+* EMF amplitude for the available power pin of each tone into 50 ohm
+.param pin = -31
+.param emf = {2*sqrt(2*50*1e-3*pwr(10, pin/10))}
+
+Vdd    vdd     0      {vdd}
+Vlow   src     mid    dc 0 sin(0 {emf} 2.40e9)
+Vhigh  mid     0      dc 0 sin(0 {emf} 2.48e9)
+Rsrc   src     rf_in  50
+Cmix   rf_out  0      200f
+
+Xdut   rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
+
+.save v(rf_out) v(vdd) v(xdut.xgm.c1) v(xdut.xgm.b) v(xdut.xmatch.xls.n)
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+
+* Fourier at 80 MHz over the last 12.5 ns: tones are harmonics 30 and 31, IM3
+* products 29 and 32. The post script voids the run on a missing harmonic.
+.control
+set num_threads=1
+set nfreqs=40
+set fourgridsize=1024
+tran 1p 25n 12n
+fourier 80e6 v(rf_out) > fourier.txt
+
+alterparam pin=-25
+reset
+tran 1p 25n 12n
+fourier 80e6 v(rf_out) >> fourier.txt
+
+* T1 collector current from the drop on Rc (650 ohm nominal), M1 branch
+* current from the series loss of Ls (1.2265 ohm), both estimates
+meas tran vdd_mean  avg v(vdd)                  from=12.5n to=25n
+meas tran vc1_mean  avg v(xdut.xgm.c1)          from=12.5n to=25n
+let vcb = v(xdut.xgm.c1) - v(xdut.xgm.b)
+meas tran vcb_min   min vcb                     from=12.5n to=25n
+meas tran vls_mean  avg v(xdut.xmatch.xls.n)    from=12.5n to=25n
+meas tran vls_max   max v(xdut.xmatch.xls.n)    from=12.5n to=25n
+meas tran vls_min   min v(xdut.xmatch.xls.n)    from=12.5n to=25n
+let t1_ic_ua      = (vdd_mean - vc1_mean)/650*1e6
+let t1_vcb_min_v  = vcb_min
+let ls_current_ma = vls_mean/1.2265*1e3
+let ls_swing_pct  = 100*(vls_max - vls_min)/2/vls_mean
+print t1_ic_ua t1_vcb_min_v ls_current_ma ls_swing_pct
+.endc
+
+.end

@@ -1,0 +1,56 @@
+brolix IIP3 with the bipolar branch on and off
+
+* ------------------------------------------------------------------------------
+* iip3_off.sp  Two-tone IIP3 at the chosen code and at code 000
+* ------------------------------------------------------------------------------
+
+.include ../circuit/brolix.spice
+.include ../benches/trim.spice
+
+* ------------------------------------------------------------------------------
+* Source, supply and mixer load
+* ------------------------------------------------------------------------------
+
+.param pin = -31
+.param emf = {2*sqrt(2*50*1e-3*pwr(10, pin/10))}
+
+Vdd    vdd     0      {vdd}
+Vlow   src     mid    dc 0 sin(0 {emf} 2.40e9)
+Vhigh  mid     0      dc 0 sin(0 {emf} 2.48e9)
+Rsrc   src     rf_in  50
+Cmix   rf_out  0      200f
+
+Xdut   rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
+
+.save v(rf_out)
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+
+* table order: chosen -31, chosen -25, off -31, off -25
+.control
+set num_threads=1
+set nfreqs=40
+set fourgridsize=1024
+tran 1p 25n 12n
+fourier 80e6 v(rf_out) > fourier.txt
+
+alterparam pin=-25
+reset
+tran 1p 25n 12n
+fourier 80e6 v(rf_out) >> fourier.txt
+
+alterparam trim_code=0
+alterparam pin=-31
+reset
+tran 1p 25n 12n
+fourier 80e6 v(rf_out) >> fourier.txt
+
+alterparam pin=-25
+reset
+tran 1p 25n 12n
+fourier 80e6 v(rf_out) >> fourier.txt
+.endc
+
+.end

@@ -1,0 +1,14 @@
+# ------------------------------------------------------------------------------
+# stability_post.tcl  Rollett K and Delta from the stability bench
+# ------------------------------------------------------------------------------
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+measure::main {
+    set data [measure::read_wrdata [measure::run_file sp.txt]]
+    lassign $measure::span low high
+    set figures [measure::stability $data $low $high]
+    measure::report [list \
+        k_min     [dict get $figures k_min] \
+        delta_max [dict get $figures delta_max]]
+}

@@ -1,0 +1,78 @@
+Design review of the plan
+=========================
+
+The plan of Brolix was reviewed before any design work by reviewers who read
+only the specification and the plan. They worked cases by hand from the kit's
+model cards and reported the faults below, each with a failing case. A second
+reading of the plan added cases S1 and S2. The table gives the case, its
+severity, the fix taken, and the bench or row that covers it now.
+
+.. table:: Faults found in the plan
+
+   ====  ==============================================  ========  ==============================================  ==========================================
+   Id    Failing case                                    Severity  Fix                                             Covered by
+   ====  ==============================================  ========  ==============================================  ==========================================
+   R1    -25 dBm tones put 30 to 48 mV on the gate, so   high      T1 is driven through a divider from g to s,     iip3 prints t1_ic_ua, t1_vcb_min_v and
+         a base driven at the full gate voltage leaves             with I_Q sized for the reduced drive. Rc        iip3_31_dbm at every corner; own row
+         its cubic range and rectifies its bias                    keeps its drop under 0.2 V.                     im3_slope_off
+   R2    Divider and tank returned to vss give T1 a      high      Divider, tank, and both bias decoupling caps    iip3_over_bipolar_off at tt
+         drive that leads vgs of M1, capping the                   return to s.
+         benefit near 4 dB
+   R3    A cubic model cannot meet the 1.5 dB            high      Model of at least 5th order per device          model_agreement (pending, model not built)
+         agreement near a null                                     (not built yet)
+   R4    Needed I_Q falls below the lowest DAC code      high      M1's cubic taken from a PSP sweep at its drawn  cubic bench (m1_g3_ma_v3), make trim-sweep,
+         when sized from a strong-inversion cubic                  size. Codes 001 to 111 span 0.6 to 1.4 times    iip3_over_bipolar_off
+                                                                   the transistor two-tone optimum.
+   R5    M1's current swing exceeds its bias at          medium    Input Q near 1 through CGS (400 fF). The        own row m1_swing at every corner
+         ss_cold                                                   swing is printed at every corner.
+   R6    The held trim code drifts with the rppd         medium    Not fixed yet. The iip3 row at every corner     iip3 at every corner
+         corner                                                    shows the drift.
+   R7    Start-up rows passed without proving            medium    Start from the zero state, 1 us ramp for        startup_time, startup_current, fault
+         start-up                                                  settle_us, no figure unless the start-up leg    no_startup
+                                                                   is off, 20 us ramp as a second case.
+   R8    rf_out had no DC path                           medium    rf_out sits at vdd through Lout, no series      every bench's operating point, function
+                                                                   output capacitor.
+   R9    An IM3 floor on a linear circuit proves         medium    nfreqs 40, a missing harmonic voids the run,    tests/test_measure.tcl
+         nothing                                                   the IM3 reader is tested on a B-source with a
+                                                                   known cubic at -70 dBc.
+   S1    At IC 4 M1 loses its negative cubic when the    high      M1 is 60 um wide (5 um fingers), so its cubic   own row m1_cubic at every corner, m1_swing
+         current falls at ss_cold, and the swing                   stays negative at 3.7 mA and -40 C (a PSP
+         exceeds 60% of the bias                                   sweep gave -24 mA/V3), and CGS holds the input
+                                                                   Q.
+   S2    An emitter tank resonant at 4.88 GHz feeds      high      The tank resonates near 3.6 GHz with 0.13 nH    own row tank_feedback at every corner
+         back the second harmonic and removes T1's                 and 15 pF, so gm of T1 times its impedance
+         cubic                                                     stays under 0.05 at 80 MHz, 2.44 and 4.88 GHz.
+   ====  ==============================================  ========  ==============================================  ==========================================
+
+Review of the phased divider
+----------------------------
+
+The divider that drives T1 was changed during the first cut (see the design
+failures, item 1), so the change was reviewed in the same way, by hand, from
+the specification, the plan and a description of the change. The description
+given to the reviewer claimed |k| of 0.45 with a 40 deg lead, which a later
+probe showed to be wrong for the chosen values. The cases are below with their
+status.
+
+.. table:: Faults found in the change
+
+   ====  ==============================================  ========  ==============================================  ==========================================
+   Id    Failing case                                    Severity  Status                                          Covered by
+   ====  ==============================================  ========  ==============================================  ==========================================
+   C1    Cb, Cd and Rb give |k| near 0.7 with under      high      Held. A probe gave 0.68 at 12 deg, and the      iip3 prints t1_ic_ua and t1_vcb_min_v
+         21 deg of lead, not 0.45 at 40 deg, so T1 is              comment was corrected. I_Q comes from the       at every corner; trim sweep
+         driven to 1.0 to 1.3 phi_t and rectifies                  two-tone sweep, not from k. Rectification
+                                                                   raises T1's mean current to 250 uA at code
+                                                                   100 (0.16 V on Rc at tt). Drive at -40 C
+                                                                   stays open.
+   C2    A drive lead turns IM3 by the same angle, so    high      Does not hold for the chosen values. The        iip3_over_bipolar_off at tt
+         40 deg cannot correct 80 deg and the benefit              transistor runs give 9.7 dB of benefit at tt.
+         stays under 2 dB                                          The case rested on the wrong 40 deg figure.
+   C3    The lossy divider adds about 19 ohm of series   medium    Held. NF at tt rose from 2.3 to 3.5 dB with    nf and gain at every corner (pending at
+         loss at the gate, costing noise and gain                  the 286 ohm Rb. The gain and nf rows miss at   ss_hot)
+                                                                   the slow corners and stay pending.
+   C4    A tank resonant at 3.6 GHz does not suppress    low       Kept as it is. Case S2 shows that a tank        own row tank_feedback
+         the second-order term at 2f0                              resonant at 2f0 removes T1's cubic, so the
+                                                                   tank is held below 0.2 of 1/gm at 80 MHz,
+                                                                   2.44 GHz and 4.88 GHz.
+   ====  ==============================================  ========  ==============================================  ==========================================

@@ -1,0 +1,76 @@
+Design failures
+===============
+
+Each failure met while designing is kept here with its cause and its fix.
+
+1. T1 did not cancel M1
+-----------------------
+
+With the plan's in-phase divider (Cb 200 fF, Cd 300 fF, k near 0.34) and T1 of
+one emitter, the two-tone IIP3 at tt moved by less than 0.3 dB for any T1
+current from 0 to 400 uA, with ideal bias currents. Two causes were found. At
+one emitter, re of the npn13G2 is 28.5 ohm, and gm*re near 0.5 nulls the cubic
+of a degenerated exponential, so T1's third-order current saturated near
+2 uA. And the M1 residual at the output was at 180 deg in the frame of vgs
+cubed, while T1's contribution arrived about 80 deg away from it. The fix is
+T1 with four emitters (QR with two) and a divider of Cb 600 fF, Cd 150 fF and
+Rb 286 ohm to the decoupled base bias. A grid of 90 two-tone runs over Cb, Cd,
+Rb and I_Q chose the values. In the chosen network T1 sees 0.68 of vgs with a
+12 deg lead (a probe of the fundamentals at tt), so the gain in cancellation
+came mostly from the larger drive and the lower re, not from the phase. IIP3
+at tt then rose from 1.8 dBm (bipolar off) to 9.3 to 11.5 dBm over codes 001
+to 111 (make trim-sweep).
+
+2. Noise of the low-value Rb
+----------------------------
+
+The 286 ohm Rb, in series with Cb across the gate loop, loads the input. NF at
+tt rose from 2.3 dB (Rb of 10 kohm, in-phase divider) to 3.5 dB. This was
+accepted for the first cut, as the limit is 4.5 dB at the worst corner. It is
+the first place to look if ss_hot misses the nf row.
+
+3. Magnitude functions in .meas
+-------------------------------
+
+In this set-up, vdb() and vm() in a .meas line stop the run with "can't parse"
+and no analysis. Every bench computes its figures in a .control block or in
+its post script instead.
+
+4. Function gain read before the bias settled
+---------------------------------------------
+
+A first function bench switched the tone on at 2 us after a 1 us supply ramp
+and read 15.00 dB, against 15.34 dB with the tone at 2.5 us. The difference was
+the bias still settling, not the time step (20 ps and 1 ns maximum steps agreed
+within 0.01 dB).
+
+5. Gain and noise at the slow corners
+-------------------------------------
+
+The first full run (signoff run, schematic) missed the gain row at all four
+outer corners (11.7 dB at ss_hot), the function row at ss_cold and ss_hot, and
+the nf row at ss_hot (5.10 dB). At ss_hot M1 carries 5.4 mA with a vds of only
+0.24 V, because the cascode gate sits at vdd and M2 needs 0.84 V of vgs there,
+so M1 is near triode and its gm falls from 31.8 to 23.3 mS. Two attempts were
+made and recorded.
+
+- Attempt 1: M2 widened from 60 to 120 um. Gain at ss_hot rose to 12.4 dB and
+  NF fell to 4.54 dB, but K at ff_cold fell to -0.56 near 10 GHz, where
+  |S11| passed 1. Code 000 gave K of 1.34 there, so T1's branch, whose
+  emitter tank is capacitive above 3.6 GHz, gives the negative input
+  resistance. A 40 ohm base stopper did not restore K, and with both changes
+  the IIP3 benefit at tt was 2.1 dB against 9.7 dB. Reverted.
+- Attempt 2: with the wider M2, Rl raised from 351 to 702 ohm and to 468 ohm.
+  Gain at ss_hot rose to 13.1 dB, but K at ff_cold stayed negative (-0.21 and
+  -0.39). Reverted.
+
+The rows stay in the pending list with their best figures.
+
+6. T1 near saturation at ss_cold
+--------------------------------
+
+The ss_cold two-tone run at -25 dBm (first full run) gave a T1 mean collector
+current of 188 uA, a lowest Vcb of 15 mV and an M1 branch swing of 47% of its
+mean. The swing is within the 60% budget and the Rc drop (0.12 V) within 0.2 V,
+but T1 reaches the edge of saturation at the two-tone peaks. The lowest Vcb is
+printed by the iip3 bench at every corner.
