@@ -64,7 +64,19 @@ made and recorded.
   Gain at ss_hot rose to 13.1 dB, but K at ff_cold stayed negative (-0.21 and
   -0.39). Reverted.
 
-The rows stay in the pending list with their best figures.
+- Attempt 3: two grids on the whole amplifier with the real bias block. M1
+  and M2 widths of 60, 75 and 90 um (nine pairs) raised the gain at ss_hot by
+  at most 1.3 dB (13.1 dB at 90 and 120 um), where K at ff_cold fell to 0.37,
+  and the cancellation moved (IIP3 at code 100 fell to 5.8 to 11.0 dBm
+  without a new divider). A series resistor of 0.1 to 4 ohm in the emitter
+  tank's capacitor, with Rl of 351 to 780 ohm, gave at most 16.5 dB at tt and
+  12.6 dB at ss_hot, and lowered K at ff_cold. None was kept.
+
+The grids show that the slow corners lose 2.6 to 3.3 dB against tt mostly
+through M1's current, which follows the constant-gm core as 1/(mu R^2): gm of
+M1 is 25.3 mS at ss_cold and 23.3 mS at ss_hot against 31.8 mS at tt. The next
+step is the bias law of i_gate, together with the delivered over needed I_Q
+of case R6. The rows stay in the pending list with their best figures.
 
 6. T1 near saturation at ss_cold
 --------------------------------
