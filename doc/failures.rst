@@ -36,13 +36,16 @@ In this set-up, vdb() and vm() in a .meas line stop the run with "can't parse"
 and no analysis. Every bench computes its figures in a .control block or in
 its post script instead.
 
-4. Function gain read before the bias settled
----------------------------------------------
+4. Function gain differed between two runs
+------------------------------------------
 
-A first function bench switched the tone on at 2 us after a 1 us supply ramp
-and read 15.00 dB, against 15.34 dB with the tone at 2.5 us. The difference was
-the bias still settling, not the time step (20 ps and 1 ns maximum steps agreed
-within 0.01 dB).
+An early function run read 15.34 dB with the tone at 2.5 us, and a later one
+15.00 dB with the tone at 2 us. The first was taken while the bias block was
+still being changed, so the two runs were not of the same circuit. On the
+final circuit the tone at 2 us and at 4 us gives 15.00 and 15.00 dB at tt,
+12.12 and 12.19 dB at ss_cold, and 11.32 and 11.32 dB at ss_hot, so the bias
+has settled by 2 us. The time step was checked too: 20 ps and 1 ns maximum
+steps agreed within 0.01 dB. The bench keeps the tone at 2 us.
 
 5. Gain and noise at the slow corners
 -------------------------------------
