@@ -5,8 +5,11 @@
 CONFIG   := signoff/brolix.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := ac noise stability iip3 iip3_off function startup power cubic
+DRAWN    := brolix_gm brolix_bias
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all typical test tests signoff pending trim-sweep clean
+.PHONY: all typical test tests layout rules signoff pending trim-sweep crossings plots clean
 
 all: typical
 
@@ -23,10 +26,27 @@ typical:
 # What CI runs
 # ------------------------------------------------------------------------------
 
-test: tests signoff pending
+test: tests layout rules signoff pending
 
 tests:
 	tclsh tests/run_tests.tcl
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+rules: layout
+	@for cell in $(DRAWN); do \
+		echo "rule_check $$cell"; \
+		$(PYTHON) layout/rule_check.py build/layout/$$cell.gds $$cell || exit 1; \
+	done
 
 signoff:
 	@for config in $(CONFIGS); do \
@@ -42,8 +62,17 @@ pending:
 # Longer records
 # ------------------------------------------------------------------------------
 
-trim-sweep:
+trim-sweep: layout
 	tclsh scripts/trim_sweep.tcl
+
+crossings: layout
+	signoff sim scripts/crossings.toml ac noise stability iip3 startup cubic gm_row bias_row \
+		--samples 0 -j 6 --out build/crossings
+
+plots: layout
+	@for cell in $(DRAWN); do \
+		klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -11,7 +11,10 @@ brolix ac gain and input match
 * Source, supply and mixer load
 * ------------------------------------------------------------------------------
 
-Vdd   vdd     0      {vdd}
+* supply through a bond wire
+Vdd    vsup    0      {vdd}
+Lbond  vsup    vbond  1n
+Rbond  vbond   vdd    0.2
 Vsrc  src     0      dc 0 ac 1
 Rsrc  src     rf_in  50
 Cmix  rf_out  0      200f

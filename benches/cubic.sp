@@ -28,7 +28,7 @@ Bphit  phit  0  v = 8.617333e-5*(temper + 273.15)
 * a copy of M1 at its drawn size, set to the operating point read from the op
 Vgp   gp  0   0.8
 Vdp   dp  0   0.45
-XMP   dp  gp  0  0  sg13_lv_nmos w=60u l=0.13u ng=12
+XMP   dp  gp  0  0  sg13_lv_nmos w=80u l=0.13u ng=16
 
 * a copy of the emitter tank, driven by 1 A
 Itk   0   tk  dc 0 ac 1

@@ -14,7 +14,10 @@ brolix power-up and 2.44 GHz amplification
 * -40 dBm available, switched on at 2 us, well after the bias has settled
 .param emf = {2*sqrt(2*50*1e-3*pwr(10, -40/10))}
 
-Vdd   vdd     0      pwl(0 0 1u {vdd})
+* supply through a bond wire
+Vdd    vsup    0      pwl(0 0 1u {vdd})
+Lbond  vsup    vbond  1n
+Rbond  vbond   vdd    0.2
 Vsrc  src     0      dc 0 sin(0 {emf} 2.44e9 2u)
 Rsrc  src     rf_in  50
 Cmix  rf_out  0      200f

@@ -15,7 +15,10 @@ brolix two-tone IIP3
 .param pin = -31
 .param emf = {2*sqrt(2*50*1e-3*pwr(10, pin/10))}
 
-Vdd    vdd     0      {vdd}
+* supply through a bond wire
+Vdd    vsup    0      {vdd}
+Lbond  vsup    vbond  1n
+Rbond  vbond   vdd    0.2
 Vlow   src     mid    dc 0 sin(0 {emf} 2.40e9)
 Vhigh  mid     0      dc 0 sin(0 {emf} 2.48e9)
 Rsrc   src     rf_in  50
@@ -23,7 +26,7 @@ Cmix   rf_out  0      200f
 
 Xdut   rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
 
-.save v(rf_out) v(vdd) v(xdut.xgm.c1) v(xdut.xgm.b) v(xdut.xmatch.xls.n)
+.save v(rf_out) v(vdd) v(xdut.xgm.c1) v(xdut.xgm.b) v(xdut.e) v(xdut.xmatch.xls.n)
 
 * ------------------------------------------------------------------------------
 * Runs
@@ -49,14 +52,17 @@ meas tran vdd_mean  avg v(vdd)                  from=12.5n to=25n
 meas tran vc1_mean  avg v(xdut.xgm.c1)          from=12.5n to=25n
 let vcb = v(xdut.xgm.c1) - v(xdut.xgm.b)
 meas tran vcb_min   min vcb                     from=12.5n to=25n
+let vce = v(xdut.xgm.c1) - v(xdut.e)
+meas tran vce_max   max vce                     from=12.5n to=25n
 meas tran vls_mean  avg v(xdut.xmatch.xls.n)    from=12.5n to=25n
 meas tran vls_max   max v(xdut.xmatch.xls.n)    from=12.5n to=25n
 meas tran vls_min   min v(xdut.xmatch.xls.n)    from=12.5n to=25n
 let t1_ic_ua      = (vdd_mean - vc1_mean)/650*1e6
 let t1_vcb_min_v  = vcb_min
+let t1_vce_max_v  = vce_max
 let ls_current_ma = vls_mean/1.2265*1e3
 let ls_swing_pct  = 100*(vls_max - vls_min)/2/vls_mean
-print t1_ic_ua t1_vcb_min_v ls_current_ma ls_swing_pct
+print t1_ic_ua t1_vcb_min_v t1_vce_max_v ls_current_ma ls_swing_pct
 .endc
 
 .end

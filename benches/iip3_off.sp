@@ -14,7 +14,10 @@ brolix IIP3 with the bipolar branch on and off
 .param pin = -31
 .param emf = {2*sqrt(2*50*1e-3*pwr(10, pin/10))}
 
-Vdd    vdd     0      {vdd}
+* supply through a bond wire
+Vdd    vsup    0      {vdd}
+Lbond  vsup    vbond  1n
+Rbond  vbond   vdd    0.2
 Vlow   src     mid    dc 0 sin(0 {emf} 2.40e9)
 Vhigh  mid     0      dc 0 sin(0 {emf} 2.48e9)
 Rsrc   src     rf_in  50

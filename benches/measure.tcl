@@ -8,6 +8,7 @@ namespace eval measure {
     variable z0           50.0
     variable band         {2.40e9 2.48e9}
     variable span         {0.1e9 10e9}
+    variable mu_span      {0.1e9 20e9}
     variable fundamental  80e6
     variable tone_levels  {-31.0 -25.0}
     variable output       v(rf_out)
@@ -286,6 +287,26 @@ proc measure::stability {data low high} {
         lappend deltas  [cabs $delta]
     }
     dict create k_min [tcl::mathfunc::min {*}$factors] delta_max [tcl::mathfunc::max {*}$deltas]
+}
+
+# Edwards-Sinsky mu, lowest over the band: above 1 is unconditional stability
+# from a single figure, without the |Delta| condition that K needs.
+proc measure::mu_min {data low high} {
+    foreach name {s_1_1 s_2_1 s_1_2 s_2_2} {
+        set column($name) [vector $data $name complex]
+    }
+
+    set values {}
+    foreach index [band_points $data $low $high] {
+        foreach name {s_1_1 s_2_1 s_1_2 s_2_2} {
+            set $name [lindex $column($name) $index]
+        }
+        set delta     [csub [cmul $s_1_1 $s_2_2] [cmul $s_1_2 $s_2_1]]
+        set conjugate [list [lindex $s_1_1 0] [expr {-[lindex $s_1_1 1]}]]
+        set reflected [cabs [csub $s_2_2 [cmul $delta $conjugate]]]
+        lappend values [expr {(1.0 - [cabs $s_1_1] ** 2) / ($reflected + [cabs [cmul $s_1_2 $s_2_1]])}]
+    }
+    tcl::mathfunc::min {*}$values
 }
 
 # ------------------------------------------------------------------------------

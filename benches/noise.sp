@@ -13,7 +13,10 @@ brolix noise figure
 
 * The source resistor is noiseless, so the input-referred density is all the
 * amplifier's and NF = 1 + vn^2/(4 k 290 K 50 ohm) at any corner temperature.
-Vdd   vdd     0      {vdd}
+* supply through a bond wire
+Vdd    vsup    0      {vdd}
+Lbond  vsup    vbond  1n
+Rbond  vbond   vdd    0.2
 Vsrc  src     0      dc 0 ac 1
 Rsrc  src     rf_in  50  noisy=0
 Cmix  rf_out  0      200f

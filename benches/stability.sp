@@ -1,7 +1,7 @@
 brolix stability with a 50 ohm output port
 
 * ------------------------------------------------------------------------------
-* stability.sp  Rollett K and |Delta| from 0.1 to 10 GHz
+* stability.sp  Rollett K and |Delta| to 10 GHz, mu to 20 GHz
 * ------------------------------------------------------------------------------
 
 .include ../circuit/brolix.spice
@@ -12,7 +12,10 @@ brolix stability with a 50 ohm output port
 * ------------------------------------------------------------------------------
 
 * port 2 sits at vdd, where Lout holds rf_out, so it draws no bias current
-Vdd   vdd     0      {vdd}
+* supply through a bond wire
+Vdd    vsup    0      {vdd}
+Lbond  vsup    vbond  1n
+Rbond  vbond   vdd    0.2
 Vp1   rf_in   0      dc 0      ac 1  portnum 1  z0 50
 Vp2   rf_out  0      dc {vdd}  ac 0  portnum 2  z0 50
 Cmix  rf_out  0      200f
@@ -25,7 +28,7 @@ Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
 
 .control
 set num_threads=1
-sp dec 50 0.1e9 10e9
+sp lin 399 0.1e9 20e9
 set wr_singlescale
 set wr_vecnames
 wrdata sp.txt S_1_1 S_2_1 S_1_2 S_2_2

@@ -10,5 +10,6 @@ measure::main {
     set figures [measure::stability $data $low $high]
     measure::report [list \
         k_min     [dict get $figures k_min] \
-        delta_max [dict get $figures delta_max]]
+        delta_max [dict get $figures delta_max] \
+        mu_min    [measure::mu_min $data {*}$measure::mu_span]]
 }

@@ -28,7 +28,7 @@ Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
 * ------------------------------------------------------------------------------
 
 * Currents are node voltages over the typical values of the two rppd
-* resistors (XRCORE 6390 ohm, XRSTART 10300 ohm), so core_ua reads about 9%
+* resistors (XRCORE 4350 ohm, XRSTART 10300 ohm), so core_ua reads about 9%
 * high at wcs and 9% low at bcs.
 
 * On the fast ramp the core can already be inside its 5% band when the supply
@@ -47,7 +47,7 @@ foreach ramp_us 1 20
   tran $&tstep $&tstop 0 $&tstep uic
 
   let last     = length(time) - 1
-  let core     = v(xdut.xbias.core_source) / 6390
+  let core     = v(xdut.xbias.core_source) / 4350
   let leg      = (v(xdut.xbias.bias_p) - v(xdut.xbias.start_drain)) / 10300
   let core_end = core[last]
   let leg_end  = abs(leg[last])

@@ -8,22 +8,26 @@
 * Constant-gm core, 20 uA a branch
 * ------------------------------------------------------------------------------
 
-* diode side, gm/Id near 8 at 20 uA
-XMN1    bias_n      bias_n      vss          vss  sg13_lv_nmos w=2u    l=1u    ng=1
+* diode side, weak inversion, so the core current follows n phi_t ln(K)/R
+XMN1    bias_n      bias_n      vss          vss  sg13_lv_nmos w=40u   l=1u    ng=4
 
-* K = 4, four copies of XMN1
-XMN2A   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=2u    l=1u    ng=1
-XMN2B   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=2u    l=1u    ng=1
-XMN2C   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=2u    l=1u    ng=1
-XMN2D   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=2u    l=1u    ng=1
+* K = 8, eight copies of XMN1
+XMN2A   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=40u   l=1u    ng=4
+XMN2B   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=40u   l=1u    ng=4
+XMN2C   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=40u   l=1u    ng=4
+XMN2D   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=40u   l=1u    ng=4
+XMN2E   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=40u   l=1u    ng=4
+XMN2F   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=40u   l=1u    ng=4
+XMN2G   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=40u   l=1u    ng=4
+XMN2H   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=40u   l=1u    ng=4
 
-* 6390 ohm at typical, gm of XMN1 near 1/R
-XRCORE  core_source vss         vss               rppd         w=1u    l=24.6u b=0
+* 4.35 kohm at typical, 20 uA a branch
+XRCORE  core_source vss         vss               rppd         w=1u    l=16.7u b=0
 
 * bias_n filter, 2 pF
 XCN     bias_n      vss         cap_cmim     w=37u   l=37u
 
-* three DAC units each, same current density
+* four DAC units each, same current density
 XMP1    bias_n      bias_p      vdd          vdd  sg13_lv_pmos w=96u   l=2.5u  ng=12
 XMP2    bias_p      bias_p      vdd          vdd  sg13_lv_pmos w=96u   l=2.5u  ng=12
 
@@ -35,8 +39,8 @@ XMP2    bias_p      bias_p      vdd          vdd  sg13_lv_pmos w=96u   l=2.5u  n
 
 * weak pull-up, under 0.2 uA once the core runs
 XMSP    start_gate  bias_n      vdd          vdd  sg13_lv_pmos w=0.15u l=20u   ng=1
-* long sense device, low leakage at 85 C
-XMSS    start_gate  bias_n      vss          vss  sg13_lv_nmos w=0.5u  l=10u   ng=1
+* sense device, a quarter of XMN1, so it outweighs the pull-up once the core runs
+XMSS    start_gate  bias_n      vss          vss  sg13_lv_nmos w=10u   l=1u    ng=1
 
 * start-up leg, pulls bias_p down while start_gate is high
 XMST    start_drain start_gate  vss          vss  sg13_lv_nmos w=1u    l=0.5u  ng=1
@@ -46,18 +50,16 @@ XRSTART bias_p      start_drain vss               rppd         w=0.5u  l=20u   b
 * zero-state hold
 XMHOLD  bias_n      start_gate  vss          vss  sg13_lv_nmos w=0.15u l=2u    ng=1
 
-* XMHOLD keeps bias_n at ground while the detector reads the core as off.
-* The core's loop gain at leakage currents exceeds one, so without it the core
-* can start from leakage (ff_hot, and slow ramps at tt) and start-up would not
-* depend on XMST. XCN slows that leakage start. Even so, at ff_hot the hold
-* works only for supply ramps up to about 30 us, because on slower ramps the
-* core starts near 0.4 V, before the detector acts.
+* XMHOLD keeps bias_n at ground while the detector reads the core as off, so
+* at -40 C start-up depends on XMST. At 85 C the weak-inversion core starts
+* from leakage within the 1 us ramp, before the detector acts, and the leg is
+* not exercised there.
 
 * ------------------------------------------------------------------------------
 * Gate mirror, 150 uA
 * ------------------------------------------------------------------------------
 
-* 22.5 DAC units in 90 fingers
+* 30 DAC units in 90 fingers
 XMG1    i_gate      bias_p      vdd          vdd  sg13_lv_pmos w=144u  l=2.5u  ng=18
 XMG2    i_gate      bias_p      vdd          vdd  sg13_lv_pmos w=144u  l=2.5u  ng=18
 XMG3    i_gate      bias_p      vdd          vdd  sg13_lv_pmos w=144u  l=2.5u  ng=18
@@ -111,39 +113,38 @@ XMUB1   pullup_1    trim1       pullup_0     vdd  sg13_lv_pmos w=0.5u  l=0.13u n
 XMUB2   gate_base   trim2       pullup_1     vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
-* Base DAC, 6.67 uA units
+* Base DAC, 5 uA units
 * ------------------------------------------------------------------------------
 
-* L 2.5 um and low density hold i_base within 4% at ss_cold down to 0.16 V
-* of headroom
+* long units for output resistance, about 0.25 V of headroom at ss_cold
 
 * base leg, 7 units
-XMD01   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD02   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD03   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD04   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD05   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD06   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD07   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
+XMD01   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD02   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD03   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD04   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD05   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD06   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD07   i_base      gate_base   vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
 
 * bit 0, 2 units
-XMD08   i_base      gate0       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD09   i_base      gate0       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
+XMD08   i_base      gate0       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD09   i_base      gate0       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
 
 * bit 1, 4 units
-XMD10   i_base      gate1       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD11   i_base      gate1       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD12   i_base      gate1       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD13   i_base      gate1       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
+XMD10   i_base      gate1       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD11   i_base      gate1       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD12   i_base      gate1       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD13   i_base      gate1       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
 
 * bit 2, 8 units
-XMD14   i_base      gate2       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD15   i_base      gate2       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD16   i_base      gate2       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD17   i_base      gate2       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD18   i_base      gate2       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD19   i_base      gate2       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD20   i_base      gate2       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
-XMD21   i_base      gate2       vdd          vdd  sg13_lv_pmos w=32u   l=2.5u  ng=4
+XMD14   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD15   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD16   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD17   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD18   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD19   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD20   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+XMD21   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
 
 .ends brolix_bias

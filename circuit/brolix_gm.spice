@@ -8,16 +8,18 @@
 * MOS branch
 * ------------------------------------------------------------------------------
 
-* 5 um fingers, inversion strong enough at 6 mA to keep a negative cubic at ss_cold
-XM1    x       g       s     vss  sg13_lv_nmos w=60u   l=0.13u ng=12
-XM2    out     vcas    x     vss  sg13_lv_nmos w=60u   l=0.13u ng=12
+* 5 um fingers, 88 uA/um at tt, well above the 45 uA/um where the cubic changes sign
+XM1    x       g       s     vss  sg13_lv_nmos w=80u   l=0.13u ng=16
+
+* wide for a low vgs, so M1 keeps 0.36 V of vds at 1.08 V with vcas at vdd
+XM2    out     vcas    x     vss  sg13_lv_nmos w=180u  l=0.13u ng=36
 
 * cascode gate at vdd, decoupled
 XRCAS  vdd     vcas    vss   rppd      w=0.5u  l=4u    b=0
 XCCAS  vcas    vss           cap_cmim  w=36u   l=36u
 
-* replica of M1 at 1:40, source on s so that the Ls drop is mirrored too
-XMR    i_gate  i_gate  s     vss  sg13_lv_nmos w=1.5u  l=0.13u ng=1
+* replica of M1 at 1:46, source on s so that the Ls drop is mirrored too
+XMR    i_gate  i_gate  s     vss  sg13_lv_nmos w=1.75u l=0.13u ng=1
 XCVG   i_gate  s             cap_cmim  w=36u   l=36u
 XRG    i_gate  g       vss   rppd      w=0.5u  l=19u   b=0
 
@@ -40,25 +42,18 @@ XT1    c1      b       e     vss  npn13G2 Nx=4
 
 * 650 ohm, drop under 0.2 V at the rectified mean current at ss_cold
 XRC    vdd     c1      vss   rppd      w=2u    l=5u    b=0
-XCC    c1      x             cap_cmim  w=45u   l=45u
+XCC    c1      x             cap_cmim  w=30u   l=30u
 
 * bipolar reference at 1:2, emitter on s like T1
 XQR    i_base  i_base  s     vss  npn13G2 Nx=2
 XCVB   i_base  s             cap_cmim  w=52u   l=52u
 
-* phase trim of the two third-order currents, 50 fF and 20 fF
-XCM1   g       x             cap_cmim  w=5.8u  l=5.8u
-XCT1   b       c1            cap_cmim  w=3.65u l=3.65u
+* 150 fF and 10 fF
+XCM1   g       x             cap_cmim  w=10u   l=10u
+XCT1   b       c1            cap_cmim  w=2.6u  l=2.6u
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-XWG    g       vss  cparasitic c=20f
-XWS    s       vss  cparasitic c=20f
-XWX    x       vss  cparasitic c=15f
-XWB    b       vss  cparasitic c=5f
-XWC    c1      vss  cparasitic c=10f
-XWO    out     vss  cparasitic c=20f
+* CM1 sets the phase of M1's third-order current at x and is also what keeps
+* the input stable near 8.5 GHz once M1 and M2 are extracted finger by
+* finger. Below 150 fF, K fell under 1 at ff_cold on the extracted core.
 
 .ends brolix_gm

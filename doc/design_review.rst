@@ -76,3 +76,61 @@ status.
                                                                    tank is held below 0.2 of 1/gm at 80 MHz,
                                                                    2.44 GHz and 4.88 GHz.
    ====  ==============================================  ========  ==============================================  ==========================================
+
+Review of the first cut
+-----------------------
+
+The first cut was read and run again as it landed, with independent two-tone,
+S-parameter and noise decks. Four faults were found. The table gives the
+case, its severity, the fix and what covers it now.
+
+.. table:: Faults found in the first cut
+
+   ====  ==============================================  ========  ==============================================  ==========================================
+   Id    Failing case                                    Severity  Fix                                             Covered by
+   ====  ==============================================  ========  ==============================================  ==========================================
+   F1    With a 1 nH bond wire, IIP3 fell from 11.5 to   high      Every RF bench feeds vdd through 1 nH and       every RF row; S12 and K in the stability
+         9.1 dBm at tt, S12 rose to -26 dB and mu fell             0.2 ohm. About 34 pF of decoupling in series    bench (design failures, item 7)
+         to 0.98 at ff_cold                                        with 5 ohm damps the bond-wire resonance.
+   F2    |S11| of 1.000 and mu of 1.004 at 10 GHz at     high      The cause is the coupling from g to the         k_factor, delta and own row mu_20ghz
+         ff_cold                                                   cascode node, not the tank. CM1 is 150 fF,      (0.1 to 20 GHz) at every corner on the
+                                                                   the value the extracted core needs.             extracted core (item 8)
+   F3    Gain, NF and function missed at the slow        high      Weak-inversion constant-gm core, M2 180 um,     gain, nf, function at every corner
+         corners (11.7 dB, 5.10 dB)                                M1 80 um, Rl 1.1 kohm, Ct re-centred.           (item 9)
+   F4    The held code was not shown to hold the         medium    Trim sweep at five corners (make trim-sweep).   doc/trim_sweep.rst; pending row
+         cancellation across corners                               The held code misses at the cold and hot        bias_ratio_r6
+                                                                   corners, so the i_base law stays open.
+   ====  ==============================================  ========  ==============================================  ==========================================
+
+Review of the changed bias law and supply isolation
+---------------------------------------------------
+
+The bias law, the supply decoupling and the new device sizes change the
+architecture, so they were reviewed once by a reviewer who read only the
+specification, a description of the change and the changed netlists, and who
+ran the project's benches and own decks on the schematic. The review was run
+after the change had been simulated, not before. Its cases are below.
+
+.. table:: Faults found in the changed design
+
+   ====  ==============================================  ========  ==============================================  ==========================================
+   Id    Failing case                                    Severity  Status                                          Covered by
+   ====  ==============================================  ========  ==============================================  ==========================================
+   N1    IIP3 over the bipolar-off core is 5.0 dB at     high      Open. Three attempts are recorded (design       iip3_over_bipolar_off, pending with its
+         tt on the schematic (8.68 against 3.66 dBm),              failures, item 10). The extracted core gives    best figure
+         under the 6 dB row                                        3.29 dB after the stability fix.
+   N2    The held code loses the cancellation away from  medium    Open. T1's current moves 1.6 times from -40 to  doc/trim_sweep.rst; pending row
+         tt. At ff_cold code 100 gives 4.14 dBm against            85 C where about 3.6 times is needed. The       bias_ratio_r6
+         4.61 dBm with the bipolar branch off                      iip3 row still holds by over 9 dB at every
+                                                                   corner.
+   N3    The damping resistor is 5 ohm and Rl 1.1 kohm,  low       Fixed. Comments and the failure notes give the  netlist comments
+         not 3 ohm and 1.04 kohm, and six netlist                  drawn values.
+         comments were stale
+   ====  ==============================================  ========  ==============================================  ==========================================
+
+The reviewer found no fault in the headroom at the slow corners (M1 keeps
+0.363 V of vds and the base DAC 0.246 V at ss_cold), in T1's collector voltage
+(at most 1.43 V on a 1 ns supply ramp at ff_cold), or in start-up on 0.1, 100
+and 1000 us ramps at all five corners. The worst crossing for gain was
+14.49 dB (ss_cold with passives and HBT at bcs) and for noise 4.34 dB (ss_hot
+with rppd at bcs), both on the schematic before CM1 was raised.

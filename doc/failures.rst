@@ -89,3 +89,83 @@ current of 188 uA, a lowest Vcb of 15 mV and an M1 branch swing of 47% of its
 mean. The swing is within the 60% budget and the Rc drop (0.12 V) within 0.2 V,
 but T1 reaches the edge of saturation at the two-tone peaks. The lowest Vcb is
 printed by the iip3 bench at every corner.
+
+7. The amplifier relied on an ideal supply
+------------------------------------------
+
+With vdd fed through a 1 nH bond wire and 0.2 ohm, the first cut lost 0.9 dB
+of gain at tt and 2.2 dB at ff_cold and ff_hot, K fell to 0.82 at ff_cold, and S12
+rose to -36 dB at 2.44 GHz (signoff sim, ac and stability, schematic). The
+7.3 pF of undamped decoupling resonated with the bond wire near 1.9 GHz, so
+the output current returned to the input through the supply. The fix is
+about 34 pF of decoupling in series with a 5 ohm rsil resistor, which moves
+the resonance to 0.86 GHz and damps it. S12 returned to -44 dB and K at tt
+to 2.0. Every RF bench now feeds vdd through the bond wire.
+
+8. Input stability near 8 to 10 GHz
+-----------------------------------
+
+The negative input resistance at ff_cold did not come from the emitter tank.
+A tank with a 5 ohm series resistor, or with CE cut to 150 fF, left K
+within 0.03 of its value, and code 000 gave K of only 1.04. What set it was the coupling from g
+to the cascode node x. Without CM1, K fell to -0.84 at ff_cold, a larger CT1
+or CM1 raised it, and a lossy CGS raised it at a cost of 0.3 to 1.3 dB of NF.
+CM1 of 100 fF gave K of 2.4 on the schematic. On the extracted core, where M1
+and M2 are simulated finger by finger, K fell again to 0.62 and mu to 0.97
+at ff_cold near 8.5 GHz, even with the extracted wiring capacitance removed.
+Series resistance or more decoupling at the cascode gate made it worse.
+CM1 was raised to 150 fF, which gives K of at least 1.65 and mu of at least
+1.03 from 0.1 to 20 GHz at every corner on the extracted core. The cost is
+part of the cancellation (item 10).
+
+9. Gain and noise at the slow corners, closed
+---------------------------------------------
+
+Four changes closed item 5. The constant-gm core runs its pair in weak
+inversion, so its current follows n phi_t ln(K)/R and no longer 1/(mu R^2),
+and M1's current at ss_cold rose from 3.7 to 4.4 mA. M2 was widened from 60 to
+180 um, which lowered its vgs and gave M1 0.36 V of vds at ss_hot against
+0.24 V. M1 was widened from 60 to 80 um with MR at 1.75 um. A 120 um M1 put
+its current density at ff_cold near the 45 uA/um where its cubic changes sign
+(m1_cubic -10 mA/V3), so 80 um was kept. Rl went from 351 ohm to 1.1 kohm and
+Ct was re-centred between the cap_cmim corners, because the higher load Q made
+the tank sensitive to the MIM corner (46 um gave 11.7 dB at ss and 20.1 dB at
+ff). On the extracted core the gain is at least 15.0 dB and NF at most 4.27 dB
+(signoff sim, five corners). The NF margin is 0.23 dB, under the 0.5 dB that
+was aimed for, and Rb is its largest single contributor after M1.
+
+10. IIP3 over the bipolar-off core, lost
+----------------------------------------
+
+The first cut met this row with 9.7 dB. After the changes of items 7 to 9 it
+fell to 3.4 dB at code 100 on the schematic. Three attempts were recorded,
+each a grid of two-tone runs at tt over codes 000 to 111 (signoff sim iip3).
+
+- Attempt 1, the phase network. CM1 of 0, 30, 70, 100 and 130 fF, CT1 of 0,
+  10, 20 and 40 fF, and Rb of 130 to 500 ohm, with M1 at 70 and 80 um. A
+  larger CM1 or CT1 lowers the benefit, a smaller one loses stability. The
+  best stable point reached 5.4 dB (bipolar off 3.8 dBm, best code 9.2 dBm).
+- Attempt 2, the output swing. The on-state IIP3 stops near 9.5 dBm at tt
+  while the off state moves little, so a second nonlinearity limits the
+  cancelled core. Rl of 700 ohm gave 6.8 dB, but it lowers the gain, which had
+  1.2 dB of margin, and its gain was not run. Cc of 1.35 pF with Rl of 1 kohm
+  gave 6.3 dB but put NF at ss_hot at 4.67 dB, over the limit.
+- Attempt 3, the operating point and the DAC. M1 of 60, 70, 80 and 90 um and
+  DAC units of 12 to 32 um, so that the best code sat inside the range. The
+  best point that also met gain and NF gave 5.3 dB on the schematic.
+
+The configuration kept (CM1 150 fF for the extracted core, Rl 1.1 kohm, Cc
+1.35 pF, CT1 10 fF) gives 3.29 dB on the extracted core at tt (7.03 dBm
+against 3.74 dBm, signoff sim iip3_off). The row stays in the pending list
+with that figure. The residual that limits the on state has a second-order
+signature (the two IM3 products differ by up to 2.3 dB), which no run has
+isolated yet.
+
+11. Start-up from leakage at 85 C
+---------------------------------
+
+With the start-up leg removed (the planted fault), the weak-inversion core
+still starts at ss_hot and ff_hot within the 1 us ramp, and at tt on the 20 us
+ramp, from leakage alone. At ss_cold and ff_cold it stays at zero, so the
+fault is caught there. The hold device cannot keep a core with this much loop
+gain at leakage currents off, so at 85 C the leg is not exercised.

@@ -1,19 +1,30 @@
 # ------------------------------------------------------------------------------
-# trim_sweep.tcl  Transistor two-tone sweep over the eight trim codes
+# trim_sweep.tcl  Transistor two-tone sweep over trim codes and corners
 # ------------------------------------------------------------------------------
 
-# Runs the iip3 bench at tt, no mismatch, once for each code, and writes the
-# record to doc/trim_sweep.rst. A code that gives no figure is recorded as such
-# and makes the script exit 1 after the record is written.
+# Runs the iip3 bench without mismatch for each of the eight codes at each of
+# the five corners and writes doc/trim_sweep.rst. A missing figure, or a held
+# code that is not within one step and 2 dB of a corner's best, is written into
+# the record and makes the script exit 1 after the record is written.
 
-set root   [file dirname [file dirname [file normalize [info script]]]]
-set record [file join $root doc trim_sweep.rst]
-set codes  {0 1 2 3 4 5 6 7}
-set fields {iip3_dbm iip3_31_dbm im3_slope t1_ic_ua t1_vcb_min_v}
+set root    [file dirname [file dirname [file normalize [info script]]]]
+set record  [file join $root doc trim_sweep.rst]
+set codes   {0 1 2 3 4 5 6 7}
+set corners {tt ss_cold ss_hot ff_cold ff_hot}
+set cores   [expr {[info exists env(TRIM_SWEEP_CORES)] ? $env(TRIM_SWEEP_CORES) : 4}]
 
 cd $root
-set command [list signoff sim signoff/brolix.toml iip3 --corner tt --samples 0 \
-    --at trim_code=[join $codes ,]]
+set held_file [open benches/trim.spice]
+set held_text [read $held_file]
+close $held_file
+if {![regexp {\.param trim_code = (\d+)} $held_text -> held]} {
+    puts "trim sweep: no trim_code in benches/trim.spice"
+    exit 1
+}
+
+set command [list signoff sim signoff/brolix.toml iip3 --samples 0 -j $cores \
+    --corner [join $corners ,] --at trim_code=[join $codes ,] \
+    --out build/trim_sweep]
 puts "running: $command"
 if {[catch {exec {*}$command 2>@1} output]} {
     puts $output
@@ -26,14 +37,61 @@ if {[catch {exec {*}$command 2>@1} output]} {
 
 set results [dict create]
 foreach line [split $output \n] {
-    if {![regexp {^iip3 tt trim_code=([0-9.]+): (.*)$} $line -> code values]} {
+    if {![regexp {^iip3 (\w+) trim_code=([0-9.]+): (.*)$} $line -> corner code values]} {
         continue
     }
     set code [expr {int($code)}]
     foreach pair [split $values ,] {
         if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
-            dict set results $code $name $value
+            dict set results $corner $code $name $value
         }
+    }
+}
+
+proc figure {results corner code name} {
+    if {[dict exists $results $corner $code $name]} {
+        set value [dict get $results $corner $code $name]
+        if {[string is double -strict $value]} {
+            return $value
+        }
+    }
+    return ""
+}
+
+# ------------------------------------------------------------------------------
+# Best code at each corner
+# ------------------------------------------------------------------------------
+
+set missing  0
+set misses   {}
+set summary  {}
+foreach corner $corners {
+    set best ""
+    foreach code $codes {
+        set value [figure $results $corner $code iip3_dbm]
+        if {$value eq ""} {
+            incr missing
+            continue
+        }
+        if {$code == 0} { continue }
+        if {$best eq "" || $value > [figure $results $corner $best iip3_dbm]} {
+            set best $code
+        }
+    }
+    set held_iip3 [figure $results $corner $held iip3_dbm]
+    if {$best eq "" || $held_iip3 eq ""} {
+        lappend summary [list $corner none none none]
+        lappend misses "$corner has no figure at the held code or no best code"
+        continue
+    }
+    set best_iip3 [figure $results $corner $best iip3_dbm]
+    set shortfall [expr {$best_iip3 - $held_iip3}]
+    lappend summary [list $corner [format %03b $best] [format %.2f $best_iip3] [format %.2f $shortfall]]
+    if {abs($best - $held) > 1} {
+        lappend misses "$corner: best code [format %03b $best] is more than one step from the held code [format %03b $held]"
+    }
+    if {$shortfall > 2.0} {
+        lappend misses "$corner: the held code is [format %.2f $shortfall] dB below the corner's best"
     }
 }
 
@@ -41,64 +99,81 @@ foreach line [split $output \n] {
 # Record
 # ------------------------------------------------------------------------------
 
-proc cell {results code name} {
-    if {[dict exists $results $code $name] && [string is double -strict [dict get $results $code $name]]} {
-        return [format %.2f [dict get $results $code $name]]
-    }
-    return "none"
+proc cell {value} {
+    if {$value eq ""} { return none }
+    format %.2f $value
 }
 
-set missing 0
-set rows {}
-foreach code $codes {
-    set row [list [format %03b $code]]
-    foreach name $fields {
-        set value [cell $results $code $name]
-        if {$value eq "none" && $name eq "iip3_dbm"} { incr missing }
-        lappend row $value
-    }
-    lappend rows $row
-}
-
-set best ""
-foreach code $codes {
-    set value [cell $results $code iip3_dbm]
-    if {$code == 0 || $value eq "none"} { continue }
-    if {$best eq "" || $value > [cell $results $best iip3_dbm]} { set best $code }
-}
-
-set rule "=====  ========  ===========  =========  ========  ============"
 set out [open $record w]
+set day [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
 puts $out ".. Generated by scripts/trim_sweep.tcl (make trim-sweep). Do not edit."
 puts $out ""
-puts $out "Trim sweep at tt"
-puts $out "================"
+puts $out "Trim sweep"
+puts $out "=========="
 puts $out ""
-set day [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-puts $out "The iip3 bench was run once for each trim code on the schematic at tt,"
-puts $out "without mismatch, by `signoff sim signoff/brolix.toml iip3` on $day."
-puts $out "IIP3 is the worse side at -25 and -31 dBm per tone, the slope is that of"
-puts $out "the worse IM3 product, and the T1 current and lowest Vcb are estimates"
-puts $out "from the -25 dBm run."
+puts $out "The iip3 bench was run once for each trim code at each corner on the"
+puts $out "schematic, without mismatch, by `[join $command]` on $day."
+puts $out "IIP3 is the worse IM3 side at -25 dBm per tone. The T1 current is an"
+puts $out "estimate from the drop on Rc in the same run. The held code is"
+puts $out "[format %03b $held]."
 puts $out ""
-puts $out ".. table:: IIP3 against trim code (schematic, tt)"
+
+set rule "=====  [join [lrepeat [llength $corners] ========] {  }]"
+puts $out "The IIP3 at each code and corner is given below in dBm."
+puts $out ""
+puts $out ".. table:: IIP3 against trim code (schematic, dBm)"
 puts $out ""
 puts $out "   $rule"
-puts $out "   Code   IIP3      IIP3 -31     IM3 slope  T1 Ic     T1 Vcb min"
-puts $out "          dBm       dBm                     uA        V"
+puts $out [string trimright "   Code   [join [lmap corner $corners {format %-8s $corner}] {  }]"]
 puts $out "   $rule"
-foreach row $rows {
-    puts $out [string trimright [format "   %-5s  %-8s  %-11s  %-9s  %-8s  %s" {*}$row]]
+foreach code $codes {
+    set cells [lmap corner $corners {format %-8s [cell [figure $results $corner $code iip3_dbm]]}]
+    puts $out [string trimright "   [format %-5s [format %03b $code]]  [join $cells {  }]"]
 }
 puts $out "   $rule"
 puts $out ""
-if {$best ne ""} {
-    puts $out "The highest IIP3 among codes 001 to 111 is at code [format %03b $best]."
+
+puts $out "The T1 collector current at each code and corner is given below in uA."
+puts $out ""
+puts $out ".. table:: T1 current against trim code (schematic, uA)"
+puts $out ""
+puts $out "   $rule"
+puts $out [string trimright "   Code   [join [lmap corner $corners {format %-8s $corner}] {  }]"]
+puts $out "   $rule"
+foreach code $codes {
+    set cells [lmap corner $corners {format %-8s [cell [figure $results $corner $code t1_ic_ua]]}]
+    puts $out [string trimright "   [format %-5s [format %03b $code]]  [join $cells {  }]"]
+}
+puts $out "   $rule"
+puts $out ""
+
+puts $out "Each corner's best code among 001 to 111 and the shortfall of the held"
+puts $out "code against it are given below."
+puts $out ""
+puts $out ".. table:: Best code at each corner"
+puts $out ""
+puts $out "   ========  =====  =========  =========="
+puts $out "   Corner    Best   IIP3 dBm   Held short"
+puts $out "   ========  =====  =========  =========="
+foreach row $summary {
+    puts $out [string trimright [format "   %-8s  %-5s  %-9s  %s dB" {*}$row]]
+}
+puts $out "   ========  =====  =========  =========="
+puts $out ""
+if {[llength $misses]} {
+    puts $out "The held code does not hold the cancellation at every corner:"
+    puts $out ""
+    foreach miss $misses {
+        puts $out "- $miss"
+    }
+} else {
+    puts $out "The held code is within one step and 2 dB of the best code at every corner."
 }
 if {$missing} {
-    puts $out "$missing code(s) gave no IIP3 figure in this run."
+    puts $out ""
+    puts $out "$missing run(s) gave no IIP3 figure."
 }
 close $out
 
 puts "trim sweep: record written to doc/trim_sweep.rst"
-exit [expr {$missing ? 1 : 0}]
+exit [expr {($missing || [llength $misses]) ? 1 : 0}]

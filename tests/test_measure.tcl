@@ -295,6 +295,24 @@ test stability-2.4 {Delta highest at the first point} -body {
     near [dict get [measure::stability [read_band sp_worst_last.txt] {*}$span] delta_max] 0.65 1e-9
 } -result ok
 
+# mu at the same points: 0.75 / (0.175 + 0.4) = 1.304348 and 0.19 / (0.692 + 0.6) = 0.147059;
+# the 20 GHz point of sp_worst_last.txt has mu = 1 / 1.44
+test stability-2.5 {mu lowest at the first point} -body {
+    near [measure::mu_min [read_band sp_worst_first.txt] {*}$span] [expr {0.19 / 1.292}] 1e-9
+} -result ok
+
+test stability-2.6 {mu lowest at the last point} -body {
+    near [measure::mu_min [read_band sp_worst_last.txt] {*}$span] [expr {0.19 / 1.292}] 1e-9
+} -result ok
+
+test stability-2.7 {T pad deck, mu} -body {
+    near [figure sp_tpad.sp stability_post.tcl mu_min] 2.0 1e-4
+} -result ok
+
+test stability-2.8 {mu up to the 20 GHz edge} -body {
+    near [measure::mu_min [read_band sp_worst_first.txt] 5e9 20e9] [expr {1 / 1.44}] 1e-9
+} -result ok
+
 test stability-3.1 {missing S parameter} -body {
     measure::stability [read_band noise_worst_first.txt] {*}$band
 } -returnCodes error -match glob -result {*no vector s_1_1}

@@ -17,7 +17,7 @@ rshunt  mid    0      {100 * ratio / (ratio * ratio - 1)}
 
 .control
 set num_threads=1
-sp dec 20 0.1e9 10e9
+sp lin 200 0.1e9 20e9
 set wr_singlescale
 set wr_vecnames
 wrdata sp.txt S_1_1 S_2_1 S_1_2 S_2_2

@@ -1,0 +1,577 @@
+# ------------------------------------------------------------------------------
+# brolix_bias.tcl  Bias block layout, kit devices and strap wiring
+# ------------------------------------------------------------------------------
+
+set top      brolix_bias
+set out_dir  build/layout
+file mkdir $out_dir
+
+# ------------------------------------------------------------------------------
+# Grid and geometry
+# ------------------------------------------------------------------------------
+
+set track_pitch  0.6
+set track_width  0.3
+set strap_width  0.2
+set device_gap   1.0
+set tap_height   1.0
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# ------------------------------------------------------------------------------
+# EXTBlock cells for the rppd bodies
+# ------------------------------------------------------------------------------
+
+# Magic writes rppd without EXTBlock (111/0), so each resistor gets a read-only
+# GDS cell that carries only that layer.
+
+proc gds_record {chan type payload} {
+    puts -nonewline $chan [binary format SS [expr {4 + [string length $payload]}] $type]
+    puts -nonewline $chan $payload
+}
+
+proc gds_string {text} {
+    if {[string length $text] % 2} {append text "\0"}
+    return $text
+}
+
+proc write_block_gds {path cell x1 y1 x2 y2} {
+    set chan [open $path wb]
+    set date [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
+    gds_record $chan 0x0002 [binary format S 600]
+    gds_record $chan 0x0102 $date
+    gds_record $chan 0x0206 [gds_string $cell]
+    gds_record $chan 0x0305 [binary format H32 3E4189374BC6A7EF3944B82FA09B5A51]
+    gds_record $chan 0x0502 $date
+    gds_record $chan 0x0606 [gds_string $cell]
+    gds_record $chan 0x0800 ""
+    gds_record $chan 0x0D02 [binary format S 111]
+    gds_record $chan 0x0E02 [binary format S 0]
+    set points {}
+    foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+        lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+    }
+    gds_record $chan 0x1003 [binary format I* $points]
+    gds_record $chan 0x1100 ""
+    gds_record $chan 0x0700 ""
+    gds_record $chan 0x0400 ""
+    close $chan
+}
+
+# ------------------------------------------------------------------------------
+# Device cells
+# ------------------------------------------------------------------------------
+
+# Each cell records its bounding box and its pin points in the cell's own um.
+# Pin points lie on the generator's own Metal2, so the straps start there.
+
+proc label_point {name} {
+    findlabel $name
+    set values [box values]
+    return [list [lindex $values 0] [lindex $values 1]]
+}
+
+proc finish_cell {name pins} {
+    global cells
+    select top cell
+    set bbox [box values]
+    erase labels
+    dict set cells $name [dict create bbox $bbox pins $pins]
+}
+
+proc mos_cell {name type w l fingers} {
+    load $name
+    set params [sg13g2::sg13_lv_${type}_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params nf $fingers
+    dict set params conn_gates 1
+    dict set params botc 0
+    dict set params viagate 0
+    sg13g2::sg13_lv_${type}_draw $params
+
+    # At w 0.15 the generator puts the gate pad 0.095 um from the drain and
+    # source Metal1, so the pad is lifted and the contacts get more Metal1.
+    if {$w < 0.3} {
+        lassign [label_point G] gx gy
+        select top cell
+        lassign [box values] bx1 by1 bx2 by2
+        box values ${bx1}um [expr {$gy - 0.12}]um ${bx2}um ${by2}um
+        select area
+        move n 0.25um
+        select clear
+        set half [expr {$l / 2.0}]
+        rect poly [expr {-$half}] [expr {$gy - 0.12}] $half [expr {$gy + 0.13}]
+        foreach pin {D S} {
+            lassign [label_point $pin] px py
+            rect metal1 [expr {$px - 0.15}] [expr {$py - 0.35}] [expr {$px + 0.15}] [expr {$py + 0.1}]
+        }
+    }
+
+    if {$fingers == 1} {
+        set drains  [list [label_point D]]
+        set sources [list [label_point S]]
+    } else {
+        lassign [label_point D0] x0 y0
+        lassign [label_point S1] x1 y1
+        set pitch [expr {$x1 - $x0}]
+        set drains {}
+        set sources {}
+        for {set column 0} {$column <= $fingers} {incr column} {
+            set point [list [expr {$x0 + $column * $pitch}] $y0]
+            if {$column % 2} {lappend sources $point} else {lappend drains $point}
+        }
+    }
+    finish_cell $name [dict create D $drains S $sources G [list [label_point G]]]
+}
+
+proc rppd_cell {name w l} {
+    load $name
+    set params [sg13g2::rppd_defaults]
+    dict set params w $w
+    dict set params l $l
+    dict set params bar 0
+    dict set params guard 0
+    sg13g2::rppd_draw $params
+    finish_cell $name [dict create R1 [list [label_point R1]] R2 [list [label_point R2]]]
+}
+
+set cells [dict create]
+
+# core and start-up
+mos_cell brolix_bias_n_core   nmos 10   1    4
+mos_cell brolix_bias_n_single nmos 10   1    1
+mos_cell brolix_bias_n_kick   nmos 1    0.5  1
+mos_cell brolix_bias_n_hold   nmos 0.15 2    1
+mos_cell brolix_bias_n_logic  nmos 0.5  0.13 1
+mos_cell brolix_bias_n_switch nmos 1    0.13 1
+rppd_cell brolix_bias_r_core  1   16.7
+rppd_cell brolix_bias_r_start 0.5 20
+
+# mirrors and DAC
+mos_cell brolix_bias_p_mirror12 pmos 8    2.5  12
+mos_cell brolix_bias_p_mirror18 pmos 8    2.5  18
+mos_cell brolix_bias_p_mirror1  pmos 8    2.5  1
+mos_cell brolix_bias_p_unit     pmos 6    2.5  4
+mos_cell brolix_bias_p_unit1    pmos 6    2.5  1
+mos_cell brolix_bias_p_pullup   pmos 0.15 20   1
+mos_cell brolix_bias_p_switch   pmos 1    0.13 1
+mos_cell brolix_bias_p_logic    pmos 0.5  0.13 1
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+# MOS entries are cell, drain, gate, source. Resistor entries are cell, upper
+# end, lower end. Dummies have every terminal on their rail and are dropped by
+# LVS.
+
+set row_core {
+    brolix_bias_n_single  vss         vss         vss
+    brolix_bias_n_core    bias_p      bias_n      core_source
+    brolix_bias_n_core    bias_p      bias_n      core_source
+    brolix_bias_n_core    bias_p      bias_n      core_source
+    brolix_bias_n_core    bias_p      bias_n      core_source
+    brolix_bias_n_core    bias_n      bias_n      vss
+    brolix_bias_n_core    bias_p      bias_n      core_source
+    brolix_bias_n_core    bias_p      bias_n      core_source
+    brolix_bias_n_core    bias_p      bias_n      core_source
+    brolix_bias_n_core    bias_p      bias_n      core_source
+    brolix_bias_n_single  vss         vss         vss
+    brolix_bias_n_single  start_gate  bias_n      vss
+    brolix_bias_n_kick    start_drain start_gate  vss
+    brolix_bias_n_hold    bias_n      start_gate  vss
+    brolix_bias_n_logic   trim0_n     trim0       vss
+    brolix_bias_n_logic   trim1_n     trim1       vss
+    brolix_bias_n_logic   trim2_n     trim2       vss
+    brolix_bias_n_switch  gate0       trim0       bias_p
+    brolix_bias_n_switch  gate1       trim1       bias_p
+    brolix_bias_n_switch  gate2       trim2       bias_p
+    brolix_bias_n_switch  gate_base   trim0       bias_p
+    brolix_bias_n_switch  gate_base   trim1       bias_p
+    brolix_bias_n_switch  gate_base   trim2       bias_p
+    brolix_bias_r_core    core_source vss
+    brolix_bias_r_start   bias_p      start_drain
+}
+
+set row_mirror_a {
+    brolix_bias_p_mirror1  vdd     vdd     vdd
+    brolix_bias_p_mirror18 i_gate  bias_p  vdd
+    brolix_bias_p_mirror12 bias_n  bias_p  vdd
+    brolix_bias_p_mirror18 i_gate  bias_p  vdd
+    brolix_bias_p_mirror1  vdd     vdd     vdd
+}
+
+set row_mirror_b {
+    brolix_bias_p_mirror1  vdd     vdd     vdd
+    brolix_bias_p_mirror18 i_gate  bias_p  vdd
+    brolix_bias_p_mirror12 bias_p  bias_p  vdd
+    brolix_bias_p_mirror18 i_gate  bias_p  vdd
+    brolix_bias_p_mirror1  vdd     vdd     vdd
+}
+
+set row_mirror_c {
+    brolix_bias_p_mirror1  vdd        vdd       vdd
+    brolix_bias_p_mirror18 i_gate     bias_p    vdd
+    brolix_bias_p_mirror1  vdd        vdd       vdd
+    brolix_bias_p_pullup   start_gate bias_n    vdd
+    brolix_bias_p_switch   trim0_n    trim0     vdd
+    brolix_bias_p_switch   trim1_n    trim1     vdd
+    brolix_bias_p_switch   trim2_n    trim2     vdd
+    brolix_bias_p_switch   gate0      trim0_n   bias_p
+    brolix_bias_p_switch   gate1      trim1_n   bias_p
+    brolix_bias_p_switch   gate2      trim2_n   bias_p
+    brolix_bias_p_switch   gate_base  trim0_n   bias_p
+    brolix_bias_p_switch   gate_base  trim1_n   bias_p
+    brolix_bias_p_switch   gate_base  trim2_n   bias_p
+    brolix_bias_p_logic    gate0      trim0     vdd
+    brolix_bias_p_logic    gate1      trim1     vdd
+    brolix_bias_p_logic    gate2      trim2     vdd
+    brolix_bias_p_logic    pullup_0   trim0     vdd
+    brolix_bias_p_logic    pullup_1   trim1     pullup_0
+    brolix_bias_p_logic    gate_base  trim2     pullup_1
+}
+
+# DAC units interleaved by bit over two rows
+proc dac_row {bits} {
+    set gates [dict create b gate_base 0 gate0 1 gate1 2 gate2]
+    set entries [list brolix_bias_p_unit1 vdd vdd vdd]
+    foreach bit $bits {
+        lappend entries brolix_bias_p_unit i_base [dict get $gates $bit] vdd
+    }
+    lappend entries brolix_bias_p_unit1 vdd vdd vdd
+    return $entries
+}
+set row_dac_a [dac_row {2 b 1 2 b 0 b 2 1 b 2}]
+set row_dac_b [dac_row {2 b 1 2 b 0 2 1 b 2}]
+
+set rows [list \
+    [list nmos $row_core] \
+    [list pmos $row_mirror_c] \
+    [list pmos $row_mirror_a] \
+    [list pmos $row_mirror_b] \
+    [list pmos $row_dac_a] \
+    [list pmos $row_dac_b]]
+
+set ports {i_gate i_base trim2 trim1 trim0 vdd vss}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+load $top
+gds readonly true
+set row_x0 2.0
+
+# pins: net side x y, side up for gates and upper resistor ends
+set row_data {}
+set row_base 0.0
+foreach row $rows {
+    lassign $row kind entries
+    set rail [expr {$kind eq "nmos" ? "vss" : "vdd"}]
+
+    # instances along x
+    set placed {}
+    set x $row_x0
+    set height 0.0
+    set index 0
+    while {$index < [llength $entries]} {
+        set cell [lindex $entries $index]
+        set pins [dict get $cells $cell pins]
+        lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
+        if {[dict exists $pins G]} {
+            set nets [lrange $entries [expr {$index + 1}] [expr {$index + 3}]]
+            incr index 4
+        } else {
+            set nets [lrange $entries [expr {$index + 1}] [expr {$index + 2}]]
+            incr index 3
+        }
+        lappend placed [list $cell [expr {$x - $bx1}] $nets]
+        set x [expr {$x + ($bx2 - $bx1) + $device_gap}]
+        set height [expr {max($height, $by2 - $by1)}]
+    }
+    set row_x1 [expr {$x - $device_gap}]
+
+    # pins by side
+    set pin_list {}
+    set up_nets {}
+    set down_nets [list $rail]
+    foreach item $placed {
+        lassign $item cell origin nets
+        set pins [dict get $cells $cell pins]
+        if {[dict exists $pins G]} {
+            lassign $nets drain gate source
+            set plan [list D $drain down G $gate up S $source down]
+        } else {
+            lassign $nets upper lower
+            set plan [list R1 $upper up R2 $lower down]
+        }
+        foreach {pin net side} $plan {
+            foreach point [dict get $pins $pin] {
+                lassign $point px py
+                lappend pin_list [list $net $side [expr {$origin + $px}] $py $cell [expr {$pin eq "G"}]]
+            }
+            if {$side eq "up"} {
+                if {$net ni $up_nets} {lappend up_nets $net}
+            } elseif {$net ni $down_nets} {
+                lappend down_nets $net
+            }
+        }
+    }
+
+    # vertical plan: drain and source tracks, tap, devices, gate tracks
+    set down_y {}
+    set y [expr {$row_base + 0.5}]
+    foreach net $down_nets {
+        dict set down_y $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set tap_y0 [expr {$y + 0.3}]
+    set device_y0 [expr {$tap_y0 + $tap_height + 1.0}]
+    set up_y {}
+    set y [expr {$device_y0 + $height + 1.0}]
+    foreach net $up_nets {
+        dict set up_y $net $y
+        set y [expr {$y + $track_pitch}]
+    }
+    set row_top [expr {$y + 0.5}]
+
+    # instances, bottom-aligned
+    set instance 0
+    foreach item $placed {
+        lassign $item cell origin nets
+        set by1 [lindex [dict get $cells $cell bbox] 1]
+        set origin_y [expr {$device_y0 - $by1}]
+        box values [snap $origin]um [snap $origin_y]um [snap $origin]um [snap $origin_y]um
+        getcell $cell child 0 0
+        if {[string match brolix_bias_r_* $cell]} {
+            lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
+            set block ${cell}_extblock_$instance
+            write_block_gds $out_dir/$block.gds $block [expr {$bx1 - 0.18}] [expr {$by1 - 0.18}] [expr {$bx2 + 0.18}] [expr {$by2 + 0.18}]
+            gds read $out_dir/$block.gds
+            load $top
+            box values [snap $origin]um [snap $origin_y]um [snap $origin]um [snap $origin_y]um
+            getcell $block child 0 0
+        }
+        incr instance
+    }
+    set fixed {}
+    foreach pin $pin_list {
+        lassign $pin net side px py cell gate
+        set by1 [lindex [dict get $cells $cell bbox] 1]
+        lappend fixed [list $net $side $px [expr {$py + $device_y0 - $by1}] $gate]
+    }
+
+    lappend row_data [dict create kind $kind rail $rail pins $fixed up $up_y down $down_y \
+        x0 $row_x0 x1 $row_x1 tap_y0 $tap_y0 device_y0 $device_y0 height $height]
+    set row_base $row_top
+}
+
+# ------------------------------------------------------------------------------
+# Channel of Metal4 risers
+# ------------------------------------------------------------------------------
+
+# nets on more than one track, and ports
+set track_count [dict create]
+foreach data $row_data {
+    foreach net [concat [dict keys [dict get $data up]] [dict keys [dict get $data down]]] {
+        dict incr track_count $net
+    }
+}
+set risers {}
+foreach net [dict keys $track_count] {
+    if {[dict get $track_count $net] > 1 || $net in $ports} {
+        lappend risers $net
+    }
+}
+set riser_x [dict create]
+set x -0.5
+foreach net $risers {
+    dict set riser_x $net $x
+    set x [expr {$x - $track_pitch}]
+}
+set riser_span [dict create]
+
+proc riser_reach {net y} {
+    global riser_span
+    if {[dict exists $riser_span $net]} {
+        lassign [dict get $riser_span $net] low high
+        dict set riser_span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set riser_span $net [list $y $y]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Filter capacitor
+# ------------------------------------------------------------------------------
+
+# The capacitor stands right of the two lowest rows. Both plates drop below its
+# bottom edge to the core row's vss and bias_n tracks, which run on under it.
+
+load brolix_bias_c_filter
+set params [sg13g2::cap_cmim_defaults]
+dict set params w 37
+dict set params l 37
+sg13g2::cap_cmim_draw $params
+select top cell
+lassign [box values] cx1 cy1 cx2 cy2
+erase labels
+load $top
+
+set core_row [lindex $row_data 0]
+set cap_left [expr {max([dict get $core_row x1], [dict get [lindex $row_data 1] x1]) + 3.0}]
+set cap_bottom [dict get $core_row device_y0]
+set cap_x [expr {$cap_left - $cx1}]
+set cap_y [expr {$cap_bottom - $cy1}]
+box values [snap $cap_x]um [snap $cap_y]um [snap $cap_x]um [snap $cap_y]um
+getcell brolix_bias_c_filter child 0 0
+
+proc stack {x y top_layer} {
+    via via3 $x $y
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    via via4 $x $y
+    if {$top_layer eq "metal6"} {
+        rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+        rect via5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
+    }
+}
+
+# bottom plate
+set vss_x [expr {$cap_left + 2.0}]
+set vss_y [dict get $core_row down vss]
+rect metal5 [expr {$vss_x - 1.0}] [expr {$vss_y - 0.5}] [expr {$vss_x + 1.0}] [expr {$cap_bottom + 0.5}]
+stack $vss_x $vss_y metal5
+
+# top plate
+set bias_x [expr {$cap_left + 7.0}]
+set bias_y [dict get $core_row down bias_n]
+rect metal6 [expr {$bias_x - 1.0}] [expr {$bias_y - 1.0}] [expr {$bias_x + 1.0}] [expr {$cap_bottom + 4.0}]
+stack $bias_x $bias_y metal6
+
+set cap_pins [list [list vss down $vss_x] [list bias_n down $bias_x]]
+
+# ------------------------------------------------------------------------------
+# Straps, tracks and taps
+# ------------------------------------------------------------------------------
+
+set half_track [expr {$track_width / 2.0}]
+set half_strap [expr {$strap_width / 2.0}]
+
+foreach data $row_data {
+    set kind [dict get $data kind]
+    set rail [dict get $data rail]
+    set x0 [dict get $data x0]
+    set x1 [dict get $data x1]
+    set tap_y0 [dict get $data tap_y0]
+    set tap_y1 [expr {$tap_y0 + $tap_height}]
+    set tap_yc [expr {($tap_y0 + $tap_y1) / 2.0}]
+
+    # tap strip under the devices, fed at its left end
+    set tap_x0 [expr {$x0 - 1.6}]
+    if {$kind eq "nmos"} {
+        rect psubdiff $tap_x0 $tap_y0 $x1 $tap_y1
+        rect psubdiffcont [expr {$tap_x0 + 0.2}] [expr {$tap_yc - 0.08}] [expr {$x1 - 0.2}] [expr {$tap_yc + 0.08}]
+    } else {
+        rect nsubdiff $tap_x0 $tap_y0 $x1 $tap_y1
+        rect nsubdiffcont [expr {$tap_x0 + 0.2}] [expr {$tap_yc - 0.08}] [expr {$x1 - 0.2}] [expr {$tap_yc + 0.08}]
+        set top_y [expr {[dict get $data device_y0] + [dict get $data height] + 0.3}]
+        rect nwell [expr {$tap_x0 - 0.5}] [expr {$tap_y0 - 0.5}] [expr {$x1 + 0.5}] $top_y
+    }
+    rect metal1 [expr {$tap_x0 + 0.1}] [expr {$tap_yc - 0.15}] [expr {$x1 - 0.1}] [expr {$tap_yc + 0.15}]
+    set tap_x [expr {$x0 - 1.0}]
+    via via1 $tap_x $tap_yc
+    set pins [concat [dict get $data pins] [list [list $rail down $tap_x [expr {$tap_yc + 0.15}] 0]]]
+
+    # straps from pins to tracks
+    set extent [dict create]
+    foreach pin $pins {
+        lassign $pin net side px py gate
+
+        # gate pads carry no via, so a Metal1 stub lifts the via clear of the
+        # drain and source Metal2
+        if {$gate} {
+            rect metal1 [expr {$px - $half_track}] $py [expr {$px + $half_track}] [expr {$py + 0.65}]
+            via via1 $px [expr {$py + 0.5}]
+            set py [expr {$py + 0.35}]
+        }
+        if {$side eq "up"} {
+            set ty [dict get $data up $net]
+            rect metal2 [expr {$px - $half_strap}] $py [expr {$px + $half_strap}] [expr {$ty + $half_track}]
+        } else {
+            set ty [dict get $data down $net]
+            rect metal2 [expr {$px - $half_strap}] [expr {$ty - $half_track}] [expr {$px + $half_strap}] $py
+        }
+        via via2 $px $ty
+        set key [list $side $net]
+        if {[dict exists $extent $key]} {
+            lassign [dict get $extent $key] low high
+            dict set extent $key [list [expr {min($low, $px)}] [expr {max($high, $px)}]]
+        } else {
+            dict set extent $key [list $px $px]
+        }
+    }
+
+    # the capacitor's drops join the core row's tracks
+    if {$kind eq "nmos"} {
+        foreach pin $cap_pins {
+            lassign $pin net side px
+            lassign [dict get $extent [list $side $net]] low high
+            dict set extent [list $side $net] [list [expr {min($low, $px)}] [expr {max($high, $px)}]]
+        }
+    }
+
+    # Metal3 tracks, carried to the riser where there is one
+    dict for {key span} $extent {
+        lassign $key side net
+        lassign $span low high
+        set ty [dict get $data $side $net]
+        if {[dict exists $riser_x $net]} {
+            set rx [dict get $riser_x $net]
+            set low [expr {min($low, $rx)}]
+            via via3 $rx $ty
+            riser_reach $net $ty
+        }
+        rect metal3 [expr {$low - $half_track}] [expr {$ty - $half_track}] [expr {$high + $half_track}] [expr {$ty + $half_track}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Risers and port labels
+# ------------------------------------------------------------------------------
+
+dict for {net span} $riser_span {
+    lassign $span low high
+    set rx [dict get $riser_x $net]
+    rect metal4 [expr {$rx - $half_track}] [expr {$low - $half_track}] [expr {$rx + $half_track}] [expr {$high + $half_track}]
+}
+
+set port_index 0
+foreach net $ports {
+    lassign [dict get $riser_span $net] low high
+    set rx [dict get $riser_x $net]
+    box values [snap [expr {$rx - $half_track}]]um [snap [expr {$high - $half_track}]]um \
+        [snap [expr {$rx + $half_track}]]um [snap [expr {$high + $half_track}]]um
+    label $net center metal4
+    port make [incr port_index]
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+puts "brolix_bias: bounding box [box values] um"
+gds write $out_dir/$top.gds
+quit -noprompt

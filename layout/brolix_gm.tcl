@@ -1,0 +1,345 @@
+# ------------------------------------------------------------------------------
+# brolix_gm.tcl  Layout of the MBDS transconductor
+# ------------------------------------------------------------------------------
+
+set kit_gds $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+set out_gds build/layout/brolix_gm.gds
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+set metals {m1 m2 m3 m4 m5 m6}
+set cuts   {via1 via2 via3 via4 via5}
+
+# vias from metal level "from" up to "to" over one rectangle
+proc stack {from to x1 y1 x2 y2} {
+    global metals cuts
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [lindex $metals [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        set inset [expr {$level == 5 ? 0.45 : 0.06}]
+        rect [lindex $cuts [expr {$level - 1}]] [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
+            [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc ptap_ring {x1 y1 x2 y2 width} {
+    foreach {a b c d} [list \
+            [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] $y1 \
+            [expr {$x1 - $width}] $y2 [expr {$x2 + $width}] [expr {$y2 + $width}] \
+            [expr {$x1 - $width}] $y1 $x1 $y2 \
+            $x2 $y1 [expr {$x2 + $width}] $y2] {
+        rect ptap $a $b $c $d
+        rect m1 $a $b $c $d
+        rect ptapc [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+    }
+}
+
+proc device {name generator parameters} {
+    load $name
+    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
+}
+
+# Magic writes rppd without EXTBlock (111/0), so a read-only GDS cell that
+# holds only that layer is placed over each resistor.
+proc gds_record {channel type payload} {
+    puts -nonewline $channel [binary format SS [expr {4 + [string length $payload]}] $type]
+    puts -nonewline $channel $payload
+}
+
+proc gds_string {text} {
+    if {[string length $text] % 2} {append text "\0"}
+    return $text
+}
+
+proc extblock_cell {name half_width half_length} {
+    global out_gds
+    set path [file dirname $out_gds]/$name.gds
+    set channel [open $path wb]
+    set date [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
+    gds_record $channel 0x0002 [binary format S 600]
+    gds_record $channel 0x0102 $date
+    gds_record $channel 0x0206 [gds_string $name]
+    gds_record $channel 0x0305 [binary format H32 3E4189374BC6A7EF3944B82FA09B5A51]
+    gds_record $channel 0x0502 $date
+    gds_record $channel 0x0606 [gds_string $name]
+    gds_record $channel 0x0800 ""
+    gds_record $channel 0x0D02 [binary format S 111]
+    gds_record $channel 0x0E02 [binary format S 0]
+    set x [expr {round($half_width * 1000)}]
+    set y [expr {round($half_length * 1000)}]
+    gds_record $channel 0x1003 [binary format I* [list -$x -$y $x -$y $x $y -$x $y -$x -$y]]
+    gds_record $channel 0x1100 ""
+    gds_record $channel 0x0700 ""
+    gds_record $channel 0x0400 ""
+    close $channel
+    gds read $path
+}
+
+# EXTBlock reaches 0.2 um past the body and 0.18 um past the poly heads
+proc resistor {name width length} {
+    device $name rppd [list w $width l $length bar 0]
+    extblock_cell ${name}_extblock [expr {$width / 2.0 + 0.2}] [expr {$length / 2.0 + 0.61}]
+}
+
+proc place {name x y} {
+    load brolix_gm
+    box 0 0 0 0
+    getcell $name child 0 0 parent ${x}um ${y}um
+}
+
+proc label_port {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+file mkdir [file dirname $out_gds]
+gds readonly true
+gds read $kit_gds
+
+device brolix_gm_m1 sg13_lv_nmos {w 5    l 0.13 nf 8  guard 1 topc 1 botc 1 conn_gates 1}
+device brolix_gm_mr sg13_lv_nmos {w 1.75 l 0.13 nf 1  guard 1 topc 1 botc 1}
+device brolix_gm_m2 sg13_lv_nmos {w 5    l 0.13 nf 36 guard 1 topc 1 botc 1 conn_gates 1}
+
+resistor brolix_gm_rcas 0.5 4
+resistor brolix_gm_rg   0.5 19
+resistor brolix_gm_rb   2   2.2
+resistor brolix_gm_rc   2   5
+
+foreach {name side} {ccas 36 cvg 36 cgs 16.3 cb 20 cd 10 cc 30 cvb 52 cm1 10 ct1 2.6} {
+    device brolix_gm_$name cap_cmim [list w $side l $side]
+}
+
+# M1 in two halves of eight fingers with the replica MR between them
+place brolix_gm_m1  -6  0
+place brolix_gm_m1   6  0
+place brolix_gm_mr   0 -1
+place brolix_gm_m2   0 12
+
+# QR (two left) beside T1, all in the same orientation
+set npn_x {-18 -10.8 -3.6 3.6 10.8 18}
+foreach x $npn_x {
+    place npn13G2 $x -16
+}
+
+foreach {name x y} {
+    rcas -13  20
+    rg   -18   3
+    rb   -27 -25.5
+    rc    27 -14
+} {
+    place brolix_gm_$name $x $y
+    place brolix_gm_${name}_extblock $x $y
+}
+
+# caps with the bottom plate on s share one Metal5 sheet, as do those on x
+foreach {name x y} {
+    cgs  -42.75  -1.25
+    cd   -39.6  -15.7
+    cvg  -52.6   26.2
+    cvb  -60.6  -48.0
+    cm1   37.9    2.9
+    cc    49.6   24.4
+    cb    44.6  -19.4
+    ct1   27    -26
+    ccas   0     46
+} {
+    place brolix_gm_$name $x $y
+}
+
+load brolix_gm
+ptap_ring -22.0 -23.5 22.5 -9.5 0.8
+
+# ------------------------------------------------------------------------------
+# MOS branch
+# ------------------------------------------------------------------------------
+
+# M1 drains to x, sources to s
+foreach cx {-6 6} {
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {$cx - 2.04 + 0.51 * $k}]
+        if {$k % 2 == 0} {
+            rect via2 [expr {$x - 0.1}] 0.8 [expr {$x + 0.1}] 2.2
+        } else {
+            rect via2 [expr {$x - 0.1}] -2.0 [expr {$x + 0.1}] -0.6
+        }
+    }
+    rect m3 [expr {$cx - 2.3}] 0.6 [expr {$cx + 2.3}] 11.4
+    rect m2 [expr {$cx - 2.04}] -4.6 [expr {$cx + 2.04}] -2.575
+}
+
+# MR source to s, drain tied to its gate
+rect via2 0.155 -1.6 0.355 -0.4
+rect m1 -0.385 -0.3 -0.125 0.2
+rect m2 -0.1 -0.05 0.1 5.8
+rect m2 -0.3 -2.24 0.3 -1.95
+stack 2 4 -0.4 5.0 0.4 5.8
+
+# M2 sources to x, drains to out
+for {set k 0} {$k <= 36} {incr k} {
+    set x [expr {-9.18 + 0.51 * $k}]
+    if {$k % 2 == 0} {
+        rect via2 [expr {$x - 0.1}] 12.5 [expr {$x + 0.1}] 13.9
+    } else {
+        rect via2 [expr {$x - 0.1}] 9.9 [expr {$x + 0.1}] 11.3
+    }
+}
+rect m3 -9.4  9.8 9.4 11.4
+rect m3 -9.4 12.3 9.4 14.3
+
+# s and x strips
+rect m3 -14  -3.0  8.3  -0.4
+rect m3 -14 -17  -12   -0.4
+rect m3 3.7  2.5 34.2   5.5
+
+# g bar
+rect m2 -31.3 -6.95 41 -4.5
+
+# vcas from the cascode gate bar to RCAS
+rect m2 -9.18 14.575 9.18 15.0
+rect m2 -0.5 14.575 0.5 26.7
+rect m2 -13.18 17.4 0.5 17.9
+
+# ------------------------------------------------------------------------------
+# Bipolar branch
+# ------------------------------------------------------------------------------
+
+foreach x $npn_x {
+    rect via2 [expr {$x - 0.6}] -16.6 [expr {$x + 0.6}] -15.4
+    rect m1 [expr {$x - 0.9}] -14.99 [expr {$x + 0.9}] -10.5
+    rect m1 [expr {$x - 0.9}] -21.5 [expr {$x + 0.9}] -17.02
+}
+
+# QR emitters to s, collector and base to i_base
+rect m3 -34 -17 -10.1 -15
+rect m1 -21.6 -11.5 -9.9 -10.5
+rect m1 -21.6 -21.5 -9.9 -20.5
+rect m1 -21.6 -21.5 -20.8 -10.5
+stack 1 2 -21.6 -21.5 -20.8 -20.5
+rect m2 -21.6 -29.5 -20.8 -20.5
+rect m2 -31.3 -29.5 -20.8 -28.5
+
+# T1 emitters to e, collectors to c1, bases to b
+rect m3 -4.3 -17 18.7 -15
+rect m1 -4.5 -11.5 19.5 -10.5
+rect m1 -5.5 -21.5 19.5 -20.5
+rect m3 -31.3 -22 34.2 -20
+foreach x {-5.0 2.0 9.0 18.9} {
+    stack 1 3 [expr {$x - 0.5}] -21.5 [expr {$x + 0.5}] -20.5
+}
+stack 1 2 18.6 -11.5 19.5 -10.5
+rect m2 18.6 -11.6 30.6 -10.4
+
+# RB between b and i_base
+rect m2 -27.93 -24.16 -26.07 -20.2
+stack 2 3 -27.6 -21.8 -26.4 -20.2
+rect m2 -27.93 -28.5 -26.07 -26.84
+
+# RC from c1 to vdd
+rect m2 26.07 -19.5 27.93 -16.74
+stack 2 4 26.4 -19.5 27.6 -18.5
+
+# ------------------------------------------------------------------------------
+# Capacitor plates
+# ------------------------------------------------------------------------------
+
+# s sheet to the QR emitter strip, with the plates kept 0.1 um apart for TM1.b
+rect m5 -34.6 -74.6 -34.0 44.8
+rect m5 -51.5   7.4 -34.0   7.7
+rect m5 -45.2 -10.2 -34.0  -9.9
+rect m5 -45.2 -21.5 -34.0 -21.2
+rect m5 -34.5 -17 -31.5 -15
+stack 3 5 -33.6 -16.8 -31.8 -15.2
+
+# CGS top to g
+rect m6 -36 -6.8 -28.5 -3.8
+stack 2 6 -31.5 -6.6 -28.8 -4.0
+
+# CD top to b
+rect m6 -38 -20.4 -28.5 -18.4
+stack 3 6 -31.5 -20.3 -29.0 -18.5
+
+# CVB top to i_base
+rect m6 -36 -30.0 -28.5 -27.5
+stack 2 6 -31.3 -29.9 -29.0 -27.6
+
+# CVG top to i_gate, RG and MR
+rect m6 -36 13.5 -27.5 17.0
+stack 4 6 -31.0 13.8 -28.0 16.7
+rect m4 -31.0 14.3 -17.5 16.2
+rect m2 -18.18 12.74 -17.82 15.6
+stack 2 4 -18.4 14.6 -17.6 15.6
+rect m4 -19.0 5.0 -17.5 16.2
+rect m4 -19.0 5.0 0.4 5.8
+
+# RG bottom pad on the g bar
+rect m2 -18.18 -6.95 -17.82 -6.5
+
+# x sheet from the x strip
+rect m5 33.4 8.2 43.4 8.9
+rect m5 31.5 2.5 34.2 5.5
+stack 3 5 31.8 2.7 33.8 5.3
+
+# CM1 and CB tops to g
+rect m6 37 -9.7 40.5 1
+stack 2 6 37.2 -5.6 40.3 -3.3
+rect m2 37.2 -5.6 40.3 -3.3
+
+# CC top to c1, down to RC and CT1
+rect m6 44.5 -7.6 48.0 10
+stack 4 6 44.7 -7.6 47.8 -5.0
+rect m4 29.0 -8.0 47.8 -6.6
+rect m4 29.0 -25.8 30.6 -6.6
+stack 2 4 29.0 -11.6 30.6 -10.4
+
+# CT1 bottom on c1, top on the b tab of CB
+rect m5 28.5 -25.8 30.8 -24.2
+stack 4 5 29.0 -25.8 30.6 -24.2
+rect m6 27 -26.9 33.1 -25.1
+rect m5 31.8 -27.5 34.2 -19.5
+rect via5 31.9 -26.4 32.7 -25.6
+stack 3 5 32.2 -21.9 33.8 -20.1
+
+# CCAS top to vcas, bottom to the cascode guard ring
+rect m6 -2 24.2 2 29
+stack 2 6 -1.4 24.6 1.4 26.9
+rect m5 12 25.6 15 27.6
+stack 1 5 12.3 25.8 14.7 27.2
+rect m1 12.5 15.9 14.5 27.2
+rect m1 5 15.9 14.5 17
+rect m1 5 15.05 6 17
+
+# vdd from RC across to RCAS
+rect m4 23 -19.5 24.5 24
+rect m4 23 -19.5 27.6 -18.5
+rect m4 -13.5 22 24.5 24
+rect m2 -13.18 22.24 -12.82 23.8
+stack 2 4 -13.4 22.9 -12.6 23.9
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+label_port g      m2  -20    -5.7
+label_port s      m3  -20   -16
+label_port e      m3   10   -16
+label_port out    m3    0    13.3
+label_port i_gate m4  -10     5.4
+label_port i_base m2  -24   -29
+label_port vdd    m4   23.75  10
+label_port vss    m1   13.5   20
+
+gds write $out_gds
+quit -noprompt
