@@ -67,7 +67,7 @@ trim-sweep: layout
 
 crossings: layout
 	signoff sim scripts/crossings.toml ac noise stability iip3 startup cubic gm_row bias_row \
-		--samples 0 -j 6 --out build/crossings
+		--samples 0 -j 8 --out build/crossings
 
 plots: layout
 	@for cell in $(DRAWN); do \

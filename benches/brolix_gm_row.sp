@@ -11,9 +11,9 @@ brolix_gm transconductance at 2.44 GHz
 * ------------------------------------------------------------------------------
 
 Vdd    vdd     0       {vdd}
-* bias currents of the bias block at tt and code 100
-Igate  vdd     i_gate  143u
-Ibase  vdd     i_base  72u
+* bias currents near those of the bias block at tt and code 100
+Igate  vdd     i_gate  150u
+Ibase  vdd     i_base  75u
 
 * the gate keeps the DC that RG gives it
 Vsrc   src     0       dc 0 ac 1
@@ -24,6 +24,10 @@ Vout   vdd     out     0
 Ve     e       0       0
 
 Xdut   g  0  e  out  i_gate  i_base  vdd  0  brolix_gm
+
+* The ideal bias sources let the operating point settle with both diodes off
+* at ss_cold, so the diode nodes are seeded.
+.nodeset v(i_gate)=0.75 v(i_base)=0.85
 
 * ------------------------------------------------------------------------------
 * Figure

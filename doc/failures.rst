@@ -169,3 +169,30 @@ still starts at ss_hot and ff_hot within the 1 us ramp, and at tt on the 20 us
 ramp, from leakage alone. At ss_cold and ff_cold it stays at zero, so the
 fault is caught there. The hold device cannot keep a core with this much loop
 gain at leakage currents off, so at 85 C the leg is not exercised.
+
+On a 1 ms supply ramp, run once outside CI with the startup bench's ramp set
+to 1000 us, the core reaches 24.6 uA at ff_hot and 13.4 uA at ss_cold, and
+the start-up leg carries under 1% of the core current at the end.
+
+12. The held trim code across corners
+-------------------------------------
+
+The five-corner trim sweep on the extracted core (doc/trim_sweep.rst) puts the
+best code at 001 at both cold corners and at 101 to 111 at the hot ones. The
+base current follows the weak-inversion core, about PTAT over R, so T1's
+current at code 100 moves 1.7 times from ss_cold to ff_hot, while the current
+that cancels M1's cubic rises with phi_t cubed and with M1's cubic, about 3.6
+times over the temperature range. The held code stays within 2.43 dB of each
+corner's best and the iip3 row holds by more than 9 dB everywhere, but the
+cancellation itself is not held. A steeper law for i_base (a PTAT term over a
+resistor with a negative temperature coefficient, or a term that follows M1's
+overdrive) is the next step, and bias_ratio_r6 stays in the pending list.
+
+13. Block bench settling with its diodes off
+--------------------------------------------
+
+The gm_row bench of the drawn transconductor read 0.004 mS at ss_cold with
+143 uA into i_gate, where 150 uA gave 41 mS. Its ideal bias sources let the
+operating point settle with MR and QR off and the nodes pushed far above the
+supply. The bench now seeds both diode nodes with .nodeset, and 143 uA gives
+40.8 mS at ss_cold.

@@ -19,17 +19,20 @@ same current. A 3-bit static trim sets the bias current of T1.
                         -> trim2..0 DAC, i_base into reference QR (on s) -[Rb]- b
 ```
 
-Each block is one hand-written SPICE subcircuit in `circuit/`.
+Each block is one hand-written SPICE subcircuit in `circuit/`. The
+transconductor and the bias generator are also drawn, each by one Magic Tcl
+script in `layout/` from the kit's device generators, and are simulated after
+extraction. The coils, the tank, the match and the load stay schematic.
 
-| Block | File | Ports |
-|---|---|---|
-| MBDS transconductor and cascode | brolix_gm.spice | g s e out i_gate i_base vdd vss |
-| Bias generator and trim DAC | brolix_bias.spice | i_gate i_base trim2 trim1 trim0 vdd vss |
-| Emitter tank | brolix_tank.spice | e s vss |
-| Input match | brolix_match.spice | rf_in g s vss |
-| Tuned load | brolix_load.spice | out vdd vss |
-| Coil model, Q of 10 at 2.44 GHz | coil.spice | a b |
-| Top cell | brolix.spice | rf_in rf_out trim2 trim1 trim0 vdd vss |
+| Block | File | Ports | Drawn |
+|---|---|---|---|
+| MBDS transconductor and cascode | brolix_gm.spice | g s e out i_gate i_base vdd vss | layout/brolix_gm.tcl |
+| Bias generator and trim DAC | brolix_bias.spice | i_gate i_base trim2 trim1 trim0 vdd vss | layout/brolix_bias.tcl |
+| Emitter tank | brolix_tank.spice | e s vss | no |
+| Input match | brolix_match.spice | rf_in g s vss | no |
+| Tuned load and supply decoupling | brolix_load.spice | out vdd vss | no |
+| Coil model, Q of 10 at 2.44 GHz | coil.spice | a b | no |
+| Top cell | brolix.spice | rf_in rf_out trim2 trim1 trim0 vdd vss | no |
 
 The pins of the IP are listed below.
 
