@@ -45,47 +45,66 @@ The pins of the IP are listed below.
 
 ## Results
 
-The figures below come from `signoff run signoff/brolix.toml` on the
-schematic netlists (no block is drawn yet), at the five corners of the
-specification, 2026-12-24. The worst corner is named where a row misses.
+The figures below come from two runs on 2026-12-24 at the five corners of
+the specification, each with vdd fed through a 1 nH, 0.2 ohm bond wire. The
+extracted column is `signoff run signoff/brolix.toml` in CI, with the drawn
+transconductor and bias generator extracted (capacitance only) and the coils,
+tank, match and load as schematics. The schematic column is
+`signoff sim signoff/brolix.toml ... --schematic --samples 0`, every block as
+its schematic. Each cell gives the figure at tt and the worst corner.
 
-| Row | Limit | tt | Worst | Status |
+| Row | Limit | Schematic, tt / worst | Extracted, tt / worst | Status |
 |---|---|---|---|---|
-| Gain, 2.40 to 2.48 GHz | at least 14 dB | 15.0 dB | 11.7 dB (ss_hot) | open |
-| Noise figure | at most 4.5 dB | 3.68 dB | 5.10 dB (ss_hot) | open |
-| S11 | at most -8 dB | -27.3 dB | -16.5 dB (ff_cold) | met |
-| IIP3, -25 dBm tones | at least -4 dBm | 11.5 dBm | 2.8 dBm (ff_cold) | met |
-| IIP3 over bipolar off | at least 6 dB | 9.7 dB | | met |
-| Rollett K, 0.1 to 10 GHz | above 1 | 9.8 | 1.18 (ff_cold) | met |
-| Delta, 0.1 to 10 GHz | below 1 | 0.990 | 0.994 (ff_cold) | met |
-| Transient gain after power-up | at least 14 dB | 15.0 dB | 11.3 dB (ss_hot) | met at tt, open at the slow corners |
-| Start-up time | at most 5 us | 0.07 us | 0.53 us (ss_cold) | met |
-| Bias core current after start-up | at least 5 uA | 20.1 uA | 13.4 uA (ss_cold) | met |
-| Supply power | at most 10 mW | 7.90 mW | | met |
-| Model agreement | at most 1.5 dB | | | open, no model yet |
-| IIP3 stretch (tt) | at least 5 dBm | 11.5 dBm | | met on the schematic |
-| IIP3 spread, 10 mismatch samples | reported | 1.30 dB sigma | | reported |
+| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.39 / 14.93 dB (ff_cold) | 17.62 / 15.02 dB (ss_cold) | met |
+| Noise figure | at most 4.5 dB | 3.33 / 4.21 dB (ss_hot) | 3.35 / 4.27 dB (ss_hot) | met |
+| S11 | at most -8 dB | -16.4 / -13.1 dB (ss_cold) | -14.7 / -12.1 dB (ss_cold) | met |
+| IIP3, -25 dBm tones, code 100 | at least -4 dBm | 8.67 / 4.13 dBm (ff_cold) | 7.03 / 5.44 dBm (ff_hot) | met |
+| IIP3 over bipolar off (tt) | at least 6 dB | 5.15 dB | 3.29 dB | open |
+| Rollett K, 0.1 to 10 GHz | above 1 | 3.23 / 3.08 (ff_hot) | 2.02 / 1.64 (ff_hot) | met |
+| Delta, 0.1 to 10 GHz | below 1 | 0.912 / 0.912 | 0.912 / 0.912 | met |
+| Transient gain after power-up | at least 14 dB | 17.91 / 15.43 dB (ss_cold) | 17.82 / 14.69 dB (ss_hot) | met |
+| Start-up time | at most 5 us | 0.08 / 0.42 us (ss_hot) | 0.15 / 0.90 us (ss_hot) | met |
+| Bias core current after start-up | at least 5 uA | 19.1 / 13.4 uA (ss_cold) | 19.1 / 13.4 uA (ss_cold) | met |
+| Supply power (tt) | at most 10 mW | 8.86 mW | 8.86 mW | met |
+| Model agreement (tt) | at most 1.5 dB | | | open, no model yet |
+| IIP3 stretch (tt) | at least 5 dBm | 8.67 dBm | 7.03 dBm | met |
+| IIP3 spread, 10 mismatch samples (tt) | reported | | 0.33 dB sigma | reported |
+
+The project's own rows hold at every corner on the extracted core: mu above 1
+from 0.1 to 20 GHz (at least 1.031, ff_cold), T1's highest Vce during the
+two-tone at most 1.25 V (ff_cold, against 1.5 V), IIP3 of at least 6.49 dBm
+and gain of at least 17.47 dB in every one of 10 mismatch samples at tt, M1's
+cubic negative (-20.3 mA/V3 at ff_cold), M1's two-tone swing at most 39% of
+its bias, and the emitter tank's gm times impedance at most 0.038. The drawn
+blocks pass DRC and LVS in their own configurations (`signoff/brolix_gm.toml`
+and `signoff/brolix_bias.toml`, SIGNOFF PASS), and the own LU.b and
+wide-metal spacing check (`layout/rule_check.py`) passes on both.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
-`make test` prints. The documents under `doc/` hold the trim sweep at tt, the
-design review of the plan and the design failures.
+`make test` prints. The documents under `doc/` hold the trim sweep at five
+corners, the crossed corners, the design reviews, the design failures and a
+picture of each drawn block.
 
 ## Use
 
 Two commands cover the work.
 
 - `make` runs every bench at tt, without mismatch, and prints its figures.
-- `make test` runs what CI runs: the tests of the measurement code, then
-  `signoff run` on every configuration in `signoff/`, then prints the pending
-  list.
+- `make test` runs what CI runs: the tests of the measurement code and of the
+  rule check, the layouts (`make layout`, GDS into `build/layout/`), the own
+  rule check on them (`make rules`), then `signoff run` on every configuration
+  in `signoff/`, then prints the pending list.
 
-`make trim-sweep` reruns the two-tone sweep over the eight trim codes and
-rewrites its record.
+Longer records are make targets outside CI. `make trim-sweep` reruns the
+two-tone sweep over the eight trim codes at the five corners and rewrites
+doc/trim_sweep.rst, `make crossings` runs the shortest benches at the crossed
+corners of doc/crossings.rst, and `make plots` redraws the layout pictures in
+doc/ with KLayout (scripts/layout_png.py).
 
 ## Tools
 
 The project needs ngspice (45, with the OSDI models of the kit), tclsh 8.6,
-GNU make, patch, the IHP SG13G2 kit under `PDK_ROOT`, and the sign-off tool
-`signoff`. `.ci/run` installs the Debian packages. `signoff` judges the
+GNU make, patch, Magic, KLayout with its Python module (`PYTHON_EXE`), the
+IHP SG13G2 kit under `PDK_ROOT`, and the sign-off tool `signoff`. `.ci/run` installs the Debian packages. `signoff` judges the
 design. Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means
 that every failing item stands in `signoff/pending`.
