@@ -33,41 +33,7 @@ proc via {layer x y} {
 # EXTBlock cells for the rppd bodies
 # ------------------------------------------------------------------------------
 
-# Magic writes rppd without EXTBlock (111/0), so each resistor gets a read-only
-# GDS cell that carries only that layer.
-
-proc gds_record {chan type payload} {
-    puts -nonewline $chan [binary format SS [expr {4 + [string length $payload]}] $type]
-    puts -nonewline $chan $payload
-}
-
-proc gds_string {text} {
-    if {[string length $text] % 2} {append text "\0"}
-    return $text
-}
-
-proc write_block_gds {path cell x1 y1 x2 y2} {
-    set chan [open $path wb]
-    set date [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
-    gds_record $chan 0x0002 [binary format S 600]
-    gds_record $chan 0x0102 $date
-    gds_record $chan 0x0206 [gds_string $cell]
-    gds_record $chan 0x0305 [binary format H32 3E4189374BC6A7EF3944B82FA09B5A51]
-    gds_record $chan 0x0502 $date
-    gds_record $chan 0x0606 [gds_string $cell]
-    gds_record $chan 0x0800 ""
-    gds_record $chan 0x0D02 [binary format S 111]
-    gds_record $chan 0x0E02 [binary format S 0]
-    set points {}
-    foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
-        lappend points [expr {round($x * 1000)}] [expr {round($y * 1000)}]
-    }
-    gds_record $chan 0x1003 [binary format I* $points]
-    gds_record $chan 0x1100 ""
-    gds_record $chan 0x0700 ""
-    gds_record $chan 0x0400 ""
-    close $chan
-}
+source layout/extblock.tcl
 
 # ------------------------------------------------------------------------------
 # Device cells
@@ -358,7 +324,7 @@ foreach row $rows {
         if {[string match brolix_bias_r_* $cell]} {
             lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
             set block ${cell}_extblock_$instance
-            write_block_gds $out_dir/$block.gds $block [expr {$bx1 - 0.18}] [expr {$by1 - 0.18}] [expr {$bx2 + 0.18}] [expr {$by2 + 0.18}]
+            extblock_gds $out_dir/$block.gds $block [expr {$bx1 - 0.18}] [expr {$by1 - 0.18}] [expr {$bx2 + 0.18}] [expr {$by2 + 0.18}]
             gds read $out_dir/$block.gds
             load $top
             box values [snap $origin]um [snap $origin_y]um [snap $origin]um [snap $origin_y]um

@@ -49,37 +49,12 @@ proc device {name generator parameters} {
 
 # Magic writes rppd without EXTBlock (111/0), so a read-only GDS cell that
 # holds only that layer is placed over each resistor.
-proc gds_record {channel type payload} {
-    puts -nonewline $channel [binary format SS [expr {4 + [string length $payload]}] $type]
-    puts -nonewline $channel $payload
-}
-
-proc gds_string {text} {
-    if {[string length $text] % 2} {append text "\0"}
-    return $text
-}
+source layout/extblock.tcl
 
 proc extblock_cell {name half_width half_length} {
     global out_gds
     set path [file dirname $out_gds]/$name.gds
-    set channel [open $path wb]
-    set date [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
-    gds_record $channel 0x0002 [binary format S 600]
-    gds_record $channel 0x0102 $date
-    gds_record $channel 0x0206 [gds_string $name]
-    gds_record $channel 0x0305 [binary format H32 3E4189374BC6A7EF3944B82FA09B5A51]
-    gds_record $channel 0x0502 $date
-    gds_record $channel 0x0606 [gds_string $name]
-    gds_record $channel 0x0800 ""
-    gds_record $channel 0x0D02 [binary format S 111]
-    gds_record $channel 0x0E02 [binary format S 0]
-    set x [expr {round($half_width * 1000)}]
-    set y [expr {round($half_length * 1000)}]
-    gds_record $channel 0x1003 [binary format I* [list -$x -$y $x -$y $x $y -$x $y -$x -$y]]
-    gds_record $channel 0x1100 ""
-    gds_record $channel 0x0700 ""
-    gds_record $channel 0x0400 ""
-    close $channel
+    extblock_gds $path $name -$half_width -$half_length $half_width $half_length
     gds read $path
 }
 

@@ -118,34 +118,29 @@ puts $out "estimate from the drop on Rc in the same run. The held code is"
 puts $out "[format %03b $held]."
 puts $out ""
 
-set rule "=====  [join [lrepeat [llength $corners] ========] {  }]"
+# one table of a figure, codes down and corners across
+proc code_table {out results codes corners caption name} {
+    set rule "=====  [join [lrepeat [llength $corners] ========] {  }]"
+    puts $out ".. table:: $caption"
+    puts $out ""
+    puts $out "   $rule"
+    puts $out [string trimright "   Code   [join [lmap corner $corners {format %-8s $corner}] {  }]"]
+    puts $out "   $rule"
+    foreach code $codes {
+        set cells [lmap corner $corners {format %-8s [cell [figure $results $corner $code $name]]}]
+        puts $out [string trimright "   [format %-5s [format %03b $code]]  [join $cells {  }]"]
+    }
+    puts $out "   $rule"
+    puts $out ""
+}
+
 puts $out "The IIP3 at each code and corner is given below in dBm."
 puts $out ""
-puts $out ".. table:: IIP3 against trim code (extracted core, dBm)"
-puts $out ""
-puts $out "   $rule"
-puts $out [string trimright "   Code   [join [lmap corner $corners {format %-8s $corner}] {  }]"]
-puts $out "   $rule"
-foreach code $codes {
-    set cells [lmap corner $corners {format %-8s [cell [figure $results $corner $code iip3_dbm]]}]
-    puts $out [string trimright "   [format %-5s [format %03b $code]]  [join $cells {  }]"]
-}
-puts $out "   $rule"
-puts $out ""
+code_table $out $results $codes $corners "IIP3 against trim code (extracted core, dBm)" iip3_dbm
 
 puts $out "The T1 collector current at each code and corner is given below in uA."
 puts $out ""
-puts $out ".. table:: T1 current against trim code (extracted core, uA)"
-puts $out ""
-puts $out "   $rule"
-puts $out [string trimright "   Code   [join [lmap corner $corners {format %-8s $corner}] {  }]"]
-puts $out "   $rule"
-foreach code $codes {
-    set cells [lmap corner $corners {format %-8s [cell [figure $results $corner $code t1_ic_ua]]}]
-    puts $out [string trimright "   [format %-5s [format %03b $code]]  [join $cells {  }]"]
-}
-puts $out "   $rule"
-puts $out ""
+code_table $out $results $codes $corners "T1 current against trim code (extracted core, uA)" t1_ic_ua
 
 puts $out "Each corner's best code among 001 to 111 and the shortfall of the held"
 puts $out "code against it are given below."
