@@ -56,7 +56,7 @@ XMHOLD  bias_n      start_gate  vss          vss  sg13_lv_nmos w=0.15u l=2u    n
 * not exercised there.
 
 * ------------------------------------------------------------------------------
-* Gate mirror, 150 uA
+* Gate mirror, 143 uA at tt
 * ------------------------------------------------------------------------------
 
 * 30 DAC units in 90 fingers
