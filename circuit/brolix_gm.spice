@@ -42,6 +42,9 @@ XT1    c1      b       e     vss  npn13G2 Nx=4
 
 * 650 ohm, drop under 0.2 V at the rectified mean current at ss_cold
 XRC    vdd     c1      vss   rppd      w=2u    l=5u    b=0
+
+* 1.35 pF, about 48 ohm at 2.44 GHz. In the two-tone grid at tt it gave 0.2 dB
+* more IIP3 than 3 pF and 1 dB more than 0.6 pF.
 XCC    c1      x             cap_cmim  w=30u   l=30u
 
 * bipolar reference at 1:2, emitter on s like T1

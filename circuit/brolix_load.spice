@@ -5,8 +5,8 @@
 .subckt brolix_load out vdd vss
 
 * Lout with Q = 10 gives 184 ohm, Rl (1.1 kohm) brings it to about 158 ohm.
-* Rl trades 1.3 dB of gain for a smaller two-tone swing at out, which limits
-* the IIP3 of the cancelled core.
+* Rl trades some gain for a smaller two-tone swing at out, which limits the
+* IIP3 of the cancelled core.
 XLOUT  vdd  out  coil       l=1.2n
 XRL    vdd  out  vss  rppd  w=1u  l=4u  b=0
 

@@ -130,8 +130,10 @@ its current density at ff_cold near the 45 uA/um where its cubic changes sign
 (m1_cubic -10 mA/V3), so 80 um was kept. Rl went from 351 ohm to 1.1 kohm and
 Ct was re-centred between the cap_cmim corners, because the higher load Q made
 the tank sensitive to the MIM corner (46 um gave 11.7 dB at ss and 20.1 dB at
-ff). On the extracted core the gain is at least 15.0 dB and NF at most 4.27 dB
-(signoff sim, five corners). The NF margin is 0.23 dB, under the 0.5 dB that
+ff). Extraction with CM1 at 150 fF first cost 0.9 dB of gain at ss_cold (14.33 dB),
+because the extracted capacitance at out detuned the tank further at the wcs
+MIM corner, so Ct went from 45 to 44.5 um. On the extracted core the gain is
+then at least 15.0 dB and NF at most 4.27 dB (signoff sim, five corners). The NF margin is 0.23 dB, under the 0.5 dB that
 was aimed for, and Rb is its largest single contributor after M1.
 
 10. IIP3 over the bipolar-off core, lost
