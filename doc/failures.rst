@@ -190,6 +190,46 @@ cancellation itself is not held. A steeper law for i_base (a PTAT term over a
 resistor with a negative temperature coefficient, or a term that follows M1's
 overdrive) is the next step, and bias_ratio_r6 stays in the pending list.
 
+The current that each corner needs was then measured directly. An ideal
+source replaced the DAC output in a copy of the amplifier, and the iip3 bench
+was run on the extracted core at 15 base currents at each corner (signoff sim
+iip3, --at). The best IIP3 and the T1 current that gives it are shown below.
+
+.. table:: Needed and delivered T1 current (extracted core)
+
+   ========  ==========  ==========  ==============  ========
+   Corner    Best dBm    Needed uA   Code 100 uA     Ratio
+   ========  ==========  ==========  ==============  ========
+   tt        7.93        214         172             0.80
+   ss_cold   10.7        60          129             2.15
+   ss_hot    7.11        263 to 299  184             0.65
+   ff_cold   9.9         48          158             3.3
+   ff_hot    5.38        254         218             0.86
+   ========  ==========  ==========  ==============  ========
+
+The needed current rises about 4.4 times from -40 to 85 C, and it is lower at
+ff than at ss. The curves are flat within 0.3 dB above about 180 uA at the
+hot corners and at tt, and steep below 100 uA at the cold ones.
+
+- Attempt 1, an exponential base mirror. A pair of npn13G2 (eight emitters
+  against one) took a fixed 5 uA, and 80 uA of PTAT current through a
+  1.5 kohm rsil raised the emitter of the diode side by about 5 phi_t at tt.
+  The rsil temperature coefficient makes the offset over phi_t rise with
+  temperature, so the mirror gain follows exp(4.8 (1 + 0.0029 dT)). The DAC
+  units mirrored the output diode. In a mixed run (transconductor extracted,
+  bias schematic, codes 001, 010, 100 and 110), code 100 gave 7.27 dBm at tt
+  (the best), 10.05 at ss_cold (best 10.89), 6.85 at ss_hot (best 6.86), 7.64
+  at ff_cold (best 9.88 at 001) and 4.29 at ff_hot (best 5.06 at 001), where
+  T1 carried 556 uA with a lowest Vcb of 0.10 V. A variant with the DAC
+  feeding the diode side gave 6.15 against 9.39 dBm at ff_cold. The ff
+  corners got 1.8 times the ss current at -40 C where they need 0.8 times,
+  because the PTAT current into the rsil rises 1.46 times from ss to ff while
+  the rsil falls only to 0.75 times. Not kept.
+
+A law that holds the ratio needs a term that falls with the MOS corner, such
+as M1's overdrive, as well as the steep temperature term. bias_ratio_r6 stays
+in the pending list.
+
 13. Block bench settling with its diodes off
 --------------------------------------------
 
