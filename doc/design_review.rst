@@ -97,7 +97,7 @@ case, its severity, the fix and what covers it now.
                                                                    the value the extracted core needs.             extracted core (item 8)
    F3    Gain, NF and function missed at the slow        high      Weak-inversion constant-gm core, M2 180 um,     gain, nf, function at every corner
          corners (11.7 dB, 5.10 dB)                                M1 80 um, Rl 1.1 kohm, Ct re-centred.           (item 9)
-   F4    The held code was not shown to hold the         medium    Trim sweep at five corners (make trim-sweep).   doc/trim_sweep.rst; pending row
+   F4    The held code was not shown to hold the         medium    Trim sweep at five corners (make trim-sweep).   Trim sweep; pending row 
          cancellation across corners                               The held code misses at the cold and hot        bias_ratio_r6
                                                                    corners, so the i_base law stays open.
    ====  ==============================================  ========  ==============================================  ==========================================
@@ -119,7 +119,7 @@ after the change had been simulated, not before. Its cases are below.
    N1    IIP3 over the bipolar-off core is 5.0 dB at     high      Open. Three attempts are recorded (design       iip3_over_bipolar_off, pending with its
          tt on the schematic (8.68 against 3.66 dBm),              failures, item 10). The extracted core gives    best figure
          under the 6 dB row                                        3.29 dB after the stability fix.
-   N2    The held code loses the cancellation away from  medium    Open. T1's current moves 1.6 times from -40 to  doc/trim_sweep.rst; pending row
+   N2    The held code loses the cancellation away from  medium    Open. T1's current moves 1.6 times from -40 to  Trim sweep; pending row 
          tt. At ff_cold code 100 gives 4.14 dBm against            85 C where about 3.6 times is needed. The       bias_ratio_r6
          4.61 dBm with the bipolar branch off                      iip3 row still holds by over 9 dB at every
                                                                    corner.

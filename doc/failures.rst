@@ -179,7 +179,7 @@ the start-up leg carries under 1% of the core current at the end.
 12. The held trim code across corners
 -------------------------------------
 
-The five-corner trim sweep on the extracted core (doc/trim_sweep.rst) puts the
+The five-corner trim sweep on the extracted core (Trim sweep) puts the
 best code at 001 at both cold corners and at 101 to 111 at the hot ones. The
 base current follows the weak-inversion core, about PTAT over R, so T1's
 current at code 100 moves 1.7 times from ss_cold to ff_hot, while the current
