@@ -9,7 +9,7 @@ DRAWN    := brolix_gm brolix_bias
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all typical test tests layout rules signoff pending trim-sweep crossings plots clean
+.PHONY: all typical test tests layout rules signoff pending trim-sweep crossings curves plots clean
 
 all: typical
 
@@ -68,6 +68,12 @@ trim-sweep: layout
 crossings: layout
 	signoff sim scripts/crossings.toml ac noise stability iip3 startup cubic gm_row bias_row \
 		--samples 0 -j 8 --out build/crossings
+
+# datasheet curves, drawn from the runs that the first line leaves
+curves: layout
+	signoff sim scripts/curves.toml gain sparam noise two_tone_small two_tone_large \
+		--samples 0 -j 3 --out build/curves
+	python3 scripts/plot_curves.py
 
 plots: layout
 	@for cell in $(DRAWN); do \

@@ -1,0 +1,44 @@
+brolix two-port S-parameters with a 50 ohm output port
+
+* ------------------------------------------------------------------------------
+* sparam.sp  S-parameters from 0.1 to 20 GHz for S21 and mu
+* ------------------------------------------------------------------------------
+
+.include ../../circuit/brolix.spice
+.include ../../benches/trim.spice
+
+* ------------------------------------------------------------------------------
+* Ports, supply and mixer load
+* ------------------------------------------------------------------------------
+
+* port 2 sits at vdd, where Lout holds rf_out, so it draws no bias current
+* supply through a bond wire
+Vdd    vsup    0      {vdd}
+Lbond  vsup    vbond  1n
+Rbond  vbond   vdd    0.2
+Vp1    rf_in   0      dc 0      ac 1  portnum 1  z0 50
+Vp2    rf_out  0      dc {vdd}  ac 0  portnum 2  z0 50
+Cmix   rf_out  0      200f
+
+Xdut   rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
+
+* ------------------------------------------------------------------------------
+* Sweep
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+sp lin 399 0.1e9 20e9
+set wr_singlescale
+set wr_vecnames
+wrdata sparam.txt S_1_1 S_2_1 S_1_2 S_2_2
+
+* Edwards-Sinsky mu, lowest over the sweep
+let s11_conj = real(S_1_1) - j(imag(S_1_1))
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let mu = (1 - mag(S_1_1)^2)/(mag(S_2_2 - delta*s11_conj) + mag(S_1_2*S_2_1))
+let mu_min = vecmin(real(mu))
+print mu_min
+.endc
+
+.end
