@@ -4,12 +4,13 @@
 
 CONFIG   := signoff/brolix.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := ac noise stability iip3 iip3_off function startup power cubic
+BENCHES  := ac noise stability iip3 iip3_off function startup power cubic model
 DRAWN    := brolix_gm brolix_bias
+MODEL    := build/model/brolix_mbds.osdi
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all typical test tests layout rules signoff pending trim-sweep crossings curves plots clean
+.PHONY: all typical test tests layout model rules signoff pending trim-sweep crossings curves plots clean
 
 all: typical
 
@@ -17,7 +18,7 @@ all: typical
 # Figures at typical
 # ------------------------------------------------------------------------------
 
-typical:
+typical: $(MODEL)
 	@for bench in $(BENCHES); do \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
 	done
@@ -26,7 +27,7 @@ typical:
 # What CI runs
 # ------------------------------------------------------------------------------
 
-test: tests layout rules signoff pending
+test: tests layout $(MODEL) rules signoff pending
 
 tests:
 	tclsh tests/run_tests.tcl
@@ -41,6 +42,16 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+
+model: $(MODEL)
+
+$(MODEL): model/brolix_mbds.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 rules: layout
 	@for cell in $(DRAWN); do \

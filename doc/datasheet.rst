@@ -1,0 +1,255 @@
+Brolix 2.4 GHz MBDS low-noise amplifier
+=======================================
+
+1. Description
+--------------
+
+Brolix is a 2.4 GHz low-noise amplifier IP on IHP SG13G2 for the receiver of
+a wireless microcontroller. It runs from 1.2 V, takes a 50 ohm input and
+drives the 200 fF input of the following mixer directly.
+
+The input stage is an inductively degenerated cascode whose transconductor
+is a MOS-BJT derivative-superposition (MBDS) pair. M1, an sg13_lv_nmos biased
+in moderate to strong inversion, carries the signal current and has a
+negative third-order coefficient. T1, an npn13G2, takes about 0.68 of the
+same gate-source voltage through a capacitive divider and adds the positive
+third-order current I_Q/(6 phi_t^3) of its exponential law. With I_Q set
+right, the two third-order currents cancel at x, so an in-band blocker
+produces far less intermodulation than in a plain cascode at the same current.
+A parallel LC tank in T1's emitter keeps T1's second-order current from
+mixing back into the third order, and the feedback capacitors CM1 (gate to
+drain) and CT1 (base to collector) align the phases of the two cubic
+currents. A 3-bit static trim sets I_Q.
+
+The block diagram is shown below.
+
+.. code-block:: text
+
+    rf_in -[Cdc]-[Lg]- g ---- M1 ---- x ---- M2 ---- rf_out -[Lout | Ct | Rl]- vdd
+                       |      |       |              |
+                       |      s -[Ls]- vss           mixer, 200 fF
+                       +-[Cb]- b -[Cd]- s
+                               |
+                               T1: collector c1 -[Cc]- x, Rc to vdd, emitter e -[LE | CE]- s
+
+    bias: constant-gm core -> i_gate into replica MR -[Rg]- g
+                           -> trim2..0 DAC, i_base into reference QR -[Rb]- b
+
+The amplifier has five blocks, each a hand-written SPICE subcircuit. The
+transconductor and the bias generator are also drawn by script from the
+kit's devices and are simulated after extraction.
+
+.. table:: Blocks
+
+   ================================  ==============  =================================
+   Block                             Subcircuit      View
+   ================================  ==============  =================================
+   MBDS transconductor and cascode   brolix_gm       SPICE, layout, extracted netlist
+   Bias generator and trim DAC       brolix_bias     SPICE, layout, extracted netlist
+   Emitter tank                      brolix_tank     SPICE
+   Input match                       brolix_match    SPICE
+   Tuned load and decoupling         brolix_load     SPICE
+   Top cell                          brolix          SPICE
+   ================================  ==============  =================================
+
+2. Pins and operating conditions
+--------------------------------
+
+The pins of the top cell are listed below.
+
+.. table:: Pins
+
+   ===================  =========  ====================================================
+   Pin                  Type       Function
+   ===================  =========  ====================================================
+   rf_in                analog in  RF input, 50 ohm, DC-blocked inside
+   rf_out               analog     Output to the mixer input, DC at vdd through Lout
+   trim2, trim1, trim0  digital    Static CMOS trim of T1's bias, 000 turns T1 off
+   vdd                  supply     1.2 V
+   vss                  ground
+   ===================  =========  ====================================================
+
+The operating conditions below are those at which every row of section 3 is
+judged. The corners combine them as tt (1.2 V, 27 C, typical models), ss_cold
+and ss_hot (1.08 V, slow MOS, worst-case passives and HBT), and ff_cold and
+ff_hot (1.32 V, fast MOS, best-case passives and HBT).
+
+.. table:: Operating conditions
+
+   ===========================  ================  ========================================
+   Quantity                     Range             Note
+   ===========================  ================  ========================================
+   Supply vdd                   1.08 to 1.32 V    fed through a 1 nH, 0.2 ohm bond wire
+   Temperature                  -40 to 85 C
+   Band                         2.40 to 2.48 GHz
+   Source impedance             50 ohm
+   Load                         200 fF            mixer input
+   Trim code                    100               chosen once at tt and held at every corner
+   Trim input levels            0 V and vdd       static, through about 1 kohm
+   ===========================  ================  ========================================
+
+3. Electrical characteristics
+-----------------------------
+
+The table gives every row of the specification with its limit, the figure at
+tt and at the worst corner on the extracted core, and the schematic figure
+beside it. The extracted column is the CI run of `signoff run
+signoff/brolix.toml` on commit d2e2a7d (2026-12-24), with the transconductor
+and bias generator extracted for capacitance and the other blocks as
+schematics. The schematic column is `signoff sim signoff/brolix.toml
+--schematic --samples 0` at the five corners on the same day.
+
+.. table:: Electrical characteristics at trim code 100
+
+   ===================================  ===============  ==========================  ==========================  ======
+   Parameter                            Limit            Extracted, tt / worst       Schematic, tt / worst       Status
+   ===================================  ===============  ==========================  ==========================  ======
+   Voltage gain, 2.40 to 2.48 GHz       at least 14 dB   17.62 / 15.02 dB (ss_cold)  17.39 / 14.93 dB (ff_cold)  met
+   Noise figure, in band                at most 4.5 dB   3.35 / 4.27 dB (ss_hot)     3.33 / 4.21 dB (ss_hot)     met
+   S11, in band                         at most -8 dB    -14.7 / -12.1 dB (ss_cold)  -16.4 / -13.1 dB (ss_cold)  met
+   IIP3, -25 dBm tones                  at least -4 dBm  7.03 / 5.44 dBm (ff_hot)    8.67 / 4.13 dBm (ff_cold)   met
+   IIP3 over bipolar-off core (tt)      at least 6 dB    3.29 dB                     5.15 dB                     open
+   Rollett K, 0.1 to 10 GHz             above 1          2.02 / 1.64 (ff_hot)        3.23 / 3.08 (ff_hot)        met
+   Delta, 0.1 to 10 GHz                 below 1          0.912 / 0.912               0.912 / 0.912               met
+   Transient gain after power-up        at least 14 dB   17.82 / 14.69 dB (ss_hot)   17.91 / 15.43 dB (ss_cold)  met
+   Start-up time                        at most 5 us     0.15 / 0.90 us (ss_hot)     0.08 / 0.42 us (ss_hot)     met
+   Bias core current after start-up     at least 5 uA    19.1 / 13.4 uA (ss_cold)    19.1 / 13.4 uA (ss_cold)    met
+   Supply power (tt)                    at most 10 mW    8.86 mW                     8.86 mW                     met
+   IIP3 stretch (tt)                    at least 5 dBm   7.03 dBm                    8.67 dBm                    met
+   ===================================  ===============  ==========================  ==========================  ======
+
+The IIP3 spread under mismatch was taken from 10 fixed-seed samples at tt on
+the extracted core in the same CI run. Its sigma is 0.33 dB, the lowest IIP3
+of the ten is 6.49 dBm and the lowest gain 17.47 dB.
+
+The project holds the design to the further rows below at every corner, on
+the extracted core, in the same CI run.
+
+.. table:: Own rows
+
+   ==================================================  ============  ======================
+   Parameter                                           Limit         Worst figure
+   ==================================================  ============  ======================
+   Stability factor mu, 0.1 to 20 GHz                  above 1       1.031 (ff_cold)
+   Highest T1 Vce during the -25 dBm two-tone          at most 1.5 V 1.25 V (ff_cold)
+   M1 third-order coefficient at its bias              below 0       -20.3 mA/V3 (ff_cold)
+   M1 branch swing over its mean, -25 dBm two-tone     at most 60%   39%
+   T1 gm times emitter tank impedance                  at most 0.2   0.038
+   ==================================================  ============  ======================
+
+4. Typical curves
+-----------------
+
+The curves below were drawn by `make curves` on 2026-12-24 from runs of the
+extracted core (scripts/curves.toml, transconductor and bias generator
+extracted, the other blocks as schematics), at trim code 100 with the
+bond-wire supply. The trim curve is drawn from the runs of `make trim-sweep`
+on the same day.
+
+.. figure:: plots/gain.png
+
+   Voltage gain into the 200 fF mixer node and S21 into 50 ohm, at tt, ss_hot
+   and ff_cold. S21 is low because the output is a high-impedance tuned node.
+
+.. figure:: plots/s11.png
+
+   Input reflection at tt, ss_hot and ff_cold.
+
+.. figure:: plots/noise_figure.png
+
+   Noise figure from .noise at tt and ss_hot.
+
+.. figure:: plots/two_tone.png
+
+   Output per tone and the worse IM3 product against input power per tone at
+   tt, as the mixer-node voltage expressed in dBm into 50 ohm. The lines are
+   fitted from -40 to -25 dBm and cross at an IIP3 of 7.0 dBm. Above -22 dBm
+   the IM3 product rises faster than 3 dB per dB, because fifth-order terms
+   take over from the cancelled third-order term.
+
+.. figure:: plots/iip3_trim.png
+
+   IIP3 against trim code at the five corners. Code 000 turns T1 off.
+
+.. figure:: plots/stability_mu.png
+
+   Stability factor mu with a 50 ohm output port from 0.1 to 20 GHz at the
+   five corners. The lowest value is 1.031 at ff_cold near 8.5 GHz.
+
+.. figure:: brolix_gm_layout.png
+
+   Layout of the MBDS transconductor (brolix_gm), drawn by layout/brolix_gm.tcl.
+
+.. figure:: brolix_bias_layout.png
+
+   Layout of the bias generator and trim DAC (brolix_bias), drawn by
+   layout/brolix_bias.tcl.
+
+5. What changed in SG13G2
+-------------------------
+
+The published MBDS amplifier ran at 1.2 V in a 0.13 um SiGe BiCMOS. Four
+things had to change for SG13G2 and for this receiver.
+
+**Bipolar breakdown.** npn13G2 breaks down near 1.6 V collector to emitter,
+and the fast corner runs at 1.32 V. T1's collector is therefore fed through
+Rc (650 ohm, rppd) from vdd and coupled to the cascode node through Cc
+(1.35 pF), not tied to the cascode node, where the collector would saturate
+at ss_cold. The highest Vce during the -25 dBm two-tone is 1.25 V at ff_cold,
+and the Rc drop stays under 0.2 V at the rectified mean current.
+
+**Tank and feedback values.** The emitter tank (0.13 nH with 15 pF) resonates
+near 3.6 GHz, between the carrier and its second harmonic, so its impedance
+stays far below 1/gm of T1 at the tone spacing, the carrier and the second
+harmonic (gm times impedance at most 0.038). CM1 is 150 fF, because below that
+the extracted core, where M1 and M2 are simulated finger by finger, lost
+input stability near 8.5 GHz at ff_cold. CT1 is 10 fF. T1 is driven through
+Cb (600 fF) and Cd (150 fF) from g to s, which gives about 0.68 of vgs with a
+12 degree lead, because a base at the full gate swing leaves T1's cubic range
+at -25 dBm.
+
+**Bias over temperature.** M1's current comes from a constant-gm core whose
+pair runs in weak inversion, so the current follows n phi_t ln(K)/R and M1's
+gm holds at the slow corners. T1's current comes from the same core through
+the trim DAC and the reference QR. Held at code 100, it moves 1.7 times from
+ss_cold to ff_hot, while the current that gives the best cancellation,
+measured directly on the extracted core, moves from 48 uA (ff_cold) to about
+260 uA (ss_hot). The IIP3 row holds at every corner with more than 9 dB of
+margin, but the ratio of delivered to needed current ranges from 0.65 to 3.3,
+outside the 0.8 to 1.25 aimed for. An exponential base mirror with an rsil
+offset fixed the cold slow corner but not the fast ones. This item is open.
+
+**Trim code.** Code 100 was chosen at tt as the two-tone optimum of the first
+cut and is held at every corner. On the extracted core codes 100 to 111 lie
+within 0.12 dB of each other at tt (7.03 to 7.15 dBm), so the code was kept,
+as the lowest T1 current among them.
+
+6. Verification
+---------------
+
+`make` runs every bench at tt and prints its figures. `make test` runs what CI
+runs: the tests of the measurement code and of the own rule check, the
+layouts, the own LU.b and wide-metal spacing check on the built GDS, and
+`signoff run` on every configuration in signoff/, and then prints the pending
+list. signoff simulates every bench at the five corners, on the extracted
+netlists of the drawn blocks, with 10 fixed-seed mismatch samples where a row
+asks for them, and holds each figure to its row. For the two drawn blocks it
+also requires zero DRC errors in the kit's deck and an LVS match. Only its last
+line SIGNOFF PASS is a sign-off, and SIGNOFF OPEN means that every failing
+item stands in the pending list.
+
+Two faults are planted as patches that a test applies to a copy. The first
+removes the start-up leg of the bias core, from the schematic and the drawn
+block, and must fail the start-up current row. The second drops a via in the
+drawn transconductor and must fail LVS.
+
+The pending list held the items below at the time of writing.
+
+.. table:: Open items
+
+   ==============================  ===========================================================
+   Item                            State
+   ==============================  ===========================================================
+   IIP3 over bipolar-off core      3.29 dB against 6 dB, three attempts recorded
+   Bias ratio (review case R6)     delivered over needed T1 current 0.65 to 3.3
+   ==============================  ===========================================================
