@@ -10,7 +10,7 @@ MODEL    := build/model/brolix_mbds.osdi
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
-.PHONY: all typical test tests layout model rules signoff pending trim-sweep crossings curves plots clean
+.PHONY: all typical test tests layout model rules signoff pending trim-sweep crossings curves model-sweeps plots clean
 
 all: typical
 
@@ -85,6 +85,9 @@ curves: layout
 	signoff sim scripts/curves.toml gain sparam noise two_tone_small two_tone_large \
 		--samples 0 -j 3 --out build/curves
 	python3 scripts/plot_curves.py
+
+model-sweeps: layout $(MODEL)
+	python3 scripts/model_sweeps.py
 
 plots: layout
 	@for cell in $(DRAWN); do \

@@ -220,7 +220,23 @@ def top(replacements):
     return f".subckt brolix {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends brolix\n"
 
 
-def two_tone_deck(header, includes):
+def trim_file(work):
+    """The held trim code, or the code that a sweep sets through SIGNOFF_TRIM_CODE."""
+    code = os.environ.get("SIGNOFF_TRIM_CODE", "")
+    if not code:
+        return TRIM
+    if not re.fullmatch(r"[0-7](\.0*)?", code):
+        raise BenchError(f"SIGNOFF_TRIM_CODE is '{code}', expected a code from 0 to 7")
+    text, count = re.subn(r"^\.param trim_code = \S+$", f".param trim_code = {int(float(code))}",
+                          read(TRIM), flags=re.M)
+    if count != 1:
+        raise BenchError(f"{TRIM}: no single '.param trim_code' line")
+    path = work / "trim.spice"
+    path.write_text(text)
+    return path
+
+
+def two_tone_deck(header, includes, trim=TRIM):
     """The iip3 bench's own deck, with the amplifier taken from the given files."""
     text = read(TWO_TONE)
     title, _, rest = text.partition("\n")
@@ -229,7 +245,7 @@ def two_tone_deck(header, includes):
             raise BenchError(f"{TWO_TONE}: line '{old.strip()}' not found")
     rest = rest.replace(".include ../circuit/brolix.spice\n",
                         "".join(f".include {path}\n" for path in [header, *includes]))
-    rest = rest.replace(".include ../benches/trim.spice\n", f".include {TRIM}\n")
+    rest = rest.replace(".include ../benches/trim.spice\n", f".include {trim}\n")
     return f"{title}\n{rest}"
 
 
@@ -334,9 +350,9 @@ def bias_network(matrix, omega):
 # Bench steps
 # ------------------------------------------------------------------------------
 
-def operating_point(work, header, netlist, timing):
+def operating_point(work, header, netlist, trim, timing):
     text, timing["op"] = simulate(work / "op", fill("op.sp", {
-        "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "PIN": PIN_DBM}))
+        "HEADER": header, "NETLIST": netlist, "TRIM": trim, "PIN": PIN_DBM}))
     names = [f"op_{net}" for net in NETS] + ["bias_gate", "bias_base"]
     names += [f"tone_{pair}_{side}" for pair in ("gs", "be", "ds", "sb") for side in ("low", "high")]
     op = printed(text, names, "op")
@@ -346,9 +362,9 @@ def operating_point(work, header, netlist, timing):
     return op
 
 
-def bias_loading(work, header, netlist, bias):
+def bias_loading(work, header, netlist, trim, bias):
     folder = work / "bias"
-    simulate(folder, fill("bias.sp", {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT,
+    simulate(folder, fill("bias.sp", {"HEADER": header, "NETLIST": netlist, "TRIM": trim,
                                       "SOURCES": sources(BIAS_NETS, bias),
                                       "ADMITTANCES": admittance_runs(BIAS_NETS)}))
     return bias_network(admittances(folder, BIAS_NETS), 2 * math.pi * FREQUENCY)
@@ -438,23 +454,13 @@ def port_capacitances(extracted, modelled, parameters):
 # Bench
 # ------------------------------------------------------------------------------
 
-def run():
-    header = setting("SIGNOFF_HEADER")
-    netlist = setting("SIGNOFF_NETLIST")
-    work = pathlib.Path(setting("SIGNOFF_DIR")) / "model"
-    work.mkdir(parents=True, exist_ok=True)
-    timing = {}
-
-    # transistor two-tone, beside the block runs
-    transistor_top = work / "transistor_top.spice"
-    transistor_top.write_text(top({}))
-    transistor_folder = work / "transistor"
-    transistor_run = start(transistor_folder, two_tone_deck(header, [netlist, transistor_top]))
+def fitted_model(work, header, netlist, trim, timing):
+    """Fits the model at the corner and writes the cells that replace the transconductor and bias."""
 
     # operating point, envelopes and the bias generator's loading
-    op = operating_point(work, header, netlist, timing)
+    op = operating_point(work, header, netlist, trim, timing)
     bias = op["bias"]
-    loading = bias_loading(work, header, netlist, bias)
+    loading = bias_loading(work, header, netlist, trim, bias)
 
     # transistor block at T1's own temperature
     cells = work / "open_core.spice"
@@ -492,19 +498,38 @@ def run():
     }
     model_cells.write_text(model_card(parameters) + model_core("brolix_gm_model", [], wires) + top(replaced)
                            + nodesets(bias))
-    _, timing["model"] = simulate(work / "two_tone", two_tone_deck(header, [netlist, model_cells]))
-    model = intercept(work / "two_tone")
-
-    _, timing["transistor"] = finish(transistor_folder, transistor_run)
-    transistor = intercept(transistor_folder)
 
     # record of the fit
     summary = [f"{name} = {value:.6e}" for name, value in parameters.items()]
     summary += [f"wire {first}-{second} = {value:.4e}" for (first, second), value in sorted(wires.items())]
     summary += [f"bias {line}" for line in loading]
     summary += [f"fit_residual = {residual:.3e}"]
-    summary += [f"seconds_{name} = {value:.1f}" for name, value in timing.items()]
     (work / "summary.txt").write_text("\n".join(summary) + "\n")
+    return model_cells
+
+
+def run():
+    header = setting("SIGNOFF_HEADER")
+    netlist = setting("SIGNOFF_NETLIST")
+    work = pathlib.Path(setting("SIGNOFF_DIR")) / "model"
+    work.mkdir(parents=True, exist_ok=True)
+    trim = trim_file(work)
+    timing = {}
+
+    # transistor two-tone, beside the block runs
+    transistor_top = work / "transistor_top.spice"
+    transistor_top.write_text(top({}))
+    transistor_folder = work / "transistor"
+    transistor_run = start(transistor_folder, two_tone_deck(header, [netlist, transistor_top], trim))
+
+    model_cells = fitted_model(work, header, netlist, trim, timing)
+    _, timing["model"] = simulate(work / "two_tone", two_tone_deck(header, [netlist, model_cells], trim))
+    model = intercept(work / "two_tone")
+
+    _, timing["transistor"] = finish(transistor_folder, transistor_run)
+    transistor = intercept(transistor_folder)
+    with open(work / "summary.txt", "a") as summary:
+        summary.write("".join(f"seconds_{name} = {value:.1f}\n" for name, value in timing.items()))
 
     return [("iip3_error_db", abs(model["iip3_dbm"] - transistor["iip3_dbm"])),
             ("iip3_model_dbm", model["iip3_dbm"]),

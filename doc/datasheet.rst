@@ -50,6 +50,7 @@ kit's devices and are simulated after extraction.
    Input match                       brolix_match    SPICE
    Tuned load and decoupling         brolix_load     SPICE
    Top cell                          brolix          SPICE
+   MBDS pair, behavioural            brolix_mbds     Verilog-A, compiled by OpenVAF
    ================================  ==============  =================================
 
 2. Pins and operating conditions
@@ -116,7 +117,24 @@ schematics. The schematic column is `signoff sim signoff/brolix.toml
    Bias core current after start-up     at least 5 uA    19.1 / 13.4 uA (ss_cold)    19.1 / 13.4 uA (ss_cold)    met
    Supply power (tt)                    at most 10 mW    8.86 mW                     8.86 mW                     met
    IIP3 stretch (tt)                    at least 5 dBm   7.03 dBm                    8.67 dBm                    met
+   Model agreement on IIP3 (tt)         at most 1.5 dB   0.11 dB                     0.49 dB                     met
    ===================================  ===============  ==========================  ==========================  ======
+
+The Verilog-A model was compared with the transistors by the model bench
+(`signoff sim signoff/brolix.toml model --samples 0`) on 2026-12-24. Its
+coefficients were fitted at each corner from block simulations of the
+extracted transconductor and bias generator, and both two-tone runs used the
+same deck and the same IIP3 reading.
+
+.. table:: Model against transistors, IIP3 at -25 dBm per tone
+
+   ========  ==============  =================  ==========
+   Corner    Model dBm       Transistors dBm    Error dB
+   ========  ==============  =================  ==========
+   tt        7.14            7.03               0.11
+   ss_cold   8.55            8.78               0.23
+   ff_hot    5.52            5.44               0.08
+   ========  ==============  =================  ==========
 
 The IIP3 spread under mismatch was taken from 10 fixed-seed samples at tt on
 the extracted core in the same CI run. Its sigma is 0.33 dB, the lowest IIP3
@@ -170,6 +188,31 @@ on the same day.
 .. figure:: plots/iip3_trim.png
 
    IIP3 against trim code at the five corners. Code 000 turns T1 off.
+
+The model curves below were drawn by `make model-sweeps` on 2026-12-24. Each
+point refits the Verilog-A model at its own corner, code, temperature and
+supply from block simulations of the extracted blocks, and runs the model's
+two-tone alone. The record of these runs, with their commands, is the Model
+sweeps document.
+
+.. figure:: plots/model_trim.png
+
+   IIP3 of the model against trim code at the five corners, with the
+   transistor sweep at tt. The model follows the transistors within 0.2 dB
+   at every code at tt.
+
+.. figure:: plots/model_spacing.png
+
+   IIP3 of the model against tone spacing at tt and ff_hot. The tones lie on a
+   grid of the spacing near 2.44 GHz, so their place in the band moves with
+   the spacing (2.40 and 2.48 GHz at 80 MHz, 2.40 and 2.44 GHz at 40 MHz).
+
+.. figure:: plots/model_temperature.png
+
+   IIP3 of the model at code 100 against temperature at 1.08, 1.2 and 1.32 V,
+   tt process. It peaks near -15 C at 1.2 V and falls to 3.5 to 5.9 dBm at
+   85 C. At the hot corners the best code lies above the held one (trim
+   curve above, and section 5).
 
 .. figure:: plots/stability_mu.png
 
@@ -238,10 +281,12 @@ also requires zero DRC errors in the kit's deck and an LVS match. Only its last
 line SIGNOFF PASS is a sign-off, and SIGNOFF OPEN means that every failing
 item stands in the pending list.
 
-Two faults are planted as patches that a test applies to a copy. The first
+Three faults are planted as patches that a test applies to a copy. The first
 removes the start-up leg of the bias core, from the schematic and the drawn
-block, and must fail the start-up current row. The second drops a via in the
-drawn transconductor and must fail LVS.
+block, and must fail the start-up current row. The second returns the
+capacitor of the emitter tank to vss instead of s, which moves the model's
+IIP3 at tt from 7.14 to 2.81 dBm and must fail the model_iip3 row (at least
+5 dBm). The third drops a via in the drawn transconductor and must fail LVS.
 
 The pending list held the items below at the time of writing.
 

@@ -6,7 +6,7 @@ brolix model, bias generator outputs at the operating point
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/benches/trim.spice
+.include @TRIM@
 
 * ------------------------------------------------------------------------------
 * Outputs held at the amplifier's operating point

@@ -6,7 +6,7 @@ brolix model, amplifier operating point and gate envelope
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/benches/trim.spice
+.include @TRIM@
 
 * ------------------------------------------------------------------------------
 * Amplifier, bias currents probed between the blocks
