@@ -259,8 +259,26 @@ ss_cold to ff_hot, while the current that gives the best cancellation,
 measured directly on the extracted core, moves from 48 uA (ff_cold) to about
 260 uA (ss_hot). The IIP3 row holds at every corner with more than 9 dB of
 margin, but the ratio of delivered to needed current ranges from 0.65 to 3.3,
-outside the 0.8 to 1.25 aimed for. An exponential base mirror with an rsil
-offset fixed the cold slow corner but not the fast ones. This item is open.
+outside the 0.8 to 1.25 aimed for. The table below gives both currents. The
+needed current was found by replacing the DAC output with a swept ideal
+source in a copy of the amplifier (signoff sim iip3 on the extracted core,
+15 currents a corner, 2026-12-24).
+
+.. table:: Needed and delivered T1 current at code 100
+
+   ========  ===========  ============  =========
+   Corner    Needed uA    Delivered uA  Ratio
+   ========  ===========  ============  =========
+   tt        214          172           0.80
+   ss_cold   60           129           2.15
+   ss_hot    263 to 299   184           0.65
+   ff_cold   48           158           3.3
+   ff_hot    254          218           0.86
+   ========  ===========  ============  =========
+
+An exponential base mirror with an rsil offset moved the cold slow corner
+into the band but gave the fast corners 1.8 times the slow ones' current,
+where they need 0.8 times. This item is open.
 
 **Trim code.** Code 100 was chosen at tt as the two-tone optimum of the first
 cut and is held at every corner. On the extracted core codes 100 to 111 lie

@@ -34,6 +34,13 @@ extraction. The coils, the tank, the match and the load stay schematic.
 | Coil model, Q of 10 at 2.44 GHz | coil.spice | a b | no |
 | Top cell | brolix.spice | rf_in rf_out trim2 trim1 trim0 vdd vss | no |
 
+The Verilog-A model `model/brolix_mbds.va` holds M1's drain current and T1's
+collector current as 7th-order polynomials about the operating point, with
+their port capacitances and T1's self-heating. The model bench fits it at
+each corner from block simulations of the extracted transconductor and bias
+generator, and keeps the match, tank, load and cascode as SPICE around it.
+The datasheet is `doc/datasheet.rst`.
+
 The pins of the IP are listed below.
 
 | Pin | Function |
@@ -51,24 +58,26 @@ extracted column is `signoff run signoff/brolix.toml` in CI, with the drawn
 transconductor and bias generator extracted (capacitance only) and the coils,
 tank, match and load as schematics. The schematic column is
 `signoff sim signoff/brolix.toml ... --schematic --samples 0`, every block as
-its schematic. Each cell gives the figure at tt and the worst corner.
+its schematic. The model column is the model bench at tt (`signoff sim
+signoff/brolix.toml model`), whose coefficients come from the extracted
+blocks; the bipolar-off figure is its code 000 run in `make model-sweeps`. Each cell gives the figure at tt and the worst corner.
 
-| Row | Limit | Schematic, tt / worst | Extracted, tt / worst | Status |
-|---|---|---|---|---|
-| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.39 / 14.93 dB (ff_cold) | 17.62 / 15.02 dB (ss_cold) | met |
-| Noise figure | at most 4.5 dB | 3.33 / 4.21 dB (ss_hot) | 3.35 / 4.27 dB (ss_hot) | met |
-| S11 | at most -8 dB | -16.4 / -13.1 dB (ss_cold) | -14.7 / -12.1 dB (ss_cold) | met |
-| IIP3, -25 dBm tones, code 100 | at least -4 dBm | 8.67 / 4.13 dBm (ff_cold) | 7.03 / 5.44 dBm (ff_hot) | met |
-| IIP3 over bipolar off (tt) | at least 6 dB | 5.15 dB | 3.29 dB | open |
-| Rollett K, 0.1 to 10 GHz | above 1 | 3.23 / 3.08 (ff_hot) | 2.02 / 1.64 (ff_hot) | met |
-| Delta, 0.1 to 10 GHz | below 1 | 0.912 / 0.912 | 0.912 / 0.912 | met |
-| Transient gain after power-up | at least 14 dB | 17.91 / 15.43 dB (ss_cold) | 17.82 / 14.69 dB (ss_hot) | met |
-| Start-up time | at most 5 us | 0.08 / 0.42 us (ss_hot) | 0.15 / 0.90 us (ss_hot) | met |
-| Bias core current after start-up | at least 5 uA | 19.1 / 13.4 uA (ss_cold) | 19.1 / 13.4 uA (ss_cold) | met |
-| Supply power (tt) | at most 10 mW | 8.86 mW | 8.86 mW | met |
-| Model agreement (tt) | at most 1.5 dB | | | open, no model yet |
-| IIP3 stretch (tt) | at least 5 dBm | 8.67 dBm | 7.03 dBm | met |
-| IIP3 spread, 10 mismatch samples (tt) | reported | | 0.33 dB sigma | reported |
+| Row | Limit | Schematic, tt / worst | Extracted, tt / worst | Model, tt | Status |
+|---|---|---|---|---|---|
+| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.39 / 14.93 dB (ff_cold) | 17.62 / 15.02 dB (ss_cold) | | met |
+| Noise figure | at most 4.5 dB | 3.33 / 4.21 dB (ss_hot) | 3.35 / 4.27 dB (ss_hot) | | met |
+| S11 | at most -8 dB | -16.4 / -13.1 dB (ss_cold) | -14.7 / -12.1 dB (ss_cold) | | met |
+| IIP3, -25 dBm tones, code 100 | at least -4 dBm | 8.67 / 4.13 dBm (ff_cold) | 7.03 / 5.44 dBm (ff_hot) | 7.14 dBm | met |
+| IIP3 over bipolar off (tt) | at least 6 dB | 5.15 dB | 3.29 dB | 3.49 dB | open |
+| Rollett K, 0.1 to 10 GHz | above 1 | 3.23 / 3.08 (ff_hot) | 2.02 / 1.64 (ff_hot) | | met |
+| Delta, 0.1 to 10 GHz | below 1 | 0.912 / 0.912 | 0.912 / 0.912 | | met |
+| Transient gain after power-up | at least 14 dB | 17.91 / 15.43 dB (ss_cold) | 17.82 / 14.69 dB (ss_hot) | | met |
+| Start-up time | at most 5 us | 0.08 / 0.42 us (ss_hot) | 0.15 / 0.90 us (ss_hot) | | met |
+| Bias core current after start-up | at least 5 uA | 19.1 / 13.4 uA (ss_cold) | 19.1 / 13.4 uA (ss_cold) | | met |
+| Supply power (tt) | at most 10 mW | 8.86 mW | 8.86 mW | | met |
+| Model agreement (tt) | at most 1.5 dB | 0.49 dB | 0.11 dB | | met |
+| IIP3 stretch (tt) | at least 5 dBm | 8.67 dBm | 7.03 dBm | 7.14 dBm | met |
+| IIP3 spread, 10 mismatch samples (tt) | reported | | 0.33 dB sigma | | reported |
 
 The project's own rows hold at every corner on the extracted core: mu above 1
 from 0.1 to 20 GHz (at least 1.031, ff_cold), T1's highest Vce during the
@@ -95,7 +104,11 @@ Two commands cover the work.
   rule check on them (`make rules`), then `signoff run` on every configuration
   in `signoff/`, then prints the pending list.
 
-Longer records are make targets outside CI. `make trim-sweep` reruns the
+Longer records are make targets outside CI. `make curves` runs the curve
+decks in `benches/curves/` on the extracted core and draws the datasheet's
+curves into `doc/plots/`, and `make model-sweeps` runs the model over trim
+code, temperature and supply, tone spacing and input level and rewrites
+doc/model_sweeps.rst and its plots. `make trim-sweep` reruns the
 two-tone sweep over the eight trim codes at the five corners and rewrites
 doc/trim_sweep.rst, `make crossings` runs the shortest benches at the crossed
 corners of doc/crossings.rst, and `make plots` redraws the layout pictures in
@@ -104,7 +117,9 @@ doc/ with KLayout (scripts/layout_png.py).
 ## Tools
 
 The project needs ngspice (45, with the OSDI models of the kit), tclsh 8.6,
-GNU make, patch, Magic, KLayout with its Python module (`PYTHON_EXE`), the
+GNU make, patch, Magic, KLayout with its Python module (`PYTHON_EXE`), OpenVAF,
+Python 3 with NumPy for the model fit, matplotlib for the curves
+(`python3 -m pip install matplotlib`), the
 IHP SG13G2 kit under `PDK_ROOT`, and the sign-off tool `signoff`. `.ci/run` installs the Debian packages. `signoff` judges the
 design. Only its last line `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means
 that every failing item stands in `signoff/pending`.
