@@ -537,11 +537,12 @@ def run():
             ("iip3_31_error_db", abs(model["iip3_31_dbm"] - transistor["iip3_31_dbm"]))]
 
 
-def main():
+def report(figures_of, program):
+    """Runs a bench body, prints its figures, and gives the exit code."""
     try:
-        figures = run()
+        figures = figures_of()
     except (BenchError, fit.FitError) as error:
-        print(f"model.py: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     finally:
         for process in RUNNING:
@@ -549,7 +550,7 @@ def main():
                 process.kill()
     for name, value in figures:
         if not math.isfinite(value):
-            print(f"model.py: {name} is {value}", file=sys.stderr)
+            print(f"{program}: {name} is {value}", file=sys.stderr)
             return 1
     for name, value in figures:
         print(f"{name} = {value:.4f}")
@@ -557,4 +558,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(report(run, "model.py"))

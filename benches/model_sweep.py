@@ -12,7 +12,7 @@ import numpy
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import model  # noqa: E402
-from model import BenchError, fit, read, setting, simulate  # noqa: E402
+from model import BenchError, setting, simulate  # noqa: E402
 
 CENTRE = 2.44e9
 SETTLE = 12e-9
@@ -139,22 +139,7 @@ def main():
     if len(sys.argv) != 2:
         print("usage: model_sweep.py trim|spacing|levels", file=sys.stderr)
         return 1
-    try:
-        figures = run(sys.argv[1])
-    except (BenchError, fit.FitError) as error:
-        print(f"model_sweep.py: {error}", file=sys.stderr)
-        return 1
-    finally:
-        for process in model.RUNNING:
-            if process.poll() is None:
-                process.kill()
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"model_sweep.py: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
-    return 0
+    return model.report(lambda: run(sys.argv[1]), "model_sweep.py")
 
 
 if __name__ == "__main__":
