@@ -120,11 +120,11 @@ schematics. The schematic column is `signoff sim signoff/brolix.toml
    Model agreement on IIP3 (tt)         at most 1.5 dB   0.11 dB                     0.49 dB                     met
    ===================================  ===============  ==========================  ==========================  ======
 
-The Verilog-A model was compared with the transistors by the model bench
-(`signoff sim signoff/brolix.toml model --samples 0`) on 2026-12-24. Its
-coefficients were fitted at each corner from block simulations of the
-extracted transconductor and bias generator, and both two-tone runs used the
-same deck and the same IIP3 reading.
+The Verilog-A model was compared with the transistors by the model bench in
+the CI run of `signoff run signoff/brolix.toml` on commit 4237216
+(2026-12-24). Its coefficients were fitted at each corner from block
+simulations of the extracted transconductor and bias generator, and both
+two-tone runs used the same deck and the same IIP3 reading.
 
 .. table:: Model against transistors, IIP3 at -25 dBm per tone
 
@@ -133,7 +133,9 @@ same deck and the same IIP3 reading.
    ========  ==============  =================  ==========
    tt        7.14            7.03               0.11
    ss_cold   8.55            8.78               0.23
-   ff_hot    5.52            5.44               0.08
+   ss_hot    6.69            6.56               0.12
+   ff_cold   6.51            6.78               0.27
+   ff_hot    5.51            5.44               0.08
    ========  ==============  =================  ==========
 
 The IIP3 spread under mismatch was taken from 10 fixed-seed samples at tt on
