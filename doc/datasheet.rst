@@ -315,6 +315,6 @@ The pending list held the items below at the time of writing.
    ==============================  ===========================================================
    Item                            State
    ==============================  ===========================================================
-   IIP3 over bipolar-off core      3.29 dB against 6 dB, three attempts recorded
+   IIP3 over bipolar-off core      3.29 dB against 6 dB, four attempts recorded
    Bias ratio (review case R6)     delivered over needed T1 current 0.65 to 3.3
    ==============================  ===========================================================

@@ -116,11 +116,11 @@ after the change had been simulated, not before. Its cases are below.
    ====  ==============================================  ========  ==============================================  ==========================================
    Id    Failing case                                    Severity  Status                                          Covered by
    ====  ==============================================  ========  ==============================================  ==========================================
-   N1    IIP3 over the bipolar-off core is 5.0 dB at     high      Open. Three attempts are recorded (design       iip3_over_bipolar_off, pending with its
+   N1    IIP3 over the bipolar-off core is 5.0 dB at     high      Open. Four attempts are recorded (design        iip3_over_bipolar_off, pending with its
          tt on the schematic (8.68 against 3.66 dBm),              failures, item 10). The extracted core gives    best figure
          under the 6 dB row                                        3.29 dB after the stability fix.
    N2    The held code loses the cancellation away from  medium    Open. T1's current moves 1.6 times from -40 to  Trim sweep; pending row 
-         tt. At ff_cold code 100 gives 4.14 dBm against            85 C where about 3.6 times is needed. The       bias_ratio_r6
+         tt. At ff_cold code 100 gives 4.14 dBm against            85 C where about 4.4 times is needed. The       bias_ratio_r6
          4.61 dBm with the bipolar branch off                      iip3 row still holds by over 9 dB at every
                                                                    corner.
    N3    The damping resistor is 5 ohm and Rl 1.1 kohm,  low       Fixed. Comments and the failure notes give the  netlist comments

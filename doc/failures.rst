@@ -163,6 +163,35 @@ with that figure. The residual that limits the on state has a second-order
 signature (the two IM3 products differ by up to 2.3 dB), which no run has
 isolated yet.
 
+- Analysis with the model. With the Verilog-A model fitted to the extracted
+  core at tt, each term was removed in turn from its model card and the
+  model's two-tone rerun (7.14 dBm with every term). Without M1's cubic the
+  IIP3 rose only to 8.64 dBm, without T1's second-order term to 8.74 dBm,
+  without M1's dependence on its drain and body voltages to 8.20 and
+  7.25 dBm, and without T1's cubic it fell to 2.92 dBm. T1's cubic therefore
+  cancels a sum of comparable terms, chiefly M1's cubic, the swing of the
+  cascode node x acting on M1 (x moves about as much as the gate), and T1's
+  second-order current mixed back through the tank and Cc, and no single
+  term leaves the residual. With CT1 removed from the model the best point
+  reached about 8.5 dBm, and over Rb, Cc and T1's current about 9.2 dBm,
+  still under the 9.74 dBm that 6 dB needs.
+- Attempt 4, the base-collector capacitor on the extracted core. The
+  extracted wiring already couples b and c1 to g and x by about 3 fF each, so
+  CT1 was taken to the smallest cap_cmim (2 um, about 7.5 fF) and, for
+  reference, removed. The extracted netlist was edited and the iip3_off deck
+  rerun at tt over codes 100 to 110, Rb of 143 and 286 ohm and Cc of 20 and
+  30 um. The smallest CT1 gave at most 3.90 dB (7.65 against 3.75 dBm, code
+  110). Without CT1 the benefit reached 4.78 dB (code 110), with K of 1.52
+  and mu of 1.025 at ff_cold, but the specification asks for the capacitor.
+  A smaller Rb raised the bipolar-off IIP3 by 0.6 dB and lowered the
+  benefit. Nothing was kept.
+
+The row stays unmet with its best figure, 3.29 dB on the extracted core as
+built. Under the constraints that the later rows set (CM1 of at least 150 fF
+for stability on the extracted core, a base-collector capacitor of at least
+7.5 fF, the gain and NF margins), four attempts and the model analysis found
+no point above 4.8 dB.
+
 11. Start-up from leakage at 85 C
 ---------------------------------
 
@@ -227,8 +256,16 @@ hot corners and at tt, and steep below 100 uA at the cold ones.
   the rsil falls only to 0.75 times. Not kept.
 
 A law that holds the ratio needs a term that falls with the MOS corner, such
-as M1's overdrive, as well as the steep temperature term. bias_ratio_r6 stays
-in the pending list.
+as M1's overdrive, as well as the steep temperature term. The family of
+exponential laws was then scanned on paper. Each corner's factor from
+attempt 1 was raised to a power from 0 to 1.2, the tt current was scaled from
+120 to 290 uA, and IIP3 was read from the measured current sweeps above. The
+best member leaves a worst shortfall of 1.5 dB (ff_cold), and only with tt
+itself 0.9 dB short of its own best, so the code would no longer be the one
+chosen at typical. The model's temperature sweep at tt process also shows a
+strong supply term at -40 C (8.80, 7.02 and 6.69 dBm at 1.08, 1.2 and
+1.32 V, Model sweeps), which no law of temperature and resistor corner
+alone follows. bias_ratio_r6 stays in the pending list.
 
 13. Block bench settling with its diodes off
 --------------------------------------------
