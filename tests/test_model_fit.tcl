@@ -184,5 +184,63 @@ test fit-2.8 {model bench outside a sign-off run} -body {
     list $status [string match {*SIGNOFF_HEADER is not set*} $output]
 } -result {1 1}
 
+# ------------------------------------------------------------------------------
+# Tone amplitudes of the model sweeps
+# ------------------------------------------------------------------------------
+
+set sweep_bench [file join $root benches model_sweep.py]
+
+# Two tones at 2.40 and 2.48 GHz and a product at 2.32 GHz, 4 ps steps over
+# one period of the 80 MHz spacing, on a 1.2 V offset
+proc tone_file {name {step 4e-12} {garble 0}} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    set pi [expr {acos(-1)}]
+    for {set index 0} {$index <= 3125} {incr index} {
+        set time [expr {12e-9 + $index * $step}]
+        if {$garble && $index == 100} {
+            puts $channel " $time nan"
+            continue
+        }
+        set value [expr {1.2 + 0.02 * cos(2*$pi*2.40e9*$time) + 0.03 * sin(2*$pi*2.48e9*$time)
+                         + 1e-5 * cos(2*$pi*2.32e9*$time + 0.3)}]
+        puts $channel [format " %.12e %.12e" $time $value]
+    }
+    close $channel
+    return $path
+}
+
+proc amplitudes {path} {
+    set script "import sys; sys.path.insert(0, '[file dirname $::sweep_bench]'); import model_sweep\n"
+    append script "print(' '.join('%.6e' % a for a in model_sweep.amplitudes('$path', \[2.40e9, 2.48e9, 2.32e9, 2.56e9\], 12.5e-9)))"
+    set status [catch {exec python3 -c $script 2>@1} output]
+    list $status $output
+}
+
+test sweep-1.1 {tone and product amplitudes recovered} -body {
+    lassign [amplitudes [tone_file tones.txt]] status output
+    lassign $output low high product empty
+    list $status [near $low 0.02 1e-6] [near $high 0.03 1e-6] [near $product 1e-5 1e-4] [expr {$empty < 1e-9}]
+} -result {0 ok ok ok 1}
+
+test sweep-1.2 {uneven samples refused} -body {
+    set path [tone_file uneven.txt]
+    set channel [open $path a]
+    puts $channel " 2.46e-08 1.2"
+    close $channel
+    lassign [amplitudes $path] status output
+    list $status [string match {*not evenly spaced*} $output]
+} -result {1 1}
+
+test sweep-1.3 {samples that are not finite refused} -body {
+    lassign [amplitudes [tone_file garbled.txt 4e-12 1]] status output
+    list $status [string match {*not finite*} $output]
+} -result {1 1}
+
+test sweep-1.4 {missing file refused} -body {
+    lassign [amplitudes [file join $scratch absent.txt]] status output
+    list $status [string match {*absent.txt*} $output]
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests
