@@ -275,3 +275,34 @@ The gm_row bench of the drawn transconductor read 0.004 mS at ss_cold with
 operating point settle with MR and QR off and the nodes pushed far above the
 supply. The bench now seeds both diode nodes with .nodeset, and 143 uA gives
 40.8 mS at ss_cold.
+
+14. The first model missed agreement by 2 to 3 dB
+-------------------------------------------------
+
+The first model, with M1's and T1's currents as polynomials in their own
+controlling voltages and linear port capacitances, gave 9.02 dBm against
+7.03 dBm for the transistors at tt (model bench, extracted core). Checking
+each device alone against the transistors found four causes, each fixed in
+the model and its fit:
+
+- T1 heats itself with a time constant of about 5 ns, close to the 80 MHz
+  tone spacing. T1 is now swept at a fixed temperature, its coefficients get
+  a temperature slope, and the model carries a one-pole thermal node.
+- The cascode node x swings about as much as the gate, so M1's coefficients
+  now depend on vds (to the cube) and vsb (to the square).
+- The bias generator that the model replaces loads i_gate, i_base and vdd.
+  Its capacitances at 2.44 GHz are now kept, which moved the gain by 3%.
+- The transit delays of M1 and T1 are taken from the asymmetry of the
+  measured admittances.
+
+The error at tt is then 0.11 dB, and at most 0.27 dB over the five corners.
+
+15. Intermodulation floor in the first model sweep
+--------------------------------------------------
+
+The first level sweep of the model showed the IM3 product fixed near
+-62 dBV from -40 to -28 dBm per tone. The window of the sweep's own DFT
+dropped its first sample, so it no longer spanned whole periods and the tones
+leaked into the product bins. The window now keeps the first sample, the
+80 MHz point agrees with the bench's Fourier reading within 0.01 dB, and a
+test on a known two-tone file holds the product amplitude to 1e-4.

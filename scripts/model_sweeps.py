@@ -99,6 +99,14 @@ def table(title, header, rows):
     return "\n".join([f".. table:: {title}", "", rule, line(header), rule, *map(line, rows), rule, ""])
 
 
+def save(axes, xlabel, title, name, legend_size=7, which="major"):
+    axes.set(xlabel=xlabel, ylabel="IIP3 (dBm)", title=title)
+    axes.grid(alpha=0.3, which=which)
+    axes.legend(fontsize=legend_size)
+    axes.figure.tight_layout()
+    axes.figure.savefig(PLOTS / name, dpi=100)
+
+
 def main():
     date = datetime.date.today().isoformat()
     failed_commands = []
@@ -157,7 +165,7 @@ def main():
     # Plots
     # ------------------------------------------------------------------------------
 
-    figure_size, dpi = (5.0, 3.5), 100
+    figure_size = (5.0, 3.5)
     axes = plt.figure(figsize=figure_size).add_subplot()
     for corner in CORNERS:
         points = [(code, trim[corner][code][0]) for code in CODES if trim[corner][code][0] is not None]
@@ -165,33 +173,20 @@ def main():
     axes.plot(CODES, [transistor[code] for code in CODES], "k--", marker="x", label="transistors, tt")
     axes.axvline(HELD_CODE, color="grey", linestyle=":")
     axes.set_xticks(CODES, [f"{code:03b}" for code in CODES])
-    axes.set(xlabel="Trim code", ylabel="IIP3 (dBm)", title="IIP3 against trim code\nmodel, extracted blocks")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=6)
-    axes.figure.tight_layout()
-    axes.figure.savefig(PLOTS / "model_trim.png", dpi=dpi)
+    save(axes, "Trim code", "IIP3 against trim code\nmodel, extracted blocks", "model_trim.png", legend_size=6)
 
     axes = plt.figure(figsize=figure_size).add_subplot()
     for corner in SPACING_CORNERS:
         points = [(mhz, spacing[(corner, mhz)][0]) for mhz in SPACINGS if spacing[(corner, mhz)][0] is not None]
         axes.semilogx(*zip(*points), marker="o", label=corner)
-    axes.set(xlabel="Tone spacing (MHz)", ylabel="IIP3 (dBm)",
-             title="IIP3 against tone spacing, code 100\nmodel, extracted blocks")
-    axes.grid(alpha=0.3, which="both")
-    axes.legend(fontsize=7)
-    axes.figure.tight_layout()
-    axes.figure.savefig(PLOTS / "model_spacing.png", dpi=dpi)
+    save(axes, "Tone spacing (MHz)", "IIP3 against tone spacing, code 100\nmodel, extracted blocks",
+         "model_spacing.png", which="both")
 
     axes = plt.figure(figsize=figure_size).add_subplot()
     for vdd in SUPPLIES:
         points = [(temp, heat[(vdd, temp)][0]) for temp in TEMPERATURES if heat[(vdd, temp)][0] is not None]
         axes.plot(*zip(*points), marker="o", label=f"{vdd} V")
-    axes.set(xlabel="Temperature (C)", ylabel="IIP3 (dBm)",
-             title="IIP3 against temperature, code 100\nmodel, tt process")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=7)
-    axes.figure.tight_layout()
-    axes.figure.savefig(PLOTS / "model_temperature.png", dpi=dpi)
+    save(axes, "Temperature (C)", "IIP3 against temperature, code 100\nmodel, tt process", "model_temperature.png")
 
     for item in failed_commands + failures:
         print(f"model_sweeps: {item}", file=sys.stderr)
