@@ -267,6 +267,26 @@ strong supply term at -40 C (8.80, 7.02 and 6.69 dBm at 1.08, 1.2 and
 1.32 V, Model sweeps), which no law of temperature and resistor corner
 alone follows. bias_ratio_r6 stays in the pending list.
 
+The need was then measured at typical process off the corners. It is 17,
+93 and 111 uA of i_base at -40, 27 and 85 C (1.2 V), and at a fixed
+process it falls with the supply (26 to 14 uA at -40 C from 1.08 to
+1.32 V). At the five corners the need depends almost only on temperature,
+because the slow process comes with the low supply.
+
+- Attempt 2, a steered tail (Base current law). A bipolar PTAT core over
+  rppd feeds the tail of a pMOS pair in weak inversion, whose input is a
+  PTAT voltage less a fraction of a diode's Vbe, so the output follows a
+  sigmoid that is steep between -40 and 27 C and saturates at 85 C. A long
+  pMOS with its gate at vss injects into the divider a current that grows
+  with the supply and the fast MOS corner. Five sizes were fitted on a DC
+  bench of the bias block. With the transconductor extracted and the bias
+  block as a schematic, the T1 current at code 100 is 0.84 to 1.10 times
+  the need at the five corners and the held code is within 0.55 dB of each
+  corner's best (ss_cold, best code 110). A first sizing before the fit gave
+  0.81 to 1.23 and 1.17 dB. The law is not built yet, because it changes the
+  architecture and the drawn bias block, and the best code at tt and ss_cold
+  is still two steps from the held one.
+
 13. Block bench settling with its diodes off
 --------------------------------------------
 

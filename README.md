@@ -91,7 +91,8 @@ wide-metal spacing check (`layout/rule_check.py`) passes on both.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the trim sweep at five
-corners, the crossed corners, the design reviews, the design failures and a
+corners, the crossed corners, the design reviews, the design failures, the
+second base current law (tried on the schematic, not built yet) and a
 picture of each drawn block.
 
 ## Use
