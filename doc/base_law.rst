@@ -74,7 +74,7 @@ crosses zero between -40 and 27 C:
   receives less drive at ff and 1.32 V. This follows the supply term of the
   need and offsets the 1.22 of rppd at ff.
 
-Fitting a sigmoid to the needs above, with the tail at about 100 uA of
+Fitting an ideal sigmoid to the needs above, with the tail at about 100 uA of
 i_base at 27 C and x rising by 0.055 a kelvin, puts every corner within
 0.82 to 1.23 of its need in the worst case of rppd (+-10%) and of the
 npn13G2 corner (about +-7.5 mV of Vbe), with the IIP3 at code 100 within
@@ -170,13 +170,19 @@ best code is 110 at tt and at ss_cold, two steps from the held code,
 although at tt the curve is flat within 0.13 dB. A tail about one DAC step
 higher would centre the held code. Code 001 was not run.
 
+The design review of this law (Design review of the plan, section on the
+second base current law) found that in the transistor-level cut the pair is
+only about 72% steered at 27 C, with x rising by about 0.035 a kelvin, and
+that the mismatch of XQA and XQB gives i_base a sigma of 36% at -40 C. The
+law cannot be built before that is fixed.
+
 5. What is left
 ---------------
 
-- A fresh design review of this change (Design review of the plan, section
-  on the base current law).
+- XQA and XQB from repeated unit devices in common centroid, with a limit on
+  the i_base sigma at -40 C (review case L1), and the other review cases.
 - The tail level raised by about one DAC step, and the DC fit repeated with
-  mismatch of the pair and the divider at -40 C.
+  the mismatch of the core, the pair and the divider at -40 C.
 - The bias block's own rows: the base_current window follows the present
   law (38 to 119 uA) and must be restated for the new one, and the start-up
   rows must cover the bipolar core.

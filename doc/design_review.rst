@@ -134,3 +134,55 @@ The reviewer found no fault in the headroom at the slow corners (M1 keeps
 and 1000 us ramps at all five corners. The worst crossing for gain was
 14.49 dB (ss_cold with passives and HBT at bcs) and for noise 4.34 dB (ss_hot
 with rppd at bcs), both on the schematic before CM1 was raised.
+
+Review of the second base current law
+-------------------------------------
+
+The steered-tail law for i_base (Base current law) changes the architecture,
+so it was reviewed before it was built, by a reviewer who read only the
+specification, the description of the law with its device list, the bias
+block with the change and the transconductor it feeds. The reviewer ran the
+bias block alone in ngspice with an npn13G2 diode of two emitters as its
+load, at the eleven points of the needed-current table, at codes 000, 001,
+100 and 111, on 200 us supply ramps, over fixed-seed mismatch sets and from
+the supply in AC. No IIP3 was simulated in the review, so the IIP3 cost of
+each case is not measured. The sizes reviewed are those of the first fit.
+Every case is open, because the law is not built yet.
+
+.. table:: Faults found in the second base current law
+
+   ====  ==============================================  ========  ==============================================  ==========================================
+   Id    Failing case                                    Severity  Fix                                             Covered by
+   ====  ==============================================  ========  ==============================================  ==========================================
+   L1    At tt, 1.2 V and -40 C, 40 fixed mismatch       high      XQA and XQB built from repeated unit devices    mismatch run of the bias block, 40 seeds
+         seeds at code 100 give i_base of 17.4 uA mean             in common centroid (eight of each gave 14% in   at tt -40 C and at ss_cold, with a limit
+         with a sigma of 6.3 uA (36%), 5.5 to 35.4 uA.             20 seeds, about 32 of each are needed for 7%),  on the sigma set before the law is built
+         The HBT mismatch of the PTAT core gives 32%,              and a limit on the sigma at -40 C
+         because the pair input is a small difference
+         of two terms near 0.3 V
+   L2    The transistor-level pair is only 72% steered   high      Refit on the block with x read as the log of    bias block DC bench at the eleven points,
+         at 27 C (x of 0.95, rising 0.035 a kelvin             the current ratio of the pair, every point      then the iip3 bench at five corners
+         against the 0.055 of the law), so scaled to               within 0.82 to 1.23 of its need at the code
+         93 uA at tt the fast corners and tt -40 C sit             chosen at typical
+         at 1.34 to 1.37 of their need
+   L3    The output mirror XMO1 and XMO2 in weak         high      Cascode XMO2 or lengthen both, gain within 3%   bias block DC bench, XMO2 over XMB current
+         inversion sees 0.25 to 0.41 V on its input and            of unity
+         0.60 to 0.97 V on law_p, so its gain runs
+         from 1.05 (ss_hot) to 1.45 (ff_cold) and
+         undoes part of the supply term
+   L4    The supply term has no effect at 27 C. From     medium    Let the supply term scale the tail or the DAC   crossing runs of the iip3 bench at tt
+         1.08 to 1.32 V at tt, i_base moves from 73.8              reference as well as the tap, or list tt at     1.08 and 1.32 V
+         to 74.9 uA while the need falls from 96 to                1.32 V as a miss of the crossings
+         67 uA
+   L5    At 85 C the level is PTAT over XR1 alone, so    medium    Cancel the rppd corner in the tail current,     bias block DC bench and the iip3 bench at
+         ff_hot gets 1.36 times the current of ss_hot              with ff_hot within 1.15 of ss_hot               ss_hot and ff_hot
+         where the need rises 1.06 times
+   L6    No node of the law is decoupled. A supply       low       Decouple ptat_p and law_p to vdd and give gA    AC run from vdd to i_base, 1 kHz to
+         ripple at 100 MHz moves i_base by 8.0 of its              and gB equal capacitors                         100 MHz
+         value per volt at tt -40 C, against 2.7 with
+         the present law
+   ====  ==============================================  ========  ==============================================  ==========================================
+
+The reviewer found no fault in start-up on 200 us ramps at ss_cold and
+ff_cold, in headroom at 1.08 V and -40 C (at least 0.24 V on every pMOS and
+0.27 V on the DAC) or in the code steps.

@@ -283,9 +283,13 @@ because the slow process comes with the low supply.
   block as a schematic, the T1 current at code 100 is 0.84 to 1.10 times
   the need at the five corners and the held code is within 0.55 dB of each
   corner's best (ss_cold, best code 110). A first sizing before the fit gave
-  0.81 to 1.23 and 1.17 dB. The law is not built yet, because it changes the
-  architecture and the drawn bias block, and the best code at tt and ss_cold
-  is still two steps from the held one.
+  0.81 to 1.23 and 1.17 dB. The design review of the law (case L1) then
+  found that the mismatch of the two npn13G2 of the PTAT core gives i_base
+  a sigma of 36% at -40 C, because the pair input is a small difference of
+  two voltages near 0.3 V. The law is not built. It needs the core devices
+  as repeated units in common centroid and a refit on the review's other
+  cases, and the best code at tt and ss_cold is still two steps from the
+  held one.
 
 13. Block bench settling with its diodes off
 --------------------------------------------
