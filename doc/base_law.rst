@@ -170,6 +170,27 @@ best code is 110 at tt and at ss_cold, two steps from the held code,
 although at tt the curve is flat within 0.13 dB. A tail about one DAC step
 higher would centre the held code. Code 001 was not run.
 
+The DC fit was then repeated with every need raised by 8%, about one DAC
+step, which gave RA of 81.09 um, RBt of 54.23 um, MPI of 7.87 um, MT of
+66.16 um and MSU of 1.95 um length. The same run at codes 001 to 111 gave
+the table below. These sizes were not part of the design review.
+
+.. table:: Two-tone after the refit (extracted transconductor, schematic bias)
+
+   ========  ============  ===========  ==========  ==========  ==========
+   Corner    Code 100 dBm  Best code    Best dBm    Held short  T1 ratio
+   ========  ============  ===========  ==========  ==========  ==========
+   tt        7.60          101          7.61        0.01 dB     0.96
+   ss_cold   11.00         100          11.00       0.00 dB     1.09
+   ss_hot    6.97          100          6.97        0.00 dB     0.99
+   ff_cold   10.18         101          10.35       0.17 dB     1.02
+   ff_hot    5.30          010          5.36        0.06 dB     1.25
+   ========  ============  ===========  ==========  ==========  ==========
+
+The best code is within one step of the held code at four corners. At
+ff_hot it is two steps away on a curve that is flat within 0.06 dB, and the
+T1 current there is at the upper edge of case R6, which is review case L5.
+
 The design review of this law (Design review of the plan, section on the
 second base current law) found that in the transistor-level cut the pair is
 only about 72% steered at 27 C, with x rising by about 0.035 a kelvin, and

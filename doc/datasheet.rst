@@ -281,10 +281,11 @@ source in a copy of the amplifier (signoff sim iip3 on the extracted core,
 An exponential base mirror with an rsil offset moved the cold slow corner
 into the band but gave the fast corners 1.8 times the slow ones' current,
 where they need 0.8 times. A second law, a PTAT tail steered by a pMOS pair
-whose input crosses zero near -30 C (Base current law), gave 0.84 to 1.10
-with the held code within 0.55 dB of each corner's best, in a run with the
-bias block as a schematic. It is not built into the drawn bias block yet,
-so this item is open.
+whose input crosses zero near -30 C (Base current law), gave 0.96 to 1.25
+with the held code within 0.17 dB of each corner's best, in a run with the
+bias block as a schematic. Its design review found a mismatch sigma of 36%
+in the base current at -40 C, so it is not built into the drawn bias block
+yet, and this item is open.
 
 **Trim code.** Code 100 was chosen at tt as the two-tone optimum of the first
 cut and is held at every corner. On the extracted core codes 100 to 111 lie
@@ -321,5 +322,5 @@ The pending list held the items below at the time of writing.
    ==============================  ===========================================================
    IIP3 over bipolar-off core      3.29 dB against 6 dB, four attempts recorded
    Bias ratio (review case R6)     delivered over needed T1 current 0.65 to 3.3; a new law gave
-                                   0.84 to 1.10 in a mixed run and is not built yet
+                                   0.96 to 1.25 in a mixed run and is not built yet
    ==============================  ===========================================================
