@@ -147,15 +147,15 @@ the extracted core, in the same CI run.
 
 .. table:: Own rows
 
-   ==================================================  ============  ======================
-   Parameter                                           Limit         Worst figure
-   ==================================================  ============  ======================
-   Stability factor mu, 0.1 to 20 GHz                  above 1       1.031 (ff_cold)
-   Highest T1 Vce during the -25 dBm two-tone          at most 1.5 V 1.25 V (ff_cold)
-   M1 third-order coefficient at its bias              below 0       -20.3 mA/V3 (ff_cold)
-   M1 branch swing over its mean, -25 dBm two-tone     at most 60%   39%
-   T1 gm times emitter tank impedance                  at most 0.2   0.038
-   ==================================================  ============  ======================
+   ==================================================  ==============  ======================
+   Parameter                                           Limit           Worst figure
+   ==================================================  ==============  ======================
+   Stability factor mu, 0.1 to 20 GHz                  above 1         1.031 (ff_cold)
+   Highest T1 Vce during the -25 dBm two-tone          at most 1.5 V   1.25 V (ff_cold)
+   M1 third-order coefficient at its bias              below 0         -20.3 mA/V3 (ff_cold)
+   M1 branch swing over its mean, -25 dBm two-tone     at most 60%     39%
+   T1 gm times emitter tank impedance                  at most 0.2     0.038
+   ==================================================  ==============  ======================
 
 4. Typical curves
 -----------------

@@ -50,7 +50,7 @@ Review of the phased divider
 The divider that drives T1 was changed during the first cut (see the design
 failures, item 1), so the change was reviewed in the same way, by hand, from
 the specification, the plan and a description of the change. The description
-given to the reviewer claimed |k| of 0.45 with a 40 deg lead, which a later
+given to the reviewer claimed a divider ratio k of 0.45 with a 40 deg lead, which a later
 probe showed to be wrong for the chosen values. The cases are below with their
 status.
 
@@ -59,7 +59,7 @@ status.
    ====  ==============================================  ========  ==============================================  ==========================================
    Id    Failing case                                    Severity  Status                                          Covered by
    ====  ==============================================  ========  ==============================================  ==========================================
-   C1    Cb, Cd and Rb give |k| near 0.7 with under      high      Held. A probe gave 0.68 at 12 deg, and the      iip3 prints t1_ic_ua and t1_vcb_min_v
+   C1    Cb, Cd and Rb give k near 0.7 with under        high      Held. A probe gave 0.68 at 12 deg, and the      iip3 prints t1_ic_ua and t1_vcb_min_v
          21 deg of lead, not 0.45 at 40 deg, so T1 is              comment was corrected. I_Q comes from the       at every corner; trim sweep
          driven to 1.0 to 1.3 phi_t and rectifies                  two-tone sweep, not from k. Rectification
                                                                    raises T1's mean current to 250 uA at code
@@ -68,9 +68,9 @@ status.
    C2    A drive lead turns IM3 by the same angle, so    high      Does not hold for the chosen values. The        iip3_over_bipolar_off at tt
          40 deg cannot correct 80 deg and the benefit              transistor runs give 9.7 dB of benefit at tt.
          stays under 2 dB                                          The case rested on the wrong 40 deg figure.
-   C3    The lossy divider adds about 19 ohm of series   medium    Held. NF at tt rose from 2.3 to 3.5 dB with    nf and gain at every corner (pending at
-         loss at the gate, costing noise and gain                  the 286 ohm Rb. The gain and nf rows miss at   ss_hot)
-                                                                   the slow corners and stay pending.
+   C3    The lossy divider adds about 19 ohm of series   medium    Held. NF at tt rose from 2.3 to 3.5 dB           nf and gain at every corner (pending at
+         loss at the gate, costing noise and gain                  with the 286 ohm Rb. The gain and nf rows        ss_hot)
+                                                                   miss at the slow corners and stay pending.
    C4    A tank resonant at 3.6 GHz does not suppress    low       Kept as it is. Case S2 shows that a tank        own row tank_feedback
          the second-order term at 2f0                              resonant at 2f0 removes T1's cubic, so the
                                                                    tank is held below 0.2 of 1/gm at 80 MHz,
@@ -92,7 +92,7 @@ case, its severity, the fix and what covers it now.
    F1    With a 1 nH bond wire, IIP3 fell from 11.5 to   high      Every RF bench feeds vdd through 1 nH and       every RF row; S12 and K in the stability
          9.1 dBm at tt, S12 rose to -26 dB and mu fell             0.2 ohm. About 34 pF of decoupling in series    bench (design failures, item 7)
          to 0.98 at ff_cold                                        with 5 ohm damps the bond-wire resonance.
-   F2    |S11| of 1.000 and mu of 1.004 at 10 GHz at     high      The cause is the coupling from g to the         k_factor, delta and own row mu_20ghz
+   F2    S11 magnitude 1.000 and mu 1.004 at 10 GHz at   high      The cause is the coupling from g to the         k_factor, delta and own row mu_20ghz
          ff_cold                                                   cascode node, not the tank. CM1 is 150 fF,      (0.1 to 20 GHz) at every corner on the
                                                                    the value the extracted core needs.             extracted core (item 8)
    F3    Gain, NF and function missed at the slow        high      Weak-inversion constant-gm core, M2 180 um,     gain, nf, function at every corner
@@ -161,7 +161,7 @@ Every case is open, because the law is not built yet.
          because the pair input is a small difference
          of two terms near 0.3 V
    L2    The transistor-level pair is only 72% steered   high      Refit on the block with x read as the log of    bias block DC bench at the eleven points,
-         at 27 C (x of 0.95, rising 0.035 a kelvin             the current ratio of the pair, every point      then the iip3 bench at five corners
+         at 27 C (x of 0.95, rising 0.035 a K,                     the current ratio of the pair, every point      then the iip3 bench at five corners
          against the 0.055 of the law), so scaled to               within 0.82 to 1.23 of its need at the code
          93 uA at tt the fast corners and tt -40 C sit             chosen at typical
          at 1.34 to 1.37 of their need

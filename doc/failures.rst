@@ -59,7 +59,7 @@ made and recorded.
 
 - Attempt 1: M2 widened from 60 to 120 um. Gain at ss_hot rose to 12.4 dB and
   NF fell to 4.54 dB, but K at ff_cold fell to -0.56 near 10 GHz, where
-  |S11| passed 1. Code 000 gave K of 1.34 there, so T1's branch, whose
+  the magnitude of S11 passed 1. Code 000 gave K of 1.34 there, so T1's branch, whose
   emitter tank is capacitive above 3.6 GHz, gives the negative input
   resistance. A 40 ohm base stopper did not restore K, and with both changes
   the IIP3 benefit at tt was 2.1 dB against 9.7 dB. Reverted.
