@@ -6,9 +6,9 @@ replace the PTAT-over-R law of the bias block (Specification, "a bias that
 holds the cancellation across temperature"; Design review of the plan, case
 R6). It was tried on the schematic of the bias block, with the
 transconductor drawn and extracted. It is not yet part of circuit/, the
-drawn bias block or the sign-off runs. Before it is built it goes to a
-fresh design review, and after that the bias block is redrawn and
-re-extracted (Design failures, item 12).
+drawn bias block or the sign-off runs. A fresh design review of the law
+was held before it was built, and its first case must be fixed before the
+bias block is redrawn and re-extracted (Design failures, item 12).
 
 1. What the amplifier needs
 ---------------------------
@@ -65,8 +65,9 @@ crosses zero between -40 and 27 C:
   level at 85 C, where the pair is fully steered, follows PTAT over R only.
 - V_P is that PTAT current through an rppd resistor, a PTAT voltage set by a
   resistor ratio, and r Vbe is a fraction of a diode's Vbe from an rppd
-  divider. Their difference rises by about 1.6 mV/K and crosses zero near
-  -30 C, so x runs from about -1 at -40 C to about 2.6 at 27 C.
+  divider. In the law as fitted on paper their difference rises by about
+  1.6 mV/K and crosses zero near -30 C, so x runs from about -1 at -40 C to
+  about 2.6 at 27 C. The transistor-level cut steers less (section 4).
 - A pMOS pair in weak inversion takes the sigmoid, and its output is
   mirrored into the DAC's reference diode. The DAC and its codes are kept.
 - A long pMOS with its gate at vss injects a current into the divider tap
@@ -98,12 +99,13 @@ it yet.
    XQA   nA     nA     vss  vss  npn13G2 Nx=1
    XQB   ptat_p nA     nE   vss  npn13G2 Nx=8
    XR1   nE     vss    vss       rppd  w=1u    l=20.6u  b=0
-   * long mirrors: the Vds of each side differs by up to 0.4 V
+   * long mirrors: their outputs sit from 0.3 to 0.8 V
    XMPA  nA     ptat_p vdd  vdd  sg13_lv_pmos w=24u l=5u ng=4
    XMPB  ptat_p ptat_p vdd  vdd  sg13_lv_pmos w=24u l=5u ng=4
-   * start-up and keep-alive from the MOS core, 0.5 uA
+   * start-up and keep-alive from the MOS core, about 0.25 uA
    XMKS  nA     bias_p vdd  vdd  sg13_lv_pmos w=2.4u l=5u ng=1
-   * Vbe reference diode at 20 uA and its divider, r about 0.35
+   * Vbe reference diode fed with 20 uA, about half of it into the divider
+   * r about 0.35
    XMPD  nD     ptat_p vdd  vdd  sg13_lv_pmos w=48u l=5u ng=8
    XQD   nD     nD     vss  vss  npn13G2 Nx=1
    XRT   nD     gB     vss       rppd  w=0.5u  l=98.8u  b=0
@@ -140,7 +142,7 @@ typical process, against a need of 26 to 14 uA.
    tt        75.1        93         0.81
    ss_cold   17.8        20         0.90
    ss_hot    93.9        108        0.87
-   ff_cold   19.4        18         1.06
+   ff_cold   19.4        18         1.05
    ff_hot    127.5       115        1.10
    ========  ==========  =========  =====
 
@@ -183,7 +185,7 @@ the table below. These sizes were not part of the design review.
    tt        7.60          101          7.61        0.01 dB     0.96
    ss_cold   11.00         100          11.00       0.00 dB     1.09
    ss_hot    6.97          100          6.97        0.00 dB     0.99
-   ff_cold   10.18         101          10.35       0.17 dB     1.02
+   ff_cold   10.18         101          10.35       0.16 dB     1.02
    ff_hot    5.30          010          5.36        0.06 dB     1.25
    ========  ============  ===========  ==========  ==========  ==========
 
@@ -202,8 +204,8 @@ law cannot be built before that is fixed.
 
 - XQA and XQB from repeated unit devices in common centroid, with a limit on
   the i_base sigma at -40 C (review case L1), and the other review cases.
-- The tail level raised by about one DAC step, and the DC fit repeated with
-  the mismatch of the core, the pair and the divider at -40 C.
+- The DC fit repeated with the mismatch of the core, the pair and the
+  divider at -40 C, and the refit sizes put through the design review.
 - The bias block's own rows: the base_current window follows the present
   law (38 to 119 uA) and must be restated for the new one, and the start-up
   rows must cover the bipolar core.

@@ -281,9 +281,9 @@ source in a copy of the amplifier (signoff sim iip3 on the extracted core,
 An exponential base mirror with an rsil offset moved the cold slow corner
 into the band but gave the fast corners 1.8 times the slow ones' current,
 where they need 0.8 times. A second law, a PTAT tail steered by a pMOS pair
-whose input crosses zero near -30 C (Base current law), gave 0.96 to 1.25
-with the held code within 0.17 dB of each corner's best, in a run with the
-bias block as a schematic. Its design review found a mismatch sigma of 36%
+whose input crosses zero between -40 and 27 C (Base current law), gave 0.96
+to 1.25 with the held code within 0.16 dB of each corner's best, in a run
+with the bias block as a schematic. Its design review found a mismatch sigma of 36%
 in the base current at -40 C, so it is not built into the drawn bias block
 yet, and this item is open.
 

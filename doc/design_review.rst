@@ -68,8 +68,8 @@ status.
    C2    A drive lead turns IM3 by the same angle, so    high      Does not hold for the chosen values. The        iip3_over_bipolar_off at tt
          40 deg cannot correct 80 deg and the benefit              transistor runs give 9.7 dB of benefit at tt.
          stays under 2 dB                                          The case rested on the wrong 40 deg figure.
-   C3    The lossy divider adds about 19 ohm of series   medium    Held. NF at tt rose from 2.3 to 3.5 dB           nf and gain at every corner (pending at
-         loss at the gate, costing noise and gain                  with the 286 ohm Rb. The gain and nf rows        ss_hot)
+   C3    The lossy divider adds about 19 ohm of series   medium    Held. NF at tt rose from 2.3 to 3.5 dB          nf and gain at every corner (pending at
+         loss at the gate, costing noise and gain                  with the 286 ohm Rb. The gain and nf rows       ss_hot)
                                                                    miss at the slow corners and stay pending.
    C4    A tank resonant at 3.6 GHz does not suppress    low       Kept as it is. Case S2 shows that a tank        own row tank_feedback
          the second-order term at 2f0                              resonant at 2f0 removes T1's cubic, so the

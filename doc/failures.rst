@@ -284,14 +284,13 @@ because the slow process comes with the low supply.
   the need at the five corners and the held code is within 0.55 dB of each
   corner's best (ss_cold, best code 110). A first sizing before the fit gave
   0.81 to 1.23 and 1.17 dB, and a refit one DAC step higher gave 0.96 to
-  1.25 and 0.17 dB, with the best code within one step except at ff_hot,
+  1.25 and 0.16 dB, with the best code within one step except at ff_hot,
   which is flat within 0.06 dB. The design review of the law (case L1) then
   found that the mismatch of the two npn13G2 of the PTAT core gives i_base
   a sigma of 36% at -40 C, because the pair input is a small difference of
   two voltages near 0.3 V. The law is not built. It needs the core devices
   as repeated units in common centroid and a refit on the review's other
-  cases, and the best code at tt and ss_cold is still two steps from the
-  held one.
+  cases.
 
 13. Block bench settling with its diodes off
 --------------------------------------------
