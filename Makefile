@@ -9,6 +9,7 @@ DRAWN    := brolix_gm brolix_bias
 MODEL    := build/model/brolix_mbds.osdi
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+JOBS     ?= 8
 
 .PHONY: all typical test tests layout model rules signoff pending trim-sweep crossings curves model-sweeps plots clean
 
@@ -18,10 +19,17 @@ all: typical
 # Figures at typical
 # ------------------------------------------------------------------------------
 
-typical: $(MODEL)
-	@for bench in $(BENCHES); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
-	done
+# A missed row still prints its figure. A bench that gives no figure, or a
+# run that signoff cannot start, fails the target.
+typical: layout $(MODEL)
+	@mkdir -p build
+	@signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/typical \
+		> build/typical.log 2>&1; status=$$?; \
+	cat build/typical.log; \
+	if [ $$status -gt 1 ] || ! grep -q '^row ' build/typical.log; then \
+		echo "make: signoff sim did not run (exit $$status)"; exit 1; fi; \
+	if grep -q 'not measured' build/typical.log; then \
+		echo "make: a bench gave no figure at tt"; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # What CI runs

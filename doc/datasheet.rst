@@ -287,6 +287,19 @@ with the bias block as a schematic. Its design review found a mismatch sigma of 
 in the base current at -40 C, so it is not built into the drawn bias block
 yet, and this item is open.
 
+**IIP3 over the bipolar-off core.** T1 cancels M1's cubic, but the nMOS
+cascode node x swings about as much as the gate (about 25 mV a tone at
+-25 dBm), because the 0.13 um cascode under the 160 ohm load presents about
+23 ohm at x. That swing adds third-order current through M1's drain and
+through CM1, and one T1 current cannot cancel it on both IM3 products at
+once, so the on state plateaus near 7 to 8 dBm at tt instead of nulling.
+The best figure on the extracted core as built is 3.29 dB against the 6 dB
+of the specification (7.03 against 3.74 dBm, signoff run in CI). Four
+attempts and the probes at the cascode node are recorded, and none that
+keeps the nMOS cascode passed 5.75 dB. With ideal elements holding x the
+on state reached 11.09 dBm, and with an ideal cascode 16.1 dBm. The row is
+printed as unmet.
+
 **Trim code.** Code 100 was chosen at tt as the two-tone optimum of the first
 cut and is held at every corner. On the extracted core codes 100 to 111 lie
 within 0.12 dB of each other at tt (7.03 to 7.15 dBm), so the code was kept,

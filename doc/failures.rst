@@ -186,6 +186,13 @@ isolated yet.
   A smaller Rb raised the bipolar-off IIP3 by 0.6 dB and lowered the
   benefit. Nothing was kept.
 
+Each attempt has its own record: the phase network (IIP3 over the
+bipolar-off core, attempt 1), the output swing and bias point (attempts 2
+and 3), the extracted core with the model analysis (attempt 4), and the
+probes at the cascode node reported by the review of the drawn core (case
+G1), whose ideal diagnostics place the residual at the swing of the cascode
+node.
+
 The row stays unmet with its best figure, 3.29 dB on the extracted core as
 built. Under the constraints that the later rows set (CM1 of at least 150 fF
 for stability on the extracted core, a base-collector capacitor of at least

@@ -99,7 +99,9 @@ picture of each drawn block.
 
 Two commands cover the work.
 
-- `make` runs every bench at tt, without mismatch, and prints its figures.
+- `make` builds the layouts and the model, runs every bench at tt in one
+  `signoff sim` call, without mismatch, and prints its figures. It fails when a
+  bench gives no figure. A missed row is printed and does not stop it.
 - `make test` runs what CI runs: the tests of the measurement code and of the
   rule check, the layouts (`make layout`, GDS into `build/layout/`), the own
   rule check on them (`make rules`), then `signoff run` on every configuration
