@@ -11,7 +11,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 JOBS     ?= 8
 
-.PHONY: all typical test tests layout model rules signoff pending trim-sweep crossings curves model-sweeps plots clean
+.PHONY: all typical test tests layout model rules signoff pending trim-sweep need-current crossings curves model-sweeps plots clean
 
 all: typical
 
@@ -83,6 +83,9 @@ pending:
 
 trim-sweep: layout
 	tclsh scripts/trim_sweep.tcl
+
+need-current: layout
+	tclsh scripts/need_current.tcl
 
 crossings: layout
 	signoff sim scripts/crossings.toml ac noise stability iip3 startup cubic gm_row bias_row \

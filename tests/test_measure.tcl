@@ -318,6 +318,51 @@ test stability-3.1 {missing S parameter} -body {
 } -returnCodes error -match glob -result {*no vector s_1_1}
 
 # ------------------------------------------------------------------------------
+# stability over the package grid
+# ------------------------------------------------------------------------------
+
+# Eight grid points hold the T pad (mu 2) and one holds sp_worst_first.txt,
+# whose lowest mu from 0.1 to 20 GHz is 0.19 / 1.292 at 0.1 GHz
+proc package_folder {worst {skip ""}} {
+    set pad [read_path [file join [simulate sp_tpad.sp] sp.txt]]
+    set folder [fresh_folder package]
+    foreach supply {0.5 1 2} {
+        foreach ground {0 0.15 0.3} {
+            set name sp_${supply}_${ground}.txt
+            if {$name eq $skip} { continue }
+            write_file $folder $name [expr {$name eq $worst ? [read_case sp_worst_first.txt] : $pad}]
+        }
+    }
+    return $folder
+}
+
+# The post prints its grid table ahead of the figure, so only the worst-point
+# line and the figure are read here
+proc package_worst {folder} {
+    lassign [run_post stability_package_post.tcl $folder] code output
+    if {$code != 0} {
+        error "stability_package_post.tcl exit $code: $output"
+    }
+    if {![regexp {worst point: supply bond (\S+) nH, ground bond (\S+) nH} $output -> supply ground]
+            || ![regexp -line {^mu_min = (\S+)$} $output -> mu]} {
+        error "stability_package_post.tcl printed no worst point or figure"
+    }
+    list $supply $ground [near $mu [expr {0.19 / 1.292}] 1e-4]
+}
+
+test stability_package-1.1 {worst at the last grid point} -body {
+    package_worst [package_folder sp_2_0.3.txt]
+} -result {2 0.3 ok}
+
+test stability_package-1.2 {worst at the first grid point} -body {
+    package_worst [package_folder sp_0.5_0.txt]
+} -result {0.5 0 ok}
+
+test stability_package-1.3 {a missing grid point fails} -body {
+    lindex [run_post stability_package_post.tcl [package_folder sp_2_0.3.txt sp_1_0.15.txt]] 0
+} -result 1
+
+# ------------------------------------------------------------------------------
 # iip3 bench
 # ------------------------------------------------------------------------------
 
@@ -414,19 +459,35 @@ test iip3_off-3.1 {three tables where four are expected} -body {
 } -returnCodes error -match glob -result {*3 Fourier tables, expected 4}
 
 # ------------------------------------------------------------------------------
+# need bench, one table at -25 dBm
+# ------------------------------------------------------------------------------
+
+test need-1.1 {low IM3 side worse} -body {
+    near [dict get [figures need_post.tcl [fourier_folder $low_worse_25]] iip3_dbm] 5.0 2e-4
+} -result ok
+
+test need-1.2 {high IM3 side worse} -body {
+    near [dict get [figures need_post.tcl [fourier_folder $high_worse_25]] iip3_dbm] 5.0 2e-4
+} -result ok
+
+test need-1.3 {two tables where one is expected} -body {
+    figures need_post.tcl [fourier_folder $low_worse_31 $low_worse_25]
+} -returnCodes error -match glob -result {*2 Fourier tables, expected 1}
+
+# ------------------------------------------------------------------------------
 # Post script frame
 # ------------------------------------------------------------------------------
 
-set post_scripts {ac_post.tcl noise_post.tcl stability_post.tcl iip3_post.tcl iip3_off_post.tcl}
+set post_scripts {ac_post.tcl noise_post.tcl stability_post.tcl stability_package_post.tcl iip3_post.tcl iip3_off_post.tcl need_post.tcl}
 
 test post-1.1 {every post script exits 1 without SIGNOFF_DIR} -body {
     lmap script $post_scripts {lindex [run_post $script ""] 0}
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test post-1.2 {every post script exits 1 in an empty run folder} -body {
     set folder [fresh_folder empty]
     lmap script $post_scripts {lindex [run_post $script $folder] 0}
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 # Gain can still be worked out with v(src) at zero, s11 cannot
 test post-1.3 {a failing run prints no figure} -body {
