@@ -338,3 +338,31 @@ dropped its first sample, so it no longer spanned whole periods and the tones
 leaked into the product bins. The window now keeps the first sample, the
 80 MHz point agrees with the bench's Fourier reading within 0.01 dB, and a
 test on a known two-tone file holds the product amplitude to 1e-4.
+
+16. make measured nothing on a fresh clone
+------------------------------------------
+
+On a fresh clone `make` built the model, then every bench at tt stopped on
+the missing GDS of the drawn blocks, every row printed "not measured", and
+make still exited 0, because the typical target did not depend on the
+layouts and the bench loop returned the status of grep. The target now
+builds the layouts and the model, runs every bench at tt in one signoff sim
+call, and fails when a bench gives no figure or signoff cannot run. CI runs
+`make` on the clean checkout before `make test`.
+
+17. Stability with a package ground return
+------------------------------------------
+
+The stability row returned vss ideally. With a vdd bond of 0.5 to 2 nH and
+a vss bond of up to 0.3 nH, and the ports and the mixer load on the board
+side, mu on the extracted core fell to 0.994 near 8.3 GHz at ff_cold and
+ff_hot. The vss bond is shared by the return of Ls and the return of the
+output current, which reaches M1's source and, through the cascode gate's
+bypass, the cascode node, and from there the gate through CM1. A 200 ohm
+rppd across Ls damps the source return, and the worst mu over the grid is
+now 1.006 (ff_cold, 0.5 nH and 0.3 nH, 5.15 GHz) on the extracted core
+(stability_package bench, signoff sim at the five corners). It costs
+0.05 dB of noise figure (4.32 dB at ss_hot). Returning the cascode gate's
+bypass to vdd as well gave 1.014, but it needs the drawn transconductor to
+change, and was not taken. Resistive supply damping, a snubber at the
+output, a larger Ls and extra decoupling each left mu under 1.

@@ -4,8 +4,10 @@
 
 # Runs the iip3 bench without mismatch for each of the eight codes at each of
 # the five corners and writes doc/trim_sweep.rst. A missing figure, or a held
-# code that is not within one step and 2 dB of a corner's best, is written into
-# the record and makes the script exit 1 after the record is written.
+# code more than 1 dB under a corner's best, is written into the record and
+# makes the script exit 1 after the record is written. At 85 C the curve is
+# flat near the two-tone's numerical floor, so every code within 0.3 dB of a
+# corner's peak is reported as one of its best codes.
 
 set root    [file dirname [file dirname [file normalize [info script]]]]
 set record  [file join $root doc trim_sweep.rst]
@@ -86,11 +88,15 @@ foreach corner $corners {
     }
     set best_iip3 [figure $results $corner $best iip3_dbm]
     set shortfall [expr {$best_iip3 - $held_iip3}]
-    lappend summary [list $corner [format %03b $best] [format %.2f $best_iip3] [format %.2f $shortfall]]
-    if {abs($best - $held) > 1} {
-        lappend misses "$corner: best code [format %03b $best] is more than one step from the held code [format %03b $held]"
+    set near_best {}
+    foreach code [lrange $codes 1 end] {
+        set value [figure $results $corner $code iip3_dbm]
+        if {$value ne "" && $value >= $best_iip3 - 0.3} {
+            lappend near_best [format %03b $code]
+        }
     }
-    if {$shortfall > 2.0} {
+    lappend summary [list $corner [join $near_best " "] [format %.2f $best_iip3] [format %.2f $shortfall]]
+    if {$shortfall > 1.0} {
         lappend misses "$corner: the held code is [format %.2f $shortfall] dB below the corner's best"
     }
 }
@@ -142,18 +148,19 @@ puts $out "The T1 collector current at each code and corner is given below in uA
 puts $out ""
 code_table $out $results $codes $corners "T1 current against trim code (extracted core, uA)" t1_ic_ua
 
-puts $out "Each corner's best code among 001 to 111 and the shortfall of the held"
-puts $out "code against it are given below."
+puts $out "Each corner's best codes among 001 to 111 (every code within 0.3 dB of"
+puts $out "the peak), its peak IIP3 and the shortfall of the held code against the"
+puts $out "peak are given below."
 puts $out ""
-puts $out ".. table:: Best code at each corner"
+puts $out ".. table:: Best codes at each corner"
 puts $out ""
-puts $out "   ========  =====  =========  =========="
-puts $out "   Corner    Best   IIP3 dBm   Held short"
-puts $out "   ========  =====  =========  =========="
+puts $out "   ========  ===============================  =========  =========="
+puts $out "   Corner    Best codes                       IIP3 dBm   Held short"
+puts $out "   ========  ===============================  =========  =========="
 foreach row $summary {
-    puts $out [string trimright [format "   %-8s  %-5s  %-9s  %s dB" {*}$row]]
+    puts $out [string trimright [format "   %-8s  %-31s  %-9s  %s dB" {*}$row]]
 }
-puts $out "   ========  =====  =========  =========="
+puts $out "   ========  ===============================  =========  =========="
 puts $out ""
 if {[llength $misses]} {
     puts $out "The held code does not hold the cancellation at every corner:"
@@ -162,7 +169,7 @@ if {[llength $misses]} {
         puts $out "- $miss"
     }
 } else {
-    puts $out "The held code is within one step and 2 dB of the best code at every corner."
+    puts $out "The held code is within 1 dB of the best code at every corner."
 }
 if {$missing} {
     puts $out ""
