@@ -63,6 +63,7 @@ let t1_vce_max_v  = vce_max
 let ls_current_ma = vls_mean/1.2265*1e3
 let ls_swing_pct  = 100*(vls_max - vls_min)/2/vls_mean
 print t1_ic_ua t1_vcb_min_v t1_vce_max_v ls_current_ma ls_swing_pct
+echo "t1_ic_ua = $&t1_ic_ua" > t1_current.txt
 .endc
 
 .end

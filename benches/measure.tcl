@@ -437,6 +437,45 @@ proc measure::iip3_sweep {small large} {
 }
 
 # ------------------------------------------------------------------------------
+# T1 current against the measured need
+# ------------------------------------------------------------------------------
+
+# One "name = number" line from a file the deck wrote
+proc measure::read_figure {path name} {
+    set text [read_text $path]
+    if {![regexp -line "^$name = (\\S+)\\s*\$" $text -> value]} {
+        error "[file tail $path]: no line '$name = number'"
+    }
+    finite [number $value "[file tail $path] $name"] $name
+}
+
+# Needed T1 current of the run's corner, or "" where the corner, its supply or
+# its temperature is not in the table
+proc measure::needed_t1 {table} {
+    foreach name {SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+        if {![info exists ::env($name)]} {
+            return ""
+        }
+    }
+    set corner $::env(SIGNOFF_CORNER)
+    if {![dict exists $table $corner]} {
+        return ""
+    }
+    set entry [dict get $table $corner]
+    if {[llength $entry] != 4} {
+        error "needed current of $corner: '$entry' is not {vdd temp i_base t1}"
+    }
+    lassign $entry supply temperature base t1
+    foreach value [list $supply $temperature $t1] {
+        number $value "needed current of $corner"
+    }
+    if {abs($::env(SIGNOFF_VDD) - $supply) > 1e-6 || abs($::env(SIGNOFF_TEMP) - $temperature) > 1e-6} {
+        return ""
+    }
+    return $t1
+}
+
+# ------------------------------------------------------------------------------
 # Post script frame
 # ------------------------------------------------------------------------------
 

@@ -1,213 +1,160 @@
-Base current law, second attempt (not built into the product)
-=============================================================
+Base current law
+================
 
-This note describes the law for the base bias current i_base that is to
-replace the PTAT-over-R law of the bias block (Specification, "a bias that
-holds the cancellation across temperature"; Design review of the plan, case
-R6). It was tried on the schematic of the bias block, with the
-transconductor drawn and extracted. It is not yet part of circuit/, the
-drawn bias block or the sign-off runs. A fresh design review of the law
-was held before it was built, and its first case must be fixed before the
-bias block is redrawn and re-extracted (Design failures, item 12).
+The base current i_base sets T1's bias, and so the size of the cancelling
+third-order current. The current that cancels best rises about five times
+from -40 to 27 C, only 1.2 times from 27 to 85 C, and at a fixed process it
+falls with the supply (Needed base current). A PTAT current over a resistor
+cannot follow that, so i_base comes from a tail current steered by a
+differential pair whose input crosses zero between -40 and 27 C. This note
+gives the law, the sizing for mismatch and the figures that support it.
 
-1. What the amplifier needs
----------------------------
-
-An ideal current source replaced the DAC output in a copy of the amplifier,
-and the iip3 bench was run on the extracted core over the source's current
-(`signoff sim signoff/brolix.toml iip3 --at ib_ua=...`, 2026-12-23 for the
-five corners and 2026-12-24 for the typical-process points). The needed
-current is the peak of a parabola in log(i_base) through the three best
-points. T1 carries about 2.3 to 2.9 times i_base in the two-tone run.
-
-.. table:: Needed i_base (extracted core, ideal base source)
-
-   ====================  ======  ======  =========  ==========
-   Process               Supply  Temp    Needed uA  Best dBm
-   ====================  ======  ======  =========  ==========
-   tt                    1.20    27      93         7.94
-   ss (wcs passives)     1.08    -40     20         10.83
-   ss (wcs passives)     1.08    85      108        7.12
-   ff (bcs passives)     1.32    -40     18         9.90
-   ff (bcs passives)     1.32    85      115        5.38
-   tt                    1.20    -40     17         9.93
-   tt                    1.20    85      111        5.19
-   tt                    1.08    27      96         5.65
-   tt                    1.32    27      67         8.43
-   tt                    1.08    -40     26         9.67
-   tt                    1.32    -40     14         9.77
-   ====================  ======  ======  =========  ==========
-
-Three things follow.
-
-- At the five corners the need depends on temperature almost alone: about
-  19 uA at -40 C, 93 uA at 27 C and 111 uA at 85 C. It rises 4.9 times from
-  -40 to 27 C and only 1.2 times from 27 to 85 C. The IIP3 peak is sharp at
-  -40 C and flat within 0.2 dB over 90 to 140 uA at 85 C.
-- At a fixed process the need falls with the supply (26 to 14 uA at -40 C
-  and 96 to 67 uA at 27 C, from 1.08 to 1.32 V), and at a fixed supply it
-  rises from ff to ss. At the five corners the two terms cancel, because
-  the slow process comes with the low supply.
-- The present law, about PTAT over the rppd resistor, delivers 46 to
-  103 uA at code 100 (bias block run), 1.44 times more at ff than at ss
-  (1.24 from rppd, 1.08 from the supply, 1.07 from the MOS corner) and only
-  1.6 times more at 85 C than at -40 C.
-
-2. The law
+1. The law
 ----------
 
-The law is a tail current steered by a differential pair whose input
-crosses zero between -40 and 27 C:
+The law is
 
-    i_base = k I_T sigmoid(x),   x = (V_P - r Vbe) / (n phi_t)
+    i_base = k I_T sigmoid(x),   x = (V_P - r Vbe + V_S) / (n phi_t)
 
-- I_T is a PTAT current from a bipolar ΔVbe core over rppd, so the
-  level at 85 C, where the pair is fully steered, follows PTAT over R only.
-- V_P is that PTAT current through an rppd resistor, a PTAT voltage set by a
-  resistor ratio, and r Vbe is a fraction of a diode's Vbe from an rppd
-  divider. In the law as fitted on paper their difference rises by about
-  1.6 mV/K and crosses zero near -30 C, so x runs from about -1 at -40 C to
-  about 2.6 at 27 C. The transistor-level cut steers less (section 4).
-- A pMOS pair in weak inversion takes the sigmoid, and its output is
-  mirrored into the DAC's reference diode. The DAC and its codes are kept.
-- A long pMOS with its gate at vss injects a current into the divider tap
-  that grows with the supply and with the fast MOS corner, so that the pair
-  receives less drive at ff and 1.32 V. This follows the supply term of the
-  need and offsets the 1.22 of rppd at ff.
+- I_T is a PTAT current from a bipolar Delta-Vbe core (XQA, XQB over XR1),
+  mirrored by 10 um long pMOS devices from ptat_p. At 85 C the pair is
+  nearly fully steered, so the level there follows PTAT over rppd.
+- V_P is a PTAT voltage across XRA (gA). r Vbe is a fraction of the Vbe of
+  the diode XQD1 to XQD4, taken by the divider XRT and XRBt (gB). XMPI lifts
+  the tap with a PTAT current.
+- V_S is the drop that XMSU, a long pMOS with its gate at vss, adds at the
+  tap. It grows with the supply and with the fast MOS corner, so the pair
+  gets less drive at 1.32 V and at ff, as the need does.
+- The pMOS pair XMA and XMB runs in weak inversion. XMB's current is
+  mirrored by XMO1 and XMO2 into XMLP, whose gate law_p feeds the trim DAC in
+  place of the constant-gm core's bias_p. The DAC and its codes are kept.
+- XMKS feeds about 0.25 uA from the constant-gm core into the diode side, so
+  the bipolar core cannot rest at zero.
 
-Fitting an ideal sigmoid to the needs above, with the tail at about 100 uA of
-i_base at 27 C and x rising by 0.055 a kelvin, puts every corner within
-0.82 to 1.23 of its need in the worst case of rppd (+-10%) and of the
-npn13G2 corner (about +-7.5 mV of Vbe), with the IIP3 at code 100 within
-0.7 dB of each corner's best (read from the sweeps above).
+2. Mismatch
+-----------
 
-3. The transistor-level cut
----------------------------
+The pair input is a small difference of two voltages near 0.3 V, so an
+error in Delta Vbe moves it by about 0.26 V times its relative size. At
+-40 C the pair sits on the exponential side of its sigmoid, and i_base moves
+by that error over n phi_t. The kit draws the npn13G2 area mismatch (10% of
+Is) once for each instance, whatever its number of emitters, so only more
+instances lower it. With 8 and 64 units the core alone gave a sigma over
+mean of 15% at -40 C, so the core is built from 32 units on the diode side
+and 256 on the ratio side, XMPA runs the diode side at four times the
+current (Delta Vbe of phi_t ln 32), and every mirror on ptat_p is 10 um
+long. XMSU was widened from 0.15 to 0.6 um, because alone it gave a 2.4%
+sigma.
 
-The devices below were added to the bias block in a copy of the project;
-the DAC switches take their gate from law_p instead of bias_p. The sizes
-of RA, RBt, MPI, MT and MSU were fitted on a DC bench of the bias block
-alone at seven process, supply and temperature points (current into an
-npn13G2 diode of two emitters, like QR), by a simplex search of about 100
-steps that weighed the worst ratio of delivered to needed current. The DC
-bench and the search were run in a copy of the project and are not part of
-it yet.
+The spread of i_base at code 100 and -40 C, from 10 fixed-seed mismatch
+samples on the bias block schematic (`signoff sim signoff/brolix_bias.toml
+law --corner CORNER --schematic --samples 10 --at temp=-40`), is given below.
 
-::
+.. table:: Spread of i_base at -40 C (bias block schematic)
 
-   * bipolar PTAT core, 10 uA at tt, phi_t ln 8 over R1
-   XQA   nA     nA     vss  vss  npn13G2 Nx=1
-   XQB   ptat_p nA     nE   vss  npn13G2 Nx=8
-   XR1   nE     vss    vss       rppd  w=1u    l=20.6u  b=0
-   * long mirrors: their outputs sit from 0.3 to 0.8 V
-   XMPA  nA     ptat_p vdd  vdd  sg13_lv_pmos w=24u l=5u ng=4
-   XMPB  ptat_p ptat_p vdd  vdd  sg13_lv_pmos w=24u l=5u ng=4
-   * start-up and keep-alive from the MOS core, about 0.25 uA
-   XMKS  nA     bias_p vdd  vdd  sg13_lv_pmos w=2.4u l=5u ng=1
-   * Vbe reference diode fed with 20 uA, about half of it into the divider
-   * r about 0.35
-   XMPD  nD     ptat_p vdd  vdd  sg13_lv_pmos w=48u l=5u ng=8
-   XQD   nD     nD     vss  vss  npn13G2 Nx=1
-   XRT   nD     gB     vss       rppd  w=0.5u  l=98.8u  b=0
-   XRBt  gB     vss    vss       rppd  w=0.5u  l=54.2u  b=0
-   * supply and MOS-corner term into the tap
-   XMSU  gB     vss    vdd  vdd  sg13_lv_pmos w=0.15u l=2.92u ng=1
-   * PTAT lift of the tap
-   XMPI  gB     ptat_p vdd  vdd  sg13_lv_pmos w=7.94u l=5u ng=1
-   * PTAT gate voltage V_P
-   XMPA2 gA     ptat_p vdd  vdd  sg13_lv_pmos w=24u l=5u ng=4
-   XRA   gA     vss    vss       rppd  w=0.5u  l=77.22u b=0
-   * pMOS pair in weak inversion, tail I_T
-   XMT   tl     ptat_p vdd  vdd  sg13_lv_pmos w=56.64u l=5u ng=8
-   XMA   vss    gA     tl   vdd  sg13_lv_pmos w=40u l=1u ng=4
-   XMB   no     gB     tl   vdd  sg13_lv_pmos w=40u l=1u ng=4
-   * output mirror into the DAC reference, four DAC units
-   XMO1  no     no     vss  vss  sg13_lv_nmos w=10u l=2u ng=2
-   XMO2  law_p  no     vss  vss  sg13_lv_nmos w=10u l=2u ng=2
-   XMLP  law_p  law_p  vdd  vdd  sg13_lv_pmos w=96u l=2.5u ng=12
+   ========  =========  ==============  ==========
+   Corner    Mean uA    Range uA        Sigma/mean
+   ========  =========  ==============  ==========
+   tt        17.6       16.6 to 19.1    5.39%
+   ss        18.9       17.6 to 20.1    4.85%
+   ff        17.0       15.7 to 18.3    5.86%
+   ========  =========  ==============  ==========
 
-4. Results
-----------
+3. Delivered against needed current
+-----------------------------------
 
-The fit on the bias block alone gives the i_base at code 100 below, into an
-npn13G2 diode of two emitters. The MOS-corner and supply term makes the
-current at -40 C fall from 20.6 to 15.7 uA between 1.08 and 1.32 V at
-typical process, against a need of 26 to 14 uA.
+The sizes were fitted on the bias_law bench (i_base at code 100 into a
+two-emitter npn13G2 diode, as QR) at eleven points of the first
+needed-current measurement, with a simplex search of 23 steps
+(scripts/bias_law_fit.py). The delivered current is given below against the
+need as re-measured on the extracted transconductor (Needed base current),
+and against the first measurement where no new one was made (marked \*).
+The pair's current ratio gives x directly.
 
 .. table:: Delivered i_base at code 100 (bias block schematic, DC)
 
-   ========  ==========  =========  =====
-   Corner    Delivered   Needed     Ratio
-   ========  ==========  =========  =====
-   tt        75.1        93         0.81
-   ss_cold   17.8        20         0.90
-   ss_hot    93.9        108        0.87
-   ff_cold   19.4        18         1.05
-   ff_hot    127.5       115        1.10
-   ========  ==========  =========  =====
+   ===================  ===========  ========  =====  =====
+   Point                Delivered    Need      Ratio  x
+   ===================  ===========  ========  =====  =====
+   tt                   81.7         93.8      0.87   0.90
+   ss_cold              18.6         20.4      0.91   -1.24
+   ss_hot               107.5        107.2     1.00   2.80
+   ff_cold              16.6         18.4      0.90   -1.73
+   ff_hot               139.2        116.4     1.20   2.29
+   tt, 1.2 V, -40 C     17.6         17 *      1.03   -1.50
+   tt, 1.2 V, 85 C      124.9        111 *     1.13   2.53
+   tt, 1.08 V, 27 C     83.3         96 *      0.87   1.10
+   tt, 1.32 V, 27 C     78.3         67 *      1.17   0.68
+   tt, 1.08 V, -40 C    21.5         28.9      0.74   -1.18
+   tt, 1.32 V, -40 C    13.3         14.7      0.90   -1.88
+   tt, 1.08 V, 85 C     121.7        110.9     1.10   2.75
+   tt, 1.32 V, 85 C     125.1        106.3     1.18   2.31
+   ===================  ===========  ========  =====  =====
 
-The amplifier was then run with the transconductor extracted and this bias
-block as a schematic, at codes 010 to 111 and five corners (`signoff sim
-signoff/brolix.toml iip3 --samples 0 --at trim_code=2,3,4,5,6,7` in a copy
-of the project, 2026-12-24). The table gives the IIP3 at the held code, the
-best code among those run, and the T1 current at code 100 over the T1
-current that the ideal-source sweep needs.
+Every point but one lies within 0.8 to 1.25 of its need. At tt, 1.08 V and
+-40 C the law gives 0.74 of the re-measured need (review case B3), about
+1.6 dB under that point's best IIP3. The supply term holds at -40 C only in
+part (21.5 to 13.3 uA from 1.08 to 1.32 V against a need of 28.9 to
+14.7 uA) and is weak at 27 C, where the need falls from 96 to 67 uA and the
+law from 83.3 to 78.3 uA.
 
-.. table:: Two-tone with the new law (extracted transconductor, schematic bias)
+4. Start-up
+-----------
 
-   ========  ============  ===========  ==========  ==========  ==========
-   Corner    Code 100 dBm  Best code    Best dBm    Held short  T1 ratio
-   ========  ============  ===========  ==========  ==========  ==========
-   tt        7.49          110          7.62        0.13 dB     0.84
-   ss_cold   10.41         110          10.96       0.55 dB     0.90
-   ss_hot    6.94          101          6.98        0.04 dB     0.87
-   ff_cold   10.25         101          10.28       0.03 dB     1.05
-   ff_hot    5.35          011          5.36        0.01 dB     1.10
-   ========  ============  ===========  ==========  ==========  ==========
+The bipolar core has a stable zero state. XMKS feeds about 0.25 uA from the
+constant-gm core into nA, so the core cannot rest there, but that current
+alone took up to 13.4 us to charge the base junctions of the 288 units
+(Design failures, item 18). A current-mode detector now drives the start-up.
+XMLD copies the core current from ptat_p and XMLR sinks a fixed fraction of
+the constant-gm core's current, so law_det stays low until the bipolar core
+carries about a third of its current, and while it is low XMLG drives about
+20 uA into nA through XRLG. Once the core runs, law_det rises to vdd and the
+kick is off, so the law is unchanged (within 0.2% at every corner).
 
-The ratio of delivered to needed T1 current is within 0.84 to 1.10 at every
-corner, inside the 0.8 to 1.25 of case R6, and the held code is within
-0.55 dB of each corner's best, against 2.43 dB with the present law. The
-best code is 110 at tt and at ss_cold, two steps from the held code,
-although at tt the curve is flat within 0.13 dB. A tail about one DAC step
-higher would centre the held code. Code 001 was not run.
+The figures below come from the drawn bias block, extracted, in `signoff run
+signoff/brolix_bias.toml` on 2026-12-24. The settling time runs from 90% of
+the supply on a 1 us ramp until i_base stays within 5% of its final value.
 
-The DC fit was then repeated with every need raised by 8%, about one DAC
-step, which gave RA of 81.09 um, RBt of 54.23 um, MPI of 7.87 um, MT of
-66.16 um and MSU of 1.95 um length. The same run at codes 001 to 111 gave
-the table below. These sizes were not part of the design review.
+.. table:: Start-up of the base law (extracted bias block)
 
-.. table:: Two-tone after the refit (extracted transconductor, schematic bias)
+   ========  ===========  ==========  ==============
+   Corner    Core uA      i_base uA   Settling us
+   ========  ===========  ==========  ==============
+   tt        10.00        81.9        4.37
+   ss_cold   7.67         18.8        6.36
+   ss_hot    12.04        107.4       4.61
+   ff_cold   7.69         16.8        4.62
+   ff_hot    12.07        139.1       3.18
+   ========  ===========  ==========  ==============
 
-   ========  ============  ===========  ==========  ==========  ==========
-   Corner    Code 100 dBm  Best code    Best dBm    Held short  T1 ratio
-   ========  ============  ===========  ==========  ==========  ==========
-   tt        7.60          101          7.61        0.01 dB     0.96
-   ss_cold   11.00         100          11.00       0.00 dB     1.09
-   ss_hot    6.97          100          6.97        0.00 dB     0.99
-   ff_cold   10.18         101          10.35       0.16 dB     1.02
-   ff_hot    5.30          010          5.36        0.06 dB     1.25
-   ========  ============  ===========  ==========  ==========  ==========
+At ss_cold the pair input still recovers from the kick after the core has
+settled, and i_base, which sits on the exponential side of the sigmoid
+there, moves by 5% for about 1.3 mV of it. The own row law_settle (at most
+5 us) is therefore missed at ss_cold and stays in the pending list. With the
+kick and keep-alive removed (the planted fault no_law_startup) the core
+stays at zero and the law_start row fails.
 
-The best code is within one step of the held code at four corners. At
-ff_hot it is two steps away on a curve that is flat within 0.06 dB, and the
-T1 current there is at the upper edge of case R6, which is review case L5.
+5. On the amplifier
+-------------------
 
-The design review of this law (Design review of the plan, section on the
-second base current law) found that in the transistor-level cut the pair is
-only about 72% steered at 27 C, with x rising by about 0.035 a kelvin, and
-that the mismatch of XQA and XQB gives i_base a sigma of 36% at -40 C. The
-law cannot be built before that is fixed.
+With the bias block drawn and extracted, the spread of i_base at code 100
+and -40 C over 10 fixed-seed samples is 4.23% at tt (signoff run of the bias
+block). The T1 current at code 100 over the T1 current that gives the best
+two-tone (Needed base current) is held to 0.8 to 1.25 at every corner by the
+own row law_held in the amplifier's sign-off.
 
-5. What is left
----------------
+6. Open points
+--------------
 
-- XQA and XQB from repeated unit devices in common centroid, with a limit on
-  the i_base sigma at -40 C (review case L1), and the other review cases.
-- The DC fit repeated with the mismatch of the core, the pair and the
-  divider at -40 C, and the refit sizes put through the design review.
-- The bias block's own rows: the base_current window follows the present
-  law (38 to 119 uA) and must be restated for the new one, and the start-up
-  rows must cover the bipolar core.
-- The bias block redrawn with the new devices, DRC and LVS clean, and every
-  row run again on the extracted core, with the trim sweep at five corners.
+- The settling at ss_cold (6.36 us against 5 us).
+- The trim sweep has not been re-run on the drawn law, so the held code is
+  not yet shown within 1 dB of each corner's best.
+- The crossed corners and the model sweeps have not been re-run with the
+  law. The review of the law as built found the law at 0.49 of its need at
+  ff_cold_wcs and 0.79 at ss_cold_bcs, because the supply term is a current
+  into an absolute resistance (case B4).
+- The output mirror's gain runs from 1.025 to 1.205 (case B5), and the tail
+  leaves saturation at ss_hot (case B6).
+- Every whole-amplifier transient is three to four times slower with the
+  288 core units in the netlist (an iip3 run at tt takes about 7 to 10
+  minutes against 2.5), which puts CI above 30 minutes.

@@ -255,37 +255,38 @@ at -25 dBm.
 
 **Bias over temperature.** M1's current comes from a constant-gm core whose
 pair runs in weak inversion, so the current follows n phi_t ln(K)/R and M1's
-gm holds at the slow corners. T1's current comes from the same core through
-the trim DAC and the reference QR. Held at code 100, it moves 1.7 times from
-ss_cold to ff_hot, while the current that gives the best cancellation,
-measured directly on the extracted core, moves from 48 uA (ff_cold) to about
-260 uA (ss_hot). The IIP3 row holds at every corner with more than 9 dB of
-margin, but the ratio of delivered to needed current ranges from 0.65 to 3.3,
-outside the 0.8 to 1.25 aimed for. The table below gives both currents. The
-needed current was found by replacing the DAC output with a swept ideal
-source in a copy of the amplifier (signoff sim iip3 on the extracted core,
-15 currents a corner, 2026-12-24).
+gm holds at the slow corners. T1's current needs a steeper law. The current
+that gives the best two-tone, measured on the extracted core with an ideal
+base source (Needed base current), rises from 46 uA of T1 current at
+ff_cold to 268 uA at ss_hot, about five times from -40 to 27 C and only 1.2
+times from 27 to 85 C, and at a fixed process it falls with the supply.
+The base law (Base current law) is a PTAT tail from a bipolar Delta-Vbe
+core, steered by a pMOS pair whose input crosses zero between -40 and
+27 C, with a supply and MOS-corner term at the pair's tap. The core is
+built from 32 and 256 unit npn13G2 in common centroid, because the pair
+input is a small difference of two voltages near 0.3 V and a first version
+with two devices had a 36% spread at -40 C. The table gives the needed and
+delivered T1 current at code 100.
 
 .. table:: Needed and delivered T1 current at code 100
 
    ========  ===========  ============  =========
    Corner    Needed uA    Delivered uA  Ratio
    ========  ===========  ============  =========
-   tt        214          172           0.80
-   ss_cold   60           129           2.15
-   ss_hot    263 to 299   184           0.65
-   ff_cold   48           158           3.3
-   ff_hot    254          218           0.86
+   tt        222.9        DELIV_TT
+   ss_cold   60.5         DELIV_SC
+   ss_hot    268.0        DELIV_SH
+   ff_cold   46.0         DELIV_FC
+   ff_hot    246.5        DELIV_FH
    ========  ===========  ============  =========
 
-An exponential base mirror with an rsil offset moved the cold slow corner
-into the band but gave the fast corners 1.8 times the slow ones' current,
-where they need 0.8 times. A second law, a PTAT tail steered by a pMOS pair
-whose input crosses zero between -40 and 27 C (Base current law), gave 0.96
-to 1.25 with the held code within 0.16 dB of each corner's best, in a run
-with the bias block as a schematic. Its design review found a mismatch sigma of 36%
-in the base current at -40 C, so it is not built into the drawn bias block
-yet, and this item is open.
+The needed current comes from `make need-current` on 2026-12-24, and the
+delivered current from the iip3 bench on the extracted core in the same
+run as section 3. At typical process the law gives 0.74 of the need at
+1.08 V and -40 C, and it runs low at the crossed corners with slow
+transistors and fast resistors or the reverse (review cases B3 and B4), so
+the supply term is not yet held everywhere. The law's core takes 6.4 us to
+settle at ss_cold against the 5 us aimed for.
 
 **IIP3 over the bipolar-off core.** T1 cancels M1's cubic, but the nMOS
 cascode node x swings about as much as the gate (about 25 mV a tone at
@@ -319,12 +320,14 @@ also requires zero DRC errors in the kit's deck and an LVS match. Only its last
 line SIGNOFF PASS is a sign-off, and SIGNOFF OPEN means that every failing
 item stands in the pending list.
 
-Three faults are planted as patches that a test applies to a copy. The first
-removes the start-up leg of the bias core, from the schematic and the drawn
-block, and must fail the start-up current row. The second returns the
+Four faults are planted as patches that a test applies to a copy. The first
+removes the start-up leg of the constant-gm core, from the schematic and the
+drawn block, and must fail the start-up current row. The second returns the
 capacitor of the emitter tank to vss instead of s, which moves the model's
 IIP3 at tt from 7.14 to 2.81 dBm and must fail the model_iip3 row (at least
-5 dBm). The third drops a via in the drawn transconductor and must fail LVS.
+5 dBm). The third drops a via in the drawn transconductor and must fail
+LVS. The fourth removes the start-up of the base law's bipolar core, from
+the schematic and the drawn block, and must fail the law_start row.
 
 The pending list held the items below at the time of writing.
 
@@ -333,7 +336,9 @@ The pending list held the items below at the time of writing.
    ==============================  ===========================================================
    Item                            State
    ==============================  ===========================================================
-   IIP3 over bipolar-off core      3.29 dB against 6 dB, four attempts recorded
-   Bias ratio (review case R6)     delivered over needed T1 current 0.65 to 3.3; a new law gave
-                                   0.96 to 1.25 in a mixed run and is not built yet
+   IIP3 over bipolar-off core      BENEFIT against 6 dB, out of reach after four attempts and
+                                   the probes at the cascode node
+   Base law settling               6.36 us at ss_cold against 5 us
+   Bias ratio (review case R6)     base law built and drawn, law_held in CI; the trim sweep
+                                   is not re-run on the drawn law
    ==============================  ===========================================================

@@ -186,3 +186,87 @@ Every case is open, because the law is not built yet.
 The reviewer found no fault in start-up on 200 us ramps at ss_cold and
 ff_cold, in headroom at 1.08 V and -40 C (at least 0.24 V on every pMOS and
 0.27 V on the DAC) or in the code steps.
+
+Review of the landed core
+-------------------------
+
+The landed design was run again as a new user would run it, on a clean
+clone with an empty home folder, together with checks that do not use the
+project's benches (a package supply path of 1.5 nH and 0.3 ohm in vdd and
+0.15 nH in ground, on the schematic and on the extracted netlists). Their
+figures agreed with the project's within 0.6 dB on IIP3 and 0.05 dB on NF.
+Five faults were reported, and the probes of the earlier review of the drawn
+core at the cascode node (case G1) were recorded with them.
+
+.. table:: Faults found in the landed core
+
+   ====  ==============================================  ========  ==============================================  ==========================================
+   Id    Failing case                                    Severity  Fix                                             Covered by
+   ====  ==============================================  ========  ==============================================  ==========================================
+   P1    `make` on a fresh clone measured nothing and    high      make builds the layouts and the model, runs     .ci/run runs make with the ac and power
+         exited 0: every bench stopped on the missing              the benches at tt in one signoff sim call and   benches on the clean checkout before
+         GDS and the loop returned grep's status                   fails when a bench gives no figure              make test
+   P2    The held code does not hold the cancellation.   high      Base law built and drawn (Base current law).    own row law_held at every corner; Trim
+         Delivered over needed T1 current at code 100
+         is 0.65 to 3.3, and the held code is 2.43 dB              T1 current over need 0.8 to 1.25 in CI. The     sweep not re-run yet (pending
+         short of the best at ss_cold                              trim sweep is not re-run yet.                   bias_ratio_r6)
+   P3    Thin margins at the crossed corners: gain       medium    Open. The crossings are not re-run with the     make crossings (Crossed corners), not
+                                                                   drawn law. The review of the law found it low   re-run
+                                                                   at the crossed cold corners (case B4), which
+                                                                   keeps T1 from adding to M1's cubic there.
+         14.35 dB at ss_cold_bcs, M1's cubic -4.0
+         mA/V3 at ff_cold_wcs, close to the sign
+         change, where a base law with a MOS-corner
+         term moves T1's current
+   P4    With a vdd bond up to 2 nH and a vss bond up    high      200 ohm rppd across Ls damps the shared source  own row mu_package (stability_package, 3
+         to 0.3 nH, ports on the board side, mu fell               return. Worst mu 1.006 (ff_cold)                by 3 bond grid, 0.1 to 20 GHz) at every
+         to 0.994 near 8.3 GHz at ff_cold and ff_hot                                                               corner
+   P5    The need falls with the supply at -40 C (28.9   medium    The law's tap takes a supply and MOS-corner     Needed base current record; bias_law bench
+                                                                   term (XMSU). It falls 21.5 to 13.3 uA at
+                                                                   -40 C, 0.74 of the need at 1.08 V (case B3).
+         to 14.7 uA from 1.08 to 1.32 V at tt), which
+         a law of temperature and resistor corner
+         alone does not follow
+   G1    The benefit over the bipolar-off core           high      None within the nMOS cascode. The row stays     iip3_over_bipolar_off, out of reach, with
+         plateaus near 7 to 8 dBm on state: the                    unmet with its best figure, 3.29 dB.            the records of its attempts
+         cascode node swings as much as the gate
+   ====  ==============================================  ========  ==============================================  ==========================================
+
+Review of the base law as built
+-------------------------------
+
+The base law with its mismatch sizing changes the bias block, so it was
+reviewed before it was drawn into the product, by a reviewer who read only
+the specification and the changed design. The reviewer ran the bias block
+schematic at the five corners, at typical process off them and at the
+crossed corners, and the need bench at two crossed corners. The start-up
+detector that answers case B1 was added after the review.
+
+.. table:: Faults found in the base law as built
+
+   ====  ==============================================  ========  ==============================================  ==========================================
+   Id    Failing case                                    Severity  Fix or status                                   Covered by
+   ====  ==============================================  ========  ==============================================  ==========================================
+   B1    i_base settles 4.7 to 13.5 us after 90% supply  high      A current-mode detector drives a 20 uA kick     own rows law_start, law_start_slow and
+         on a 1 us ramp, so benches that read at 2 to 4            into the core until it runs. Settling is now    law_settle (pending at ss_cold), fault
+         us see no base current                                    3.2 to 6.4 us (extracted). base_current reads   no_law_startup
+                                                                   the law bench at 19 us.
+   B2    The settled law (16.6 to 138.4 uA) lies         high      The window is set for the new law, 12 to        base_current in the bias block sign-off
+         outside the old base_current window of 38                 160 uA, as a check that the law runs. The
+         to 119 uA                                                 per-corner check is law_held.
+   B3    tt, 1.08 V, -40 C gets 0.745 of its need        medium    Open. The fit used the first needs, and the     Base current law, section 3
+                                                                   refit on the re-measured needs is not done.
+   B4    At ff_cold_wcs the law gives 0.49 of its need   medium    Open. A supply term referred to a resistor      crossings, not re-run
+         and at ss_cold_bcs 0.79, because XMSU's lift              ratio is the proposed fix.
+         is a current into an absolute resistance
+   B5    The output mirror gain runs from 1.025 to       medium    Open                                            bias_law bench prints mirror_gain with its
+         1.205 and rises with the supply                                                                           design probes
+   B6    The tail XMT leaves saturation at ss_hot        low       Open                                            none yet
+         (vds 0.207 against vdsat 0.251 V)
+   B7    The mismatch row runs only at tt, 1.2 V, and    low       Open. The spread is 6.3% at tt, 1.32 V and      base_current_spread
+         not at the worst point                                    7.8% at ff_cold_wcs on the schematic.
+   ====  ==============================================  ========  ==============================================  ==========================================
+
+The reviewer found no second stable state, no fault in the headroom at
+1.08 V and -40 C on the slow corner, and a spread of i_base under 10% at
+every -40 C point run.

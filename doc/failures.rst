@@ -215,6 +215,11 @@ the start-up leg carries under 1% of the core current at the end.
 12. The held trim code across corners
 -------------------------------------
 
+The law of attempt 2 is now built and drawn, with the core from 32 and 256
+unit devices in common centroid (Base current law), and the own row
+law_held holds the T1 current at the held code to 0.8 to 1.25 of each
+corner's need in CI. The record of how it came to be follows.
+
 The five-corner trim sweep on the extracted core (Trim sweep) puts the
 best code at 001 at both cold corners and at 101 to 111 at the hot ones. The
 base current follows the weak-inversion core, about PTAT over R, so T1's
@@ -348,7 +353,9 @@ make still exited 0, because the typical target did not depend on the
 layouts and the bench loop returned the status of grep. The target now
 builds the layouts and the model, runs every bench at tt in one signoff sim
 call, and fails when a bench gives no figure or signoff cannot run. CI runs
-`make` on the clean checkout before `make test`.
+`make` with two short benches (ac and power) on the clean checkout before
+`make test`, because every bench at tt would repeat the sign-off's own tt
+runs, which the base law made three to four times slower.
 
 17. Stability with a package ground return
 ------------------------------------------
@@ -366,3 +373,41 @@ now 1.006 (ff_cold, 0.5 nH and 0.3 nH, 5.15 GHz) on the extracted core
 bypass to vdd as well gave 1.014, but it needs the drawn transconductor to
 change, and was not taken. Resistive supply damping, a snubber at the
 output, a larger Ls and extra decoupling each left mu under 1.
+
+18. Slow start-up of the base law's core
+----------------------------------------
+
+The bipolar PTAT core of the base law is lifted from its zero state by
+XMKS, about 0.25 uA from the constant-gm core into the diode side. That
+current charges the base junctions of the 288 core units and the gates of
+the 10 um mirrors on ptat_p, so after a 1 us supply ramp the base current
+settles within 5% only 7.4 us (tt) to 13.4 us (ss_cold) after the supply
+passes 90% (startup_law bench, bias block schematic). The bias row bench,
+which read the base current 3 us after the ramp, read zero there, so the
+base_current row now reads the law bench at 19 us.
+
+- Attempt 1, a larger keep-alive. XMKS four times wider gave 8.4 us at
+  ss_cold, and sixteen times stronger 6.4 us, but the 4 uA it then injects
+  raised the base current by 12% at ss_cold and 5% at tt. Not kept.
+- Attempt 2, smaller decoupling. XCPT and XCLP at 0.5 pF in place of 2 pF
+  gave 12.5 us at ss_cold. The capacitors are not the cause. Not kept.
+- Attempt 3, a start-up leg with a detector on nA (a weak pull-up, a sense
+  nMOS on nA and a leg through 5 kohm rppd from ptat_p). With a 2 um by
+  1 um sense device the detector released the leg at nA of 0.56 V, long
+  before the core ran, and nothing changed. A 0.15 um by 8 um sense device
+  gave 2.4 us at ss_cold, 2.2 us at ss_hot and 1.6 us at ff_hot, but 7.2 us
+  at tt, and at ff_hot the leg stayed partly on and raised the base current
+  by 6%. Not kept.
+
+- Kept, a current-mode detector. XMLD copies the core current, XMLR sinks
+  a fiftieth of the constant-gm core's current, and while the copy is the
+  smaller XMLG drives about 20 uA into nA through 5 kohm rppd. The law is
+  unchanged within 0.2%, and the extracted block settles in 4.37 us at tt,
+  4.61 at ss_hot, 4.62 at ff_cold, 3.18 at ff_hot and 6.36 us at ss_cold.
+  A kick four times stronger, a higher detector threshold and 0.5 pF in
+  place of the two 2 pF decoupling capacitors each moved ss_cold by under
+  0.3 us, because there the pair input still recovers from the kick after
+  the core has settled, and i_base moves by 5% for 1.3 mV of it.
+
+The own row law_settle (at most 5 us) stays in the pending list with its
+figure of 6.36 us at ss_cold.

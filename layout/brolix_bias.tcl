@@ -135,6 +135,30 @@ mos_cell brolix_bias_p_pullup   pmos 0.15 20   1
 mos_cell brolix_bias_p_switch   pmos 1    0.13 1
 mos_cell brolix_bias_p_logic    pmos 0.5  0.13 1
 
+# base current law
+mos_cell brolix_bias_p_ptat32   pmos 6    10   32
+mos_cell brolix_bias_p_ptat16   pmos 6    10   16
+mos_cell brolix_bias_p_ptat8    pmos 6    10   8
+mos_cell brolix_bias_p_ptat1    pmos 6    10   1
+mos_cell brolix_bias_p_lift     pmos 7.87 10   2
+mos_cell brolix_bias_p_tail     pmos 8.52 10   16
+mos_cell brolix_bias_p_pair     pmos 10   2    4
+mos_cell brolix_bias_p_pair1    pmos 10   2    1
+mos_cell brolix_bias_p_keep     pmos 2.4  5    1
+mos_cell brolix_bias_p_supply   pmos 0.6  7.8  1
+mos_cell brolix_bias_n_out      nmos 10   8    2
+mos_cell brolix_bias_n_out1     nmos 10   8    1
+mos_cell brolix_bias_n_cascode  nmos 10   1    2
+mos_cell brolix_bias_n_cascode1 nmos 10   1    1
+mos_cell brolix_bias_p_detect   pmos 6    10   1
+mos_cell brolix_bias_n_detref   nmos 0.8  1    1
+mos_cell brolix_bias_p_kick     pmos 2    1    1
+rppd_cell brolix_bias_r_ptat    2   34.3
+rppd_cell brolix_bias_r_kick    0.5 20
+rppd_cell brolix_bias_r_top     1   39.52
+rppd_cell brolix_bias_r_bottom  1   29.975
+rppd_cell brolix_bias_r_gate    1   27.03
+
 # ------------------------------------------------------------------------------
 # Rows
 # ------------------------------------------------------------------------------
@@ -161,13 +185,15 @@ set row_core {
     brolix_bias_n_logic   trim0_n     trim0       vss
     brolix_bias_n_logic   trim1_n     trim1       vss
     brolix_bias_n_logic   trim2_n     trim2       vss
-    brolix_bias_n_switch  gate0       trim0       bias_p
-    brolix_bias_n_switch  gate1       trim1       bias_p
-    brolix_bias_n_switch  gate2       trim2       bias_p
-    brolix_bias_n_switch  gate_base   trim0       bias_p
-    brolix_bias_n_switch  gate_base   trim1       bias_p
-    brolix_bias_n_switch  gate_base   trim2       bias_p
+    brolix_bias_n_switch  gate0       trim0       law_p
+    brolix_bias_n_switch  gate1       trim1       law_p
+    brolix_bias_n_switch  gate2       trim2       law_p
+    brolix_bias_n_switch  gate_base   trim0       law_p
+    brolix_bias_n_switch  gate_base   trim1       law_p
+    brolix_bias_n_switch  gate_base   trim2       law_p
+    brolix_bias_n_detref  law_det     bias_n      vss
     brolix_bias_r_core    core_source vss
+    brolix_bias_r_kick    law_kick    nA
     brolix_bias_r_start   bias_p      start_drain
 }
 
@@ -195,12 +221,12 @@ set row_mirror_c {
     brolix_bias_p_switch   trim0_n    trim0     vdd
     brolix_bias_p_switch   trim1_n    trim1     vdd
     brolix_bias_p_switch   trim2_n    trim2     vdd
-    brolix_bias_p_switch   gate0      trim0_n   bias_p
-    brolix_bias_p_switch   gate1      trim1_n   bias_p
-    brolix_bias_p_switch   gate2      trim2_n   bias_p
-    brolix_bias_p_switch   gate_base  trim0_n   bias_p
-    brolix_bias_p_switch   gate_base  trim1_n   bias_p
-    brolix_bias_p_switch   gate_base  trim2_n   bias_p
+    brolix_bias_p_switch   gate0      trim0_n   law_p
+    brolix_bias_p_switch   gate1      trim1_n   law_p
+    brolix_bias_p_switch   gate2      trim2_n   law_p
+    brolix_bias_p_switch   gate_base  trim0_n   law_p
+    brolix_bias_p_switch   gate_base  trim1_n   law_p
+    brolix_bias_p_switch   gate_base  trim2_n   law_p
     brolix_bias_p_logic    gate0      trim0     vdd
     brolix_bias_p_logic    gate1      trim1     vdd
     brolix_bias_p_logic    gate2      trim2     vdd
@@ -222,13 +248,85 @@ proc dac_row {bits} {
 set row_dac_a [dac_row {2 b 1 2 b 0 b 2 1 b 2}]
 set row_dac_b [dac_row {2 b 1 2 b 0 2 1 b 2}]
 
+# Long rppd are drawn as series segments whose lengths add up to the
+# schematic's, turned at every joint so that each inner node sits on one
+# track. The extra heads add 70 ohm um over w per joint, under 1% of each
+# resistor.
+proc resistor_chain {cell first last count name} {
+    set entries {}
+    for {set segment 1} {$segment <= $count} {incr segment} {
+        set from [expr {$segment == 1 ? $first : "${name}_[expr {$segment - 1}]"}]
+        set to   [expr {$segment == $count ? $last : "${name}_$segment"}]
+        if {$segment % 2} {
+            lappend entries $cell $from $to
+        } else {
+            lappend entries $cell $to $from
+        }
+    }
+    return $entries
+}
+
+set row_resistors [concat \
+    [resistor_chain brolix_bias_r_ptat   nE vss 2 r1] \
+    [resistor_chain brolix_bias_r_top    nD gB  5 rt] \
+    [resistor_chain brolix_bias_r_bottom gB vss 4 rbt] \
+    [resistor_chain brolix_bias_r_gate   gA vss 6 ra]]
+
+# pair halves in ABBA order
+set row_pair {
+    brolix_bias_p_pair1   vdd     vdd     vdd
+    brolix_bias_p_pair    vss     gA      tl
+    brolix_bias_p_pair    no      gB      tl
+    brolix_bias_p_pair    no      gB      tl
+    brolix_bias_p_pair    vss     gA      tl
+    brolix_bias_p_pair1   vdd     vdd     vdd
+    brolix_bias_p_keep    nA      bias_p  vdd
+    brolix_bias_p_supply  gB      vss     vdd
+    brolix_bias_p_detect  law_det  ptat_p  vdd
+    brolix_bias_p_kick    law_kick law_det vdd
+}
+
+# output mirror and its cascodes, halves in ABBA order
+set row_output {
+    brolix_bias_n_out1      vss      vss  vss
+    brolix_bias_n_out       no_low   no   vss
+    brolix_bias_n_out       law_low  no   vss
+    brolix_bias_n_out       law_low  no   vss
+    brolix_bias_n_out       no_low   no   vss
+    brolix_bias_n_out1      vss      vss  vss
+    brolix_bias_n_cascode1  vss      vss  vss
+    brolix_bias_n_cascode   no       no   no_low
+    brolix_bias_n_cascode   law_p    no   law_low
+    brolix_bias_n_cascode   law_p    no   law_low
+    brolix_bias_n_cascode   no       no   no_low
+    brolix_bias_n_cascode1  vss      vss  vss
+}
+
+set row_ptat {
+    brolix_bias_p_ptat1     vdd     vdd     vdd
+    brolix_bias_p_lift      gB      ptat_p  vdd
+    brolix_bias_p_ptat8     gA      ptat_p  vdd
+    brolix_bias_p_ptat32    nA      ptat_p  vdd
+    brolix_bias_p_ptat8     ptat_p  ptat_p  vdd
+    brolix_bias_p_ptat16    nD      ptat_p  vdd
+    brolix_bias_p_tail      tl      ptat_p  vdd
+    brolix_bias_p_ptat1     vdd     vdd     vdd
+    brolix_bias_p_mirror1   vdd     vdd     vdd
+    brolix_bias_p_mirror12  law_p   law_p   vdd
+    brolix_bias_p_mirror1   vdd     vdd     vdd
+}
+
 set rows [list \
     [list nmos $row_core] \
     [list pmos $row_mirror_c] \
     [list pmos $row_mirror_a] \
     [list pmos $row_mirror_b] \
     [list pmos $row_dac_a] \
-    [list pmos $row_dac_b]]
+    [list pmos $row_dac_b] \
+    [list nmos $row_resistors] \
+    [list nmos $row_output] \
+    [list pmos $row_pair] \
+    [list pmos $row_ptat]]
 
 set ports {i_gate i_base trim2 trim1 trim0 vdd vss}
 
@@ -340,8 +438,143 @@ foreach row $rows {
     }
 
     lappend row_data [dict create kind $kind rail $rail pins $fixed up $up_y down $down_y \
-        x0 $row_x0 x1 $row_x1 tap_y0 $tap_y0 device_y0 $device_y0 height $height]
+        x0 $row_x0 x1 $row_x1 tap_y0 $tap_y0 device_y0 $device_y0 height $height \
+        bottom $row_base top $row_top]
     set row_base $row_top
+}
+
+# ------------------------------------------------------------------------------
+# PTAT core array
+# ------------------------------------------------------------------------------
+
+# Collector, base and emitter of each unit kind. Dummies (X) have collector,
+# base and emitter joined in the cell and tied to vss, so LVS drops them.
+set unit_nets {
+    A  {nA      nA  vss}
+    B  {ptat_p  nA  nE}
+    D  {nD      nD  vss}
+}
+set emitter_offset {vss 0.4 nE -0.4}
+set channel_order  {nA ptat_p nD}
+
+set npn_pitch_x  7.2
+set npn_pitch_y  7.7
+set npn_columns  18
+set npn_rows     16
+set ring_width   0.8
+
+# 16 rows of 18 units, two diode units a row at columns c and 17 - c, with c
+# stepped by two so that rows and columns alike are mirrored about the centre
+set dummy_row [lrepeat [expr {$npn_columns + 2}] X]
+set npn_grid [list $dummy_row]
+for {set row 0} {$row < $npn_rows} {incr row} {
+    set half [expr {$row < $npn_rows / 2 ? $row : $npn_rows - 1 - $row}]
+    set column_a [expr {(2 * $half + 1) % ($npn_columns / 2)}]
+    set units [lrepeat $npn_columns B]
+    lset units $column_a A
+    lset units [expr {$npn_columns - 1 - $column_a}] A
+    lappend npn_grid [concat X $units X]
+}
+lappend npn_grid $dummy_row
+lappend npn_grid {X D D D D X}
+
+# channel nets: collectors below, bases above
+set channel_nets [dict create]
+set row 0
+foreach units $npn_grid {
+    foreach kind $units {
+        if {$kind eq "X"} continue
+        lassign [dict get $unit_nets $kind] collector base
+        dict lappend channel_nets $row $collector
+        dict lappend channel_nets [expr {$row - 1}] $base
+    }
+    incr row
+}
+
+set ring_x0 [expr {$row_x0 - 1.5}]
+set ring_y0 [expr {$row_base + 1.5}]
+set npn_x0  [expr {$ring_x0 + $ring_width + 1.0 + 3.35}]
+set npn_y0  [expr {$ring_y0 + $ring_width + 1.0 + 3.33}]
+
+proc channel_y {row net} {
+    global channel_nets channel_order npn_y0 npn_pitch_y
+    set nets {}
+    foreach name $channel_order {
+        if {$name in [dict get $channel_nets $row]} {lappend nets $name}
+    }
+    set index [lsearch $nets $net]
+    return [expr {$npn_y0 + ($row + 0.5) * $npn_pitch_y + ($index - ([llength $nets] - 1) / 2.0)}]
+}
+
+# Metal3 tracks of the array, net and y to the rightmost via
+set array_tracks [dict create]
+proc array_track {net y x} {
+    global array_tracks
+    set key [list $net $y]
+    if {![dict exists $array_tracks $key] || [dict get $array_tracks $key] < $x} {
+        dict set array_tracks $key $x
+    }
+}
+
+# Metal1 stub from a collector or base bar to a channel track
+proc npn_stub {net x y_bar y_track} {
+    rect metal1 [expr {$x - 0.15}] [expr {min($y_bar, $y_track - 0.15)}] \
+        [expr {$x + 0.15}] [expr {max($y_bar, $y_track + 0.15)}]
+    via via1 $x $y_track
+    rect metal2 [expr {$x - 0.25}] [expr {$y_track - 0.15}] [expr {$x + 0.25}] [expr {$y_track + 0.15}]
+    via via2 $x $y_track
+    array_track $net $y_track $x
+}
+
+load $top
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load $top
+
+set row 0
+foreach units $npn_grid {
+    set y [expr {$npn_y0 + $row * $npn_pitch_y}]
+    set column 0
+    foreach kind $units {
+        set x [expr {$npn_x0 + $column * $npn_pitch_x}]
+        box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+        getcell npn13G2 child 0 0
+        if {$kind eq "X"} {
+            rect metal1 [expr {$x - 0.15}] [expr {$y - 1.2}] [expr {$x + 0.15}] [expr {$y + 1.2}]
+            set emitter vss
+        } else {
+            lassign [dict get $unit_nets $kind] collector base emitter
+            npn_stub $collector [expr {$x + 0.45}] [expr {$y + 1.05}] [channel_y $row $collector]
+            npn_stub $base [expr {$x - 0.45}] [expr {$y - 1.05}] [channel_y [expr {$row - 1}] $base]
+        }
+        set track_y [expr {$y + [dict get $emitter_offset $emitter]}]
+        via via2 $x $track_y
+        array_track $emitter $track_y $x
+        incr column
+    }
+    incr row
+}
+
+# substrate ring, tied to every vss emitter track on its left side
+set ring_x1 [expr {$npn_x0 + ($npn_columns + 1) * $npn_pitch_x + 3.35 + 1.0}]
+set ring_y1 [expr {[channel_y [expr {[llength $npn_grid] - 1}] nD] + 1.0}]
+set ring_inner_x0 [expr {$ring_x0 + $ring_width}]
+set ring_inner_y0 [expr {$ring_y0 + $ring_width}]
+foreach {x1 y1 x2 y2} [list \
+        $ring_x0 $ring_y0 [expr {$ring_x1 + $ring_width}] $ring_inner_y0 \
+        $ring_x0 $ring_y1 [expr {$ring_x1 + $ring_width}] [expr {$ring_y1 + $ring_width}] \
+        $ring_x0 $ring_inner_y0 $ring_inner_x0 $ring_y1 \
+        $ring_x1 $ring_inner_y0 [expr {$ring_x1 + $ring_width}] $ring_y1] {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+}
+set ring_tie_x [expr {$ring_x0 + $ring_width / 2.0}]
+dict for {key x} $array_tracks {
+    lassign $key net y
+    if {$net ne "vss"} continue
+    via via1 $ring_tie_x $y
+    rect metal2 [expr {$ring_tie_x - 0.15}] [expr {$y - 0.25}] [expr {$ring_tie_x + 0.15}] [expr {$y + 0.25}]
+    via via2 $ring_tie_x $y
 }
 
 # ------------------------------------------------------------------------------
@@ -354,6 +587,9 @@ foreach data $row_data {
     foreach net [concat [dict keys [dict get $data up]] [dict keys [dict get $data down]]] {
         dict incr track_count $net
     }
+}
+dict for {key x} $array_tracks {
+    dict incr track_count [lindex $key 0] 2
 }
 set risers {}
 foreach net [dict keys $track_count] {
@@ -380,13 +616,14 @@ proc riser_reach {net y} {
 }
 
 # ------------------------------------------------------------------------------
-# Filter capacitor
+# Capacitors
 # ------------------------------------------------------------------------------
 
-# The capacitor stands right of the two lowest rows. Both plates drop below its
-# bottom edge to the core row's vss and bias_n tracks, which run on under it.
+# Each capacitor stands right of its row, clear of every row it overlaps. Both
+# plates drop below its bottom edge to the row's own tracks, which run on under
+# it.
 
-load brolix_bias_c_filter
+load brolix_bias_c_mim
 set params [sg13g2::cap_cmim_defaults]
 dict set params w 37
 dict set params l 37
@@ -395,14 +632,6 @@ select top cell
 lassign [box values] cx1 cy1 cx2 cy2
 erase labels
 load $top
-
-set core_row [lindex $row_data 0]
-set cap_left [expr {max([dict get $core_row x1], [dict get [lindex $row_data 1] x1]) + 3.0}]
-set cap_bottom [dict get $core_row device_y0]
-set cap_x [expr {$cap_left - $cx1}]
-set cap_y [expr {$cap_bottom - $cy1}]
-box values [snap $cap_x]um [snap $cap_y]um [snap $cap_x]um [snap $cap_y]um
-getcell brolix_bias_c_filter child 0 0
 
 proc stack {x y top_layer} {
     via via3 $x $y
@@ -414,19 +643,52 @@ proc stack {x y top_layer} {
     }
 }
 
-# bottom plate
-set vss_x [expr {$cap_left + 2.0}]
-set vss_y [dict get $core_row down vss]
-rect metal5 [expr {$vss_x - 1.0}] [expr {$vss_y - 0.5}] [expr {$vss_x + 1.0}] [expr {$cap_bottom + 0.5}]
-stack $vss_x $vss_y metal5
+set cap_pins [dict create]
+set cap_boxes {}
 
-# top plate
-set bias_x [expr {$cap_left + 7.0}]
-set bias_y [dict get $core_row down bias_n]
-rect metal6 [expr {$bias_x - 1.0}] [expr {$bias_y - 1.0}] [expr {$bias_x + 1.0}] [expr {$cap_bottom + 4.0}]
-stack $bias_x $bias_y metal6
+proc place_cap {row_index top_net bottom_net} {
+    global row_data cap_pins cap_boxes cx1 cy1 cx2 cy2
+    set data [lindex $row_data $row_index]
+    set cap_bottom [dict get $data device_y0]
+    set cap_top [expr {$cap_bottom + $cy2 - $cy1}]
+    set cap_left 0.0
+    foreach other $row_data {
+        if {[dict get $other top] > $cap_bottom && [dict get $other bottom] < $cap_top} {
+            set cap_left [expr {max($cap_left, [dict get $other x1] + 3.0)}]
+        }
+    }
+    foreach other $cap_boxes {
+        lassign $other x1 y1 x2 y2
+        if {$y2 > $cap_bottom && $y1 < $cap_top} {
+            set cap_left [expr {max($cap_left, $x2 + 3.0)}]
+        }
+    }
+    set cap_x [expr {$cap_left - $cx1}]
+    set cap_y [expr {$cap_bottom - $cy1}]
+    box values [snap $cap_x]um [snap $cap_y]um [snap $cap_x]um [snap $cap_y]um
+    getcell brolix_bias_c_mim child 0 0
+    lappend cap_boxes [list $cap_left $cap_bottom [expr {$cap_left + $cx2 - $cx1}] $cap_top]
 
-set cap_pins [list [list vss down $vss_x] [list bias_n down $bias_x]]
+    # bottom plate
+    set bottom_x [expr {$cap_left + 2.0}]
+    set bottom_y [dict get $data down $bottom_net]
+    rect metal5 [expr {$bottom_x - 1.0}] [expr {$bottom_y - 0.5}] [expr {$bottom_x + 1.0}] [expr {$cap_bottom + 0.5}]
+    stack $bottom_x $bottom_y metal5
+
+    # top plate
+    set top_x [expr {$cap_left + 7.0}]
+    set top_y [dict get $data down $top_net]
+    rect metal6 [expr {$top_x - 1.0}] [expr {$top_y - 1.0}] [expr {$top_x + 1.0}] [expr {$cap_bottom + 4.0}]
+    stack $top_x $top_y metal6
+
+    dict lappend cap_pins $row_index [list $bottom_net down $bottom_x] [list $top_net down $top_x]
+}
+
+# bias_n filter, then ptat_p and law_p to vdd
+set ptat_row [expr {[llength $row_data] - 1}]
+place_cap 0         bias_n  vss
+place_cap $ptat_row ptat_p  vdd
+place_cap $ptat_row law_p   vdd
 
 # ------------------------------------------------------------------------------
 # Straps, tracks and taps
@@ -435,6 +697,7 @@ set cap_pins [list [list vss down $vss_x] [list bias_n down $bias_x]]
 set half_track [expr {$track_width / 2.0}]
 set half_strap [expr {$strap_width / 2.0}]
 
+set row_index 0
 foreach data $row_data {
     set kind [dict get $data kind]
     set rail [dict get $data rail]
@@ -489,9 +752,9 @@ foreach data $row_data {
         }
     }
 
-    # the capacitor's drops join the core row's tracks
-    if {$kind eq "nmos"} {
-        foreach pin $cap_pins {
+    # capacitor drops join the row's tracks
+    if {[dict exists $cap_pins $row_index]} {
+        foreach pin [dict get $cap_pins $row_index] {
             lassign $pin net side px
             lassign [dict get $extent [list $side $net]] low high
             dict set extent [list $side $net] [list [expr {min($low, $px)}] [expr {max($high, $px)}]]
@@ -511,6 +774,16 @@ foreach data $row_data {
         }
         rect metal3 [expr {$low - $half_track}] [expr {$ty - $half_track}] [expr {$high + $half_track}] [expr {$ty + $half_track}]
     }
+    incr row_index
+}
+
+# array tracks to their risers
+dict for {key x} $array_tracks {
+    lassign $key net y
+    set rx [dict get $riser_x $net]
+    via via3 $rx $y
+    riser_reach $net $y
+    rect metal3 [expr {$rx - $half_track}] [expr {$y - 0.18}] [expr {$x + 0.25}] [expr {$y + 0.18}]
 }
 
 # ------------------------------------------------------------------------------

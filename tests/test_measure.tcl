@@ -459,6 +459,70 @@ test iip3_off-3.1 {three tables where four are expected} -body {
 } -returnCodes error -match glob -result {*3 Fourier tables, expected 4}
 
 # ------------------------------------------------------------------------------
+# T1 current over its need
+# ------------------------------------------------------------------------------
+
+set need_table {tt {1.2 27 93.8 222.9} ss_cold {1.08 -40 20.4 60.5}}
+
+proc with_corner {corner supply temperature body} {
+    array set ::env [list SIGNOFF_CORNER $corner SIGNOFF_VDD $supply SIGNOFF_TEMP $temperature]
+    set status [catch {uplevel 1 $body} result options]
+    unset -nocomplain ::env(SIGNOFF_CORNER) ::env(SIGNOFF_VDD) ::env(SIGNOFF_TEMP)
+    return -options $options $result
+}
+
+test need_ratio-1.1 {need of a listed corner} -body {
+    with_corner ss_cold 1.08 -40 {measure::needed_t1 $need_table}
+} -result 60.5
+
+test need_ratio-1.2 {the same corner at another temperature has no need} -body {
+    with_corner ss_cold 1.08 27 {measure::needed_t1 $need_table}
+} -result {}
+
+test need_ratio-1.3 {the same corner at another supply has no need} -body {
+    with_corner tt 1.32 27 {measure::needed_t1 $need_table}
+} -result {}
+
+test need_ratio-1.4 {an unlisted corner has no need} -body {
+    with_corner ss_cold_bcs 1.08 -40 {measure::needed_t1 $need_table}
+} -result {}
+
+test need_ratio-1.5 {a garbled entry fails} -body {
+    with_corner tt 1.2 27 {measure::needed_t1 {tt {1.2 27 93.8 x}}}
+} -returnCodes error -match glob -result {*cannot read 'x'*}
+
+test need_ratio-1.6 {a short entry fails} -body {
+    with_corner tt 1.2 27 {measure::needed_t1 {tt {1.2 27 222.9}}}
+} -returnCodes error -match glob -result {*is not {vdd temp i_base t1}}
+
+# The post divides by the tt entry of the committed table
+test need_ratio-2.1 {post script, ratio at tt} -body {
+    source [file join $benches needed_current.tcl]
+    set need [lindex [dict get $needed_current tt] 3]
+    set folder [fourier_folder $low_worse_31 $low_worse_25]
+    write_file $folder t1_current.txt "t1_ic_ua = 150\n"
+    set values [with_corner tt 1.2 27 {figures iip3_post.tcl $folder}]
+    list [near [dict get $values t1_need_ratio] [expr {150.0 / $need}] 1e-4] [near [dict get $values iip3_dbm] 5.0 2e-4]
+} -result {ok ok}
+
+test need_ratio-2.2 {post script, no ratio off the table} -body {
+    set folder [fourier_folder $low_worse_31 $low_worse_25]
+    write_file $folder t1_current.txt "t1_ic_ua = 150\n"
+    dict exists [with_corner tt 1.2 -40 {figures iip3_post.tcl $folder}] t1_need_ratio
+} -result 0
+
+test need_ratio-2.3 {post script, missing T1 current at a listed corner} -body {
+    set folder [fourier_folder $low_worse_31 $low_worse_25]
+    with_corner tt 1.2 27 {run_post iip3_post.tcl $folder}
+} -match glob -result {1 {*t1_current.txt*}}
+
+test need_ratio-2.4 {post script, garbled T1 current} -body {
+    set folder [fourier_folder $low_worse_31 $low_worse_25]
+    write_file $folder t1_current.txt "t1_ic_ua = 1.5e\n"
+    with_corner tt 1.2 27 {run_post iip3_post.tcl $folder}
+} -match glob -result {1 {*cannot read '1.5e'*}}
+
+# ------------------------------------------------------------------------------
 # need bench, one table at -25 dBm
 # ------------------------------------------------------------------------------
 

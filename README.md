@@ -16,7 +16,7 @@ same current. A 3-bit static trim sets the bias current of T1.
                     +-[Cb]- b -[Cd]- s    T1 base b, emitter e -[LE | CE]- s           M2 drain
  CM1: g to x    CT1: b to c1    T1 collector c1 -[Cc]- x,  Rc: vdd to c1    M1 drain x = M2 source, M2 gate at vdd
  bias: constant-gm core -> i_gate into replica MR (on s) -[Rg]- g
-                        -> trim2..0 DAC, i_base into reference QR (on s) -[Rb]- b
+       base law, PTAT tail steered by a pMOS pair -> trim2..0 DAC, i_base into reference QR (on s) -[Rb]- b
 ```
 
 Each block is one hand-written SPICE subcircuit in `circuit/`. The
@@ -27,7 +27,7 @@ extraction. The coils, the tank, the match and the load stay schematic.
 | Block | File | Ports | Drawn |
 |---|---|---|---|
 | MBDS transconductor and cascode | brolix_gm.spice | g s e out i_gate i_base vdd vss | layout/brolix_gm.tcl |
-| Bias generator and trim DAC | brolix_bias.spice | i_gate i_base trim2 trim1 trim0 vdd vss | layout/brolix_bias.tcl |
+| Bias generator, base current law and trim DAC | brolix_bias.spice | i_gate i_base trim2 trim1 trim0 vdd vss | layout/brolix_bias.tcl |
 | Emitter tank | brolix_tank.spice | e s vss | no |
 | Input match | brolix_match.spice | rf_in g s vss | no |
 | Tuned load and supply decoupling | brolix_load.spice | out vdd vss | no |
@@ -113,7 +113,10 @@ curves into `doc/plots/`, and `make model-sweeps` runs the model over trim
 code, temperature and supply, tone spacing and input level and rewrites
 doc/model_sweeps.rst and its plots. `make trim-sweep` reruns the
 two-tone sweep over the eight trim codes at the five corners and rewrites
-doc/trim_sweep.rst, `make crossings` runs the shortest benches at the crossed
+doc/trim_sweep.rst, `make need-current` sweeps an ideal base current on the
+extracted core at the five corners and at typical process at both supply
+ends and rewrites doc/needed_current.rst with the table that the law_held
+row reads, `make crossings` runs the shortest benches at the crossed
 corners of doc/crossings.rst, and `make plots` redraws the layout pictures in
 doc/ with KLayout (scripts/layout_png.py).
 
