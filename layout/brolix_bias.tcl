@@ -447,8 +447,8 @@ foreach row $rows {
 # PTAT core array
 # ------------------------------------------------------------------------------
 
-# Collector, base and emitter of each unit kind. Dummies (X) have collector,
-# base and emitter joined in the cell and tied to vss, so LVS drops them.
+# Collector, base and emitter of each unit kind. Dummy sites (X) keep the
+# array's pitch around its edge.
 set unit_nets {
     A  {nA      nA  vss}
     B  {ptat_p  nA  nE}
@@ -536,16 +536,18 @@ foreach units $npn_grid {
     set column 0
     foreach kind $units {
         set x [expr {$npn_x0 + $column * $npn_pitch_x}]
+
+        # Dummy sites stay empty. A drawn npn13G2 with no current stalls the
+        # self-heating model in every transient of the amplifier.
+        if {$kind eq "X"} {
+            incr column
+            continue
+        }
         box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
         getcell npn13G2 child 0 0
-        if {$kind eq "X"} {
-            rect metal1 [expr {$x - 0.15}] [expr {$y - 1.2}] [expr {$x + 0.15}] [expr {$y + 1.2}]
-            set emitter vss
-        } else {
-            lassign [dict get $unit_nets $kind] collector base emitter
-            npn_stub $collector [expr {$x + 0.45}] [expr {$y + 1.05}] [channel_y $row $collector]
-            npn_stub $base [expr {$x - 0.45}] [expr {$y - 1.05}] [channel_y [expr {$row - 1}] $base]
-        }
+        lassign [dict get $unit_nets $kind] collector base emitter
+        npn_stub $collector [expr {$x + 0.45}] [expr {$y + 1.05}] [channel_y $row $collector]
+        npn_stub $base [expr {$x - 0.45}] [expr {$y - 1.05}] [channel_y [expr {$row - 1}] $base]
         set track_y [expr {$y + [dict get $emitter_offset $emitter]}]
         via via2 $x $track_y
         array_track $emitter $track_y $x
