@@ -13,12 +13,13 @@ brolix stability over the package bond wires
 
 * Node 0 is the board ground and vss the chip side of the ground bond. The
 * ports, the mixer load, the supply and the trim drivers return to the board.
-* Both bonds carry 0.2 ohm per nH, and the control loop sets their values.
+* The control loop sets both inductances. The bond resistances stay at 0.2 and
+* 0.03 ohm, so the operating point is the same at every grid point.
 Vdd    vsup    0      {vdd}
 Lbond  vsup    vbond  1n
 Rbond  vbond   vdd    0.2
 Lgnd   vss     vgnd   0
-Rgnd   vgnd    0      1m
+Rgnd   vgnd    0      0.03
 Vp1   rf_in   0      dc 0      ac 1  portnum 1  z0 50
 Vp2   rf_out  0      dc {vdd}  ac 0  portnum 2  z0 50
 Cmix  rf_out  0      200f
@@ -29,8 +30,9 @@ Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  vss  brolix
 * Sweep over the package grid
 * ------------------------------------------------------------------------------
 
-* One file for each point, sp_SUPPLY_GROUND.txt with both bonds in nH. The
-* 1 mohm floor keeps the zero-length ground bond a valid resistor.
+* One file for each point, sp_SUPPLY_GROUND.txt with both bonds in nH. A
+* resistance that followed the bond length moved the operating point, and at
+* ss_hot the re-solved point with the 2 nH bond did not converge in 30 minutes.
 .control
 set num_threads=1
 set wr_singlescale
@@ -38,13 +40,9 @@ set wr_vecnames
 foreach supply 0.5 1 2
   foreach ground 0 0.15 0.3
     let supply_henry  = $supply * 1e-9
-    let supply_ohm    = $supply * 0.2
     let ground_henry  = $ground * 1e-9
-    let ground_ohm    = $ground * 0.2 + 1e-3
     alter lbond = supply_henry
-    alter rbond = supply_ohm
     alter lgnd  = ground_henry
-    alter rgnd  = ground_ohm
     sp lin 399 0.1e9 20e9
     wrdata sp_{$supply}_{$ground}.txt S_1_1 S_2_1 S_1_2 S_2_2
   end

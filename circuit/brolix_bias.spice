@@ -75,7 +75,7 @@ XMG5    i_gate      bias_p      vdd          vdd  sg13_lv_pmos w=144u  l=2.5u  n
 * 0.26 V times its relative size. The core is therefore built from 32 and 256
 * single-emitter units, and XMPA runs the diode side at four times the current
 * of the ratio side, so Delta Vbe is phi_t ln 32. The units are kept whole for
-* a common-centroid array, and XMKS is the core's start-up element.
+* a common-centroid array. XMLG starts the core and XMKS keeps it alive.
 
 * diode side, 32 units, 40 uA at tt
 XQA01   nA          nA          vss          vss  npn13G2      Nx=1
@@ -380,8 +380,8 @@ XMPB    ptat_p      ptat_p      vdd          vdd  sg13_lv_pmos w=48u   l=10u   n
 XCPT    ptat_p      vdd         cap_cmim     w=37u   l=37u
 
 * Law start-up. XMLD copies the core current and XMLR a fiftieth of the MOS
-* core's, so law_det stays low and XMLG drives about 20 uA into nA until the
-* bipolar core carries about a third of its current. XMKS alone took up to
+* core's, so law_det stays low and XMLG drives tens of uA into nA through
+* 10 kohm until the bipolar core carries about a third of its current. XMKS alone took up to
 * 13 us at ss_cold to charge the core's 288 base junctions.
 XMLD    law_det     ptat_p      vdd          vdd  sg13_lv_pmos w=6u    l=10u   ng=1
 XMLR    law_det     bias_n      vss          vss  sg13_lv_nmos w=0.8u  l=1u    ng=1

@@ -107,8 +107,8 @@ alone took up to 13.4 us to charge the base junctions of the 288 units
 (Design failures, item 18). A current-mode detector now drives the start-up.
 XMLD copies the core current from ptat_p and XMLR sinks a fixed fraction of
 the constant-gm core's current, so law_det stays low until the bipolar core
-carries about a third of its current, and while it is low XMLG drives about
-20 uA into nA through XRLG. Once the core runs, law_det rises to vdd and the
+carries about a third of its current, and while it is low XMLG drives tens of
+uA into nA through XRLG (10 kohm). Once the core runs, law_det rises to vdd and the
 kick is off, so the law is unchanged (within 0.2% at every corner).
 
 The figures below come from the drawn bias block, extracted, in `signoff run
@@ -141,7 +141,24 @@ With the bias block drawn and extracted, the spread of i_base at code 100
 and -40 C over 10 fixed-seed samples is 4.23% at tt (signoff run of the bias
 block). The T1 current at code 100 over the T1 current that gives the best
 two-tone (Needed base current) is held to 0.8 to 1.25 at every corner by the
-own row law_held in the amplifier's sign-off.
+own row law_held in the amplifier's sign-off. The table below comes from
+`signoff sim signoff/brolix.toml iip3 --samples 0` with both blocks drawn
+and extracted, on 2026-12-24.
+
+.. table:: Two-tone at the held code with the drawn law (extracted core)
+
+   ========  ==========  =========  ========  ============
+   Corner    IIP3 dBm    T1 uA      Ratio     Before, dBm
+   ========  ==========  =========  ========  ============
+   tt        7.32        194.7      0.87      7.03
+   ss_cold   9.61        55.1       0.91      8.78
+   ss_hot    6.82        267.0      1.00      6.56
+   ff_cold   10.64       41.4       0.90      6.78
+   ff_hot    5.70        291.5      1.18      5.44
+   ========  ==========  =========  ========  ============
+
+The before column is the constant-gm law of the previous landing (CI run of
+the previous landing). The cold corners gain 0.8 and 3.9 dB.
 
 6. Open points
 --------------
@@ -155,6 +172,7 @@ own row law_held in the amplifier's sign-off.
   into an absolute resistance (case B4).
 - The output mirror's gain runs from 1.025 to 1.205 (case B5), and the tail
   leaves saturation at ss_hot (case B6).
-- Every whole-amplifier transient is three to four times slower with the
-  288 core units in the netlist (an iip3 run at tt takes about 7 to 10
-  minutes against 2.5), which puts CI above 30 minutes.
+- Every whole-amplifier transient is two to three times slower with the
+  288 core units in the netlist (an iip3 run at tt and one at ff_cold took
+  7 minutes side by side, against about 2.5 minutes for one before), which
+  puts CI above 30 minutes.

@@ -273,16 +273,18 @@ delivered T1 current at code 100.
    ========  ===========  ============  =========
    Corner    Needed uA    Delivered uA  Ratio
    ========  ===========  ============  =========
-   tt        222.9        DELIV_TT
-   ss_cold   60.5         DELIV_SC
-   ss_hot    268.0        DELIV_SH
-   ff_cold   46.0         DELIV_FC
-   ff_hot    246.5        DELIV_FH
+   tt        222.9        194.7         0.87
+   ss_cold   60.5         55.1          0.91
+   ss_hot    268.0        267.0         1.00
+   ff_cold   46.0         41.4          0.90
+   ff_hot    246.5        291.5         1.18
    ========  ===========  ============  =========
 
 The needed current comes from `make need-current` on 2026-12-24, and the
-delivered current from the iip3 bench on the extracted core in the same
-run as section 3. At typical process the law gives 0.74 of the need at
+delivered current from `signoff sim signoff/brolix.toml iip3 --samples 0`
+on the extracted core on the same day. The held code gives 7.32 dBm at tt,
+9.61 at ss_cold, 6.82 at ss_hot, 10.64 at ff_cold and 5.70 dBm at ff_hot in
+those runs. At typical process the law gives 0.74 of the need at
 1.08 V and -40 C, and it runs low at the crossed corners with slow
 transistors and fast resistors or the reverse (review cases B3 and B4), so
 the supply term is not yet held everywhere. The law's core takes 6.4 us to

@@ -219,7 +219,7 @@ core at the cascode node (case G1) were recorded with them.
          change, where a base law with a MOS-corner
          term moves T1's current
    P4    With a vdd bond up to 2 nH and a vss bond up    high      200 ohm rppd across Ls damps the shared source  own row mu_package (stability_package, 3
-         to 0.3 nH, ports on the board side, mu fell               return. Worst mu 1.006 (ff_cold)                by 3 bond grid, 0.1 to 20 GHz) at every
+         to 0.3 nH, ports on the board side, mu fell               return. Worst mu 1.0003 (ff_cold), thin         by 3 bond grid, 0.1 to 20 GHz) at every
          to 0.994 near 8.3 GHz at ff_cold and ff_hot                                                               corner
    P5    The need falls with the supply at -40 C (28.9   medium    The law's tap takes a supply and MOS-corner     Needed base current record; bias_law bench
                                                                    term (XMSU). It falls 21.5 to 13.3 uA at
@@ -247,7 +247,7 @@ detector that answers case B1 was added after the review.
    ====  ==============================================  ========  ==============================================  ==========================================
    Id    Failing case                                    Severity  Fix or status                                   Covered by
    ====  ==============================================  ========  ==============================================  ==========================================
-   B1    i_base settles 4.7 to 13.5 us after 90% supply  high      A current-mode detector drives a 20 uA kick     own rows law_start, law_start_slow and
+   B1    i_base settles 4.7 to 13.5 us after 90% supply  high      A current-mode detector gates a large kick      own rows law_start, law_start_slow and
          on a 1 us ramp, so benches that read at 2 to 4            into the core until it runs. Settling is now    law_settle (pending at ss_cold), fault
          us see no base current                                    3.2 to 6.4 us (extracted). base_current reads   no_law_startup
                                                                    the law bench at 19 us.

@@ -366,9 +366,15 @@ side, mu on the extracted core fell to 0.994 near 8.3 GHz at ff_cold and
 ff_hot. The vss bond is shared by the return of Ls and the return of the
 output current, which reaches M1's source and, through the cascode gate's
 bypass, the cascode node, and from there the gate through CM1. A 200 ohm
-rppd across Ls damps the source return, and the worst mu over the grid is
-now 1.006 (ff_cold, 0.5 nH and 0.3 nH, 5.15 GHz) on the extracted core
-(stability_package bench, signoff sim at the five corners). It costs
+rppd across Ls damps the source return, and the worst mu over the grid was
+1.006 (ff_cold, 0.5 nH and 0.3 nH, 5.15 GHz) on the extracted core
+(stability_package bench, signoff sim at the five corners), with bond
+resistances of 0.2 ohm per nH. With the drawn base law that bench did not
+finish at ss_hot, because each change of bond resistance moved the
+operating point and the re-solved point did not converge in 30 minutes.
+The bond resistances are now fixed at 0.2 ohm (vdd) and 0.03 ohm (vss), and
+the worst mu is 1.0003 at ff_cold and 1.001 at ff_hot (0.5 nH and 0.3 nH),
+1.015 at tt, a margin too thin to keep. It costs
 0.05 dB of noise figure (4.32 dB at ss_hot). Returning the cascode gate's
 bypass to vdd as well gave 1.014, but it needs the drawn transconductor to
 change, and was not taken. Resistive supply damping, a snubber at the
@@ -401,7 +407,7 @@ base_current row now reads the law bench at 19 us.
 
 - Kept, a current-mode detector. XMLD copies the core current, XMLR sinks
   a fiftieth of the constant-gm core's current, and while the copy is the
-  smaller XMLG drives about 20 uA into nA through 5 kohm rppd. The law is
+  smaller XMLG drives tens of uA into nA through 10 kohm of rppd. The law is
   unchanged within 0.2%, and the extracted block settles in 4.37 us at tt,
   4.61 at ss_hot, 4.62 at ff_cold, 3.18 at ff_hot and 6.36 us at ss_cold.
   A kick four times stronger, a higher detector threshold and 0.5 pF in
@@ -411,3 +417,15 @@ base_current row now reads the law bench at 19 us.
 
 The own row law_settle (at most 5 us) stays in the pending list with its
 figure of 6.36 us at ss_cold.
+
+19. Empty current in the array dummies stalled the transients
+-------------------------------------------------------------
+
+The first drawing of the base law ringed the core array with 74 dummy
+npn13G2, every terminal on vss. LVS drops them, but the extracted netlist
+keeps them, and a self-heating HBT with no current gives the kit's thermal
+limiter a NaN. The iip3 run took 10 minutes at tt and had not finished
+after 30 minutes at ff_cold. The dummy sites are now left empty, which
+keeps the array's pitch and its substrate ring, and the same two runs take
+about 7 minutes together with unchanged figures (7.317 against 7.318 dBm
+at tt).
