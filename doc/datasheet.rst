@@ -94,30 +94,31 @@ ff_hot (1.32 V, fast MOS, best-case passives and HBT).
 
 The table gives every row of the specification with its limit, the figure at
 tt and at the worst corner on the extracted core, and the schematic figure
-beside it. The extracted column is the CI run of `signoff run
-signoff/brolix.toml` on commit d2e2a7d (2026-12-24), with the transconductor
-and bias generator extracted for capacitance and the other blocks as
-schematics. The schematic column is `signoff sim signoff/brolix.toml
---schematic --samples 0` at the five corners on the same day.
+beside it. The extracted column is `signoff run signoff/brolix.toml` in a
+run of `.ci/run` on a clean clone on 2026-12-24, with the transconductor and
+the bias generator with its base law extracted for capacitance and the
+other blocks as schematics, read from its run folders. The schematic column
+is from the previous bias law (`signoff sim signoff/brolix.toml
+--schematic --samples 0` at the five corners) and was not re-run.
 
 .. table:: Electrical characteristics at trim code 100
 
    ===================================  ===============  ==========================  ==========================  ======
    Parameter                            Limit            Extracted, tt / worst       Schematic, tt / worst       Status
    ===================================  ===============  ==========================  ==========================  ======
-   Voltage gain, 2.40 to 2.48 GHz       at least 14 dB   17.62 / 15.02 dB (ss_cold)  17.39 / 14.93 dB (ff_cold)  met
-   Noise figure, in band                at most 4.5 dB   3.35 / 4.27 dB (ss_hot)     3.33 / 4.21 dB (ss_hot)     met
-   S11, in band                         at most -8 dB    -14.7 / -12.1 dB (ss_cold)  -16.4 / -13.1 dB (ss_cold)  met
-   IIP3, -25 dBm tones                  at least -4 dBm  7.03 / 5.44 dBm (ff_hot)    8.67 / 4.13 dBm (ff_cold)   met
-   IIP3 over bipolar-off core (tt)      at least 6 dB    3.29 dB                     5.15 dB                     open
-   Rollett K, 0.1 to 10 GHz             above 1          2.02 / 1.64 (ff_hot)        3.23 / 3.08 (ff_hot)        met
+   Voltage gain, 2.40 to 2.48 GHz       at least 14 dB   17.65 / 14.94 dB (ss_cold)  17.39 / 14.93 dB (ff_cold)  met
+   Noise figure, in band                at most 4.5 dB   3.41 / 4.32 dB (ss_hot)     3.33 / 4.21 dB (ss_hot)     met
+   S11, in band                         at most -8 dB    -15.2 / -12.4 dB (ss_cold)  -16.4 / -13.1 dB (ss_cold)  met
+   IIP3, -25 dBm tones                  at least -4 dBm  7.32 / 5.70 dBm (ff_hot)    8.67 / 4.13 dBm (ff_cold)   met
+   IIP3 over bipolar-off core (tt)      at least 6 dB    3.56 dB                     5.15 dB                     open
+   Rollett K, 0.1 to 10 GHz             above 1          2.58 / 2.18 (ff_hot)        3.23 / 3.08 (ff_hot)        met
    Delta, 0.1 to 10 GHz                 below 1          0.912 / 0.912               0.912 / 0.912               met
-   Transient gain after power-up        at least 14 dB   17.82 / 14.69 dB (ss_hot)   17.91 / 15.43 dB (ss_cold)  met
-   Start-up time                        at most 5 us     0.15 / 0.90 us (ss_hot)     0.08 / 0.42 us (ss_hot)     met
+   Transient gain after power-up        at least 14 dB   17.68 / 14.57 dB (ss_cold)  17.91 / 15.43 dB (ss_cold)  met
+   Start-up time                        at most 5 us     0.13 / 0.72 us (ss_hot)     0.08 / 0.42 us (ss_hot)     met
    Bias core current after start-up     at least 5 uA    19.1 / 13.4 uA (ss_cold)    19.1 / 13.4 uA (ss_cold)    met
-   Supply power (tt)                    at most 10 mW    8.86 mW                     8.86 mW                     met
-   IIP3 stretch (tt)                    at least 5 dBm   7.03 dBm                    8.67 dBm                    met
-   Model agreement on IIP3 (tt)         at most 1.5 dB   0.11 dB                     0.49 dB                     met
+   Supply power (tt)                    at most 10 mW    9.04 mW                     8.86 mW                     met
+   IIP3 stretch (tt)                    at least 5 dBm   7.32 dBm                    8.67 dBm                    met
+   Model agreement on IIP3 (tt)         at most 1.5 dB   0.14 dB                     0.49 dB                     met
    ===================================  ===============  ==========================  ==========================  ======
 
 The Verilog-A model was compared with the transistors by the model bench in
@@ -139,22 +140,22 @@ two-tone runs used the same deck and the same IIP3 reading.
    ========  ==============  =================  ==========
 
 The IIP3 spread under mismatch was taken from 10 fixed-seed samples at tt on
-the extracted core in the same CI run. Its sigma is 0.33 dB, the lowest IIP3
-of the ten is 6.49 dBm and the lowest gain 17.47 dB.
+the extracted core in the same run. Its sigma is 0.61 dB, the lowest IIP3
+of the ten is 6.22 dBm and the lowest gain 17.53 dB.
 
 The project holds the design to the further rows below at every corner, on
-the extracted core, in the same CI run.
+the extracted core, in the same run.
 
 .. table:: Own rows
 
    ==================================================  ==============  ======================
    Parameter                                           Limit           Worst figure
    ==================================================  ==============  ======================
-   Stability factor mu, 0.1 to 20 GHz                  above 1         1.031 (ff_cold)
-   Highest T1 Vce during the -25 dBm two-tone          at most 1.5 V   1.25 V (ff_cold)
+   Stability factor mu, 0.1 to 20 GHz                  above 1         1.045 (ss_hot)
+   Highest T1 Vce during the -25 dBm two-tone          at most 1.5 V   1.33 V (ff_cold)
    M1 third-order coefficient at its bias              below 0         -20.3 mA/V3 (ff_cold)
    M1 branch swing over its mean, -25 dBm two-tone     at most 60%     39%
-   T1 gm times emitter tank impedance                  at most 0.2     0.038
+   T1 gm times emitter tank impedance                  at most 0.2     0.051
    ==================================================  ==============  ======================
 
 4. Typical curves
@@ -338,7 +339,7 @@ The pending list held the items below at the time of writing.
    ==============================  ===========================================================
    Item                            State
    ==============================  ===========================================================
-   IIP3 over bipolar-off core      BENEFIT against 6 dB, out of reach after four attempts and
+   IIP3 over bipolar-off core      3.56 dB against 6 dB, out of reach after four attempts and
                                    the probes at the cascode node
    Base law settling               6.36 us at ss_cold against 5 us
    Bias ratio (review case R6)     base law built and drawn, law_held in CI; the trim sweep

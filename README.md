@@ -52,48 +52,56 @@ The pins of the IP are listed below.
 
 ## Results
 
-The figures below come from two runs on 2026-12-24 at the five corners of
-the specification, each with vdd fed through a 1 nH, 0.2 ohm bond wire. The
-extracted column is `signoff run signoff/brolix.toml` in CI, with the drawn
-transconductor and bias generator extracted (capacitance only) and the coils,
-tank, match and load as schematics. The schematic column is
-`signoff sim signoff/brolix.toml ... --schematic --samples 0`, every block as
-its schematic. The model column is the model bench at tt (`signoff sim
-signoff/brolix.toml model`), whose coefficients come from the extracted
-blocks; the bipolar-off figure is its code 000 run in `make model-sweeps`. Each cell gives the figure at tt and the worst corner.
+The extracted column below comes from `signoff run signoff/brolix.toml` in a
+run of `.ci/run` on a clean clone on 2026-12-24 (commit "Leave the dummy
+sites of the core array empty"), with the transconductor and the bias
+generator drawn and extracted (capacitance only) and the coils, tank, match
+and load as schematics, each corner with vdd fed through a 1 nH, 0.2 ohm
+bond wire. That run stopped at the package stability bench (see below), so
+its figures were read from its run folders. The schematic column is the
+previous landing's run with the previous bias law, and is kept for
+comparison. The model column is the model bench at tt in the same run. Each
+cell gives the figure at tt and the worst corner.
 
-| Row | Limit | Schematic, tt / worst | Extracted, tt / worst | Model, tt | Status |
+| Row | Limit | Schematic, previous law, tt / worst | Extracted, tt / worst | Model, tt | Status |
 |---|---|---|---|---|---|
-| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.39 / 14.93 dB (ff_cold) | 17.62 / 15.02 dB (ss_cold) | | met |
-| Noise figure | at most 4.5 dB | 3.33 / 4.21 dB (ss_hot) | 3.35 / 4.27 dB (ss_hot) | | met |
-| S11 | at most -8 dB | -16.4 / -13.1 dB (ss_cold) | -14.7 / -12.1 dB (ss_cold) | | met |
-| IIP3, -25 dBm tones, code 100 | at least -4 dBm | 8.67 / 4.13 dBm (ff_cold) | 7.03 / 5.44 dBm (ff_hot) | 7.14 dBm | met |
-| IIP3 over bipolar off (tt) | at least 6 dB | 5.15 dB | 3.29 dB | 3.49 dB | open |
-| Rollett K, 0.1 to 10 GHz | above 1 | 3.23 / 3.08 (ff_hot) | 2.02 / 1.64 (ff_hot) | | met |
-| Delta, 0.1 to 10 GHz | below 1 | 0.912 / 0.912 | 0.912 / 0.912 | | met |
-| Transient gain after power-up | at least 14 dB | 17.91 / 15.43 dB (ss_cold) | 17.82 / 14.69 dB (ss_hot) | | met |
-| Start-up time | at most 5 us | 0.08 / 0.42 us (ss_hot) | 0.15 / 0.90 us (ss_hot) | | met |
+| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.39 / 14.93 dB (ff_cold) | 17.65 / 14.94 dB (ss_cold) | | met |
+| Noise figure | at most 4.5 dB | 3.33 / 4.21 dB (ss_hot) | 3.41 / 4.32 dB (ss_hot) | | met |
+| S11 | at most -8 dB | -16.4 / -13.1 dB (ss_cold) | -15.2 / -12.4 dB (ss_cold) | | met |
+| IIP3, -25 dBm tones, code 100 | at least -4 dBm | 8.67 / 4.13 dBm (ff_cold) | 7.32 / 5.70 dBm (ff_hot) | 7.46 dBm | met |
+| IIP3 over bipolar off (tt) | at least 6 dB | 5.15 dB | 3.56 dB | | out of reach |
+| Rollett K, 0.1 to 10 GHz | above 1 | 3.23 / 3.08 (ff_hot) | 2.58 / 2.18 (ff_hot) | | met |
+| Delta, 0.1 to 10 GHz | below 1 | 0.912 / 0.912 | 0.912 / 0.913 (ff_cold) | | met |
+| Transient gain after power-up | at least 14 dB | 17.91 / 15.43 dB (ss_cold) | 17.68 / 14.57 dB (ss_cold) | | met |
+| Start-up time | at most 5 us | 0.08 / 0.42 us (ss_hot) | 0.13 / 0.72 us (ss_hot) | | met |
 | Bias core current after start-up | at least 5 uA | 19.1 / 13.4 uA (ss_cold) | 19.1 / 13.4 uA (ss_cold) | | met |
-| Supply power (tt) | at most 10 mW | 8.86 mW | 8.86 mW | | met |
-| Model agreement (tt) | at most 1.5 dB | 0.49 dB | 0.11 dB | | met |
-| IIP3 stretch (tt) | at least 5 dBm | 8.67 dBm | 7.03 dBm | 7.14 dBm | met |
-| IIP3 spread, 10 mismatch samples (tt) | reported | | 0.33 dB sigma | | reported |
+| Supply power (tt) | at most 10 mW | 8.86 mW | 9.04 mW | | met |
+| Model agreement (tt) | at most 1.5 dB | 0.49 dB | 0.14 dB | | met |
+| IIP3 stretch (tt) | at least 5 dBm | 8.67 dBm | 7.32 dBm | 7.46 dBm | met |
+| IIP3 spread, 10 mismatch samples (tt) | reported | | 0.61 dB sigma | | reported |
 
-The project's own rows hold at every corner on the extracted core: mu above 1
-from 0.1 to 20 GHz (at least 1.031, ff_cold), T1's highest Vce during the
-two-tone at most 1.25 V (ff_cold, against 1.5 V), IIP3 of at least 6.49 dBm
-and gain of at least 17.47 dB in every one of 10 mismatch samples at tt, M1's
-cubic negative (-20.3 mA/V3 at ff_cold), M1's two-tone swing at most 39% of
-its bias, and the emitter tank's gm times impedance at most 0.038. The drawn
-blocks pass DRC and LVS in their own configurations (`signoff/brolix_gm.toml`
-and `signoff/brolix_bias.toml`, SIGNOFF PASS), and the own LU.b and
-wide-metal spacing check (`layout/rule_check.py`) passes on both.
+The project's own rows on the extracted core in the same run: mu above 1
+from 0.1 to 20 GHz (at least 1.045, ss_hot), T1's highest Vce during the
+two-tone at most 1.33 V (ff_cold, against 1.5 V), IIP3 of at least
+6.22 dBm and gain of at least 17.53 dB in every one of 10 mismatch samples
+at tt, M1's cubic negative (-20.3 mA/V3 at ff_cold), M1's two-tone swing at
+most 39% of its bias, the emitter tank's gm times impedance at most 0.051,
+the model within 0.61 dB of the transistors at every corner, and T1's
+current at the held code 0.87 to 1.18 of each corner's need (law_held). The
+package stability row (mu_package, vdd bond 0.5 to 2 nH, vss bond 0 to
+0.3 nH) gives at least 1.0003 (ff_cold) in `signoff sim signoff/brolix.toml
+stability_package --samples 0` on 2026-12-24. The bias block's own
+configuration (`signoff/brolix_bias.toml`) passes DRC, LVS and its rows
+except law_settle (6.36 us at ss_cold against 5 us), and the own LU.b and
+wide-metal spacing check (`layout/rule_check.py`) passes on both drawn
+blocks.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
-`make test` prints. The documents under `doc/` hold the trim sweep at five
-corners, the crossed corners, the design reviews, the design failures, the
-second base current law (tried on the schematic, not built yet) and a
-picture of each drawn block.
+`make test` prints. The documents under `doc/` hold the base current law,
+the needed base current, the trim sweep at five corners (from the previous
+law), the crossed corners, the design reviews, the design failures, the
+records of the IIP3 over the bipolar-off core and a picture of each drawn
+block.
 
 ## Use
 
