@@ -32,7 +32,7 @@ Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  vss  brolix
 
 * One file for each point, sp_SUPPLY_GROUND.txt with both bonds in nH. A
 * resistance that followed the bond length moved the operating point, and at
-* ss_hot the re-solved point with the 2 nH bond did not converge in 30 minutes.
+* ss_hot re-solving it for the 2 nH bond took 25 minutes.
 .control
 set num_threads=1
 set wr_singlescale

@@ -97,7 +97,7 @@ tt and at the worst corner on the extracted core, and the schematic figure
 beside it. The extracted column is `signoff run signoff/brolix.toml` in a
 run of `.ci/run` on a clean clone on 2026-12-24, with the transconductor and
 the bias generator with its base law extracted for capacitance and the
-other blocks as schematics, read from its run folders. The schematic column
+other blocks as schematics. The schematic column
 is from the previous bias law (`signoff sim signoff/brolix.toml
 --schematic --samples 0` at the five corners) and was not re-run.
 

@@ -369,12 +369,14 @@ bypass, the cascode node, and from there the gate through CM1. A 200 ohm
 rppd across Ls damps the source return, and the worst mu over the grid was
 1.006 (ff_cold, 0.5 nH and 0.3 nH, 5.15 GHz) on the extracted core
 (stability_package bench, signoff sim at the five corners), with bond
-resistances of 0.2 ohm per nH. With the drawn base law that bench did not
-finish at ss_hot, because each change of bond resistance moved the
-operating point and the re-solved point did not converge in 30 minutes.
-The bond resistances are now fixed at 0.2 ohm (vdd) and 0.03 ohm (vss), and
-the worst mu is 1.0003 at ff_cold and 1.001 at ff_hot (0.5 nH and 0.3 nH),
-1.015 at tt, a margin too thin to keep. It costs
+resistances of 0.2 ohm per nH. With the drawn base law that bench took 25
+minutes at ss_hot, close to the 30 minute limit of a run, because each
+change of bond resistance moved the operating point and the 2 nH points
+re-solved it slowly (worst mu 1.0004 at ff_cold in that run). The bond
+resistances are now fixed at 0.2 ohm (vdd) and 0.03 ohm (vss), the bench
+takes under a minute a corner, and the worst mu is 1.0003 at ff_cold and
+1.001 at ff_hot (0.5 nH and 0.3 nH), 1.015 at tt, a margin too thin to
+keep. It costs
 0.05 dB of noise figure (4.32 dB at ss_hot). Returning the cascode gate's
 bypass to vdd as well gave 1.014, but it needs the drawn transconductor to
 change, and was not taken. Resistive supply damping, a snubber at the

@@ -57,8 +57,7 @@ run of `.ci/run` on a clean clone on 2026-12-24 (commit "Leave the dummy
 sites of the core array empty"), with the transconductor and the bias
 generator drawn and extracted (capacitance only) and the coils, tank, match
 and load as schematics, each corner with vdd fed through a 1 nH, 0.2 ohm
-bond wire. That run stopped at the package stability bench (see below), so
-its figures were read from its run folders. The schematic column is the
+bond wire. The schematic column is the
 previous landing's run with the previous bias law, and is kept for
 comparison. The model column is the model bench at tt in the same run. Each
 cell gives the figure at tt and the worst corner.
@@ -89,8 +88,9 @@ most 39% of its bias, the emitter tank's gm times impedance at most 0.051,
 the model within 0.61 dB of the transistors at every corner, and T1's
 current at the held code 0.87 to 1.18 of each corner's need (law_held). The
 package stability row (mu_package, vdd bond 0.5 to 2 nH, vss bond 0 to
-0.3 nH) gives at least 1.0003 (ff_cold) in `signoff sim signoff/brolix.toml
-stability_package --samples 0` on 2026-12-24. The bias block's own
+0.3 nH) gives at least 1.0004 (ff_cold) in that run, and 1.0003 with the
+fixed bond resistances of the bench as landed (`signoff sim
+signoff/brolix.toml stability_package --samples 0`, 2026-12-24). The bias block's own
 configuration (`signoff/brolix_bias.toml`) passes DRC, LVS and its rows
 except law_settle (6.36 us at ss_cold against 5 us), and the own LU.b and
 wide-metal spacing check (`layout/rule_check.py`) passes on both drawn
