@@ -4,7 +4,7 @@
 
 CONFIG   := signoff/brolix.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := ac noise stability iip3 iip3_off function startup power cubic model
+BENCHES  := ac noise stability stability_package iip3 iip3_off function startup power cubic model
 DRAWN    := brolix_gm brolix_bias
 MODEL    := build/model/brolix_mbds.osdi
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
