@@ -88,8 +88,8 @@ need-current: layout
 	tclsh scripts/need_current.tcl
 
 crossings: layout
-	signoff sim scripts/crossings.toml ac noise stability iip3 startup cubic gm_row bias_row \
-		--samples 0 -j 8 --out build/crossings
+	signoff sim scripts/crossings.toml ac noise stability iip3 startup cubic gm_row bias_row law startup_law \
+		stability_package --samples 0 -j $(JOBS) --out build/crossings
 
 # datasheet curves, drawn from the runs that the first line leaves
 curves: layout

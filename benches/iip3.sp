@@ -36,6 +36,9 @@ Xdut   rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
 * products 29 and 32. The post script voids the run on a missing harmonic.
 .control
 set num_threads=1
+* KLU: the same figures as Sparse 1.3 to four digits at tt, and 8% less time
+* with seven runs sharing the machine
+option klu
 set nfreqs=40
 set fourgridsize=1024
 tran 1p 25n 12n

@@ -34,6 +34,9 @@ Xdut   rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
 * table order: chosen -31, chosen -25, off -31, off -25
 .control
 set num_threads=1
+* KLU: the same figures as Sparse 1.3 to four digits at tt, and 8% less time
+* with seven runs sharing the machine
+option klu
 set nfreqs=40
 set fourgridsize=1024
 tran 1p 25n 12n

@@ -388,6 +388,14 @@ XMLR    law_det     bias_n      vss          vss  sg13_lv_nmos w=0.8u  l=1u    n
 XMLG    law_kick    law_det     vdd          vdd  sg13_lv_pmos w=2u    l=1u    ng=1
 XRLG    law_kick    nA          vss               rppd         w=0.5u  l=20u   b=0
 
+* The same detector pulls ptat_p down through 10 kohm while the core is off.
+* The 10 um mirrors put about 45 pF of gate on ptat_p, which the ratio side
+* alone took 2.5 us to discharge at ss_cold.
+XMLIN   kick_on     law_det     vss          vss  sg13_lv_nmos w=0.5u  l=0.5u  ng=1
+XMLIP   kick_on     law_det     vdd          vdd  sg13_lv_pmos w=0.5u  l=0.5u  ng=1
+XMLK    ptat_kick   kick_on     vss          vss  sg13_lv_nmos w=2u    l=1u    ng=1
+XRLK    ptat_p      ptat_kick   vss               rppd         w=0.5u  l=20u   b=0
+
 * start-up and keep-alive from the MOS core, about 0.25 uA
 XMKS    nA          bias_p      vdd          vdd  sg13_lv_pmos w=2.4u  l=5u    ng=1
 

@@ -108,11 +108,14 @@ alone took up to 13.4 us to charge the base junctions of the 288 units
 XMLD copies the core current from ptat_p and XMLR sinks a fixed fraction of
 the constant-gm core's current, so law_det stays low until the bipolar core
 carries about a third of its current, and while it is low XMLG drives tens of
-uA into nA through XRLG (10 kohm). Once the core runs, law_det rises to vdd and the
-kick is off, so the law is unchanged (within 0.2% at every corner).
+uA into nA through XRLG (10 kohm). The same detector, through the inverter
+XMLIN and XMLIP, turns on XMLK, which pulls ptat_p down through XRLK
+(10 kohm), because the 10 um mirrors put about 45 pF of gate on ptat_p.
+Once the core runs, law_det rises to vdd and both kicks are off, so the law
+is unchanged (within 0.01% on the schematic at every corner).
 
 The figures below come from the drawn bias block, extracted, in `signoff run
-signoff/brolix_bias.toml` on 2026-12-24. The settling time runs from 90% of
+signoff/brolix_bias.toml` on 2026-12-25. The settling time runs from 90% of
 the supply on a 1 us ramp until i_base stays within 5% of its final value.
 
 .. table:: Start-up of the base law (extracted bias block)
@@ -120,19 +123,17 @@ the supply on a 1 us ramp until i_base stays within 5% of its final value.
    ========  ===========  ==========  ==============
    Corner    Core uA      i_base uA   Settling us
    ========  ===========  ==========  ==============
-   tt        10.00        81.9        4.37
-   ss_cold   7.67         18.8        6.36
-   ss_hot    12.04        107.4       4.61
-   ff_cold   7.69         16.8        4.62
-   ff_hot    12.07        139.1       3.18
+   tt        10.00        82.0        2.20
+   ss_cold   7.67         18.8        3.76
+   ss_hot    12.04        107.4       3.37
+   ff_cold   7.69         16.8        2.88
+   ff_hot    12.07        139.5       0.24
    ========  ===========  ==========  ==============
 
-At ss_cold the pair input still recovers from the kick after the core has
-settled, and i_base, which sits on the exponential side of the sigmoid
-there, moves by 5% for about 1.3 mV of it. The own row law_settle (at most
-5 us) is therefore missed at ss_cold and stays in the pending list. With the
-kick and keep-alive removed (the planted fault no_law_startup) the core
-stays at zero and the law_start row fails.
+What remains at ss_cold is the slow approach of the self-biased core to its
+operating point, seen at the pair input, where i_base moves by 5% for about
+1.3 mV. With the kicks and the keep-alive removed (the planted fault
+no_law_startup) the core stays at zero and the law_start row fails.
 
 5. On the amplifier
 -------------------
@@ -163,7 +164,6 @@ the previous landing). The cold corners gain 0.8 and 3.9 dB.
 6. Open points
 --------------
 
-- The settling at ss_cold (6.36 us against 5 us).
 - The trim sweep has not been re-run on the drawn law, so the held code is
   not yet shown within 1 dB of each corner's best.
 - The crossed corners and the model sweeps have not been re-run with the

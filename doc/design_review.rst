@@ -248,9 +248,10 @@ detector that answers case B1 was added after the review.
    Id    Failing case                                    Severity  Fix or status                                   Covered by
    ====  ==============================================  ========  ==============================================  ==========================================
    B1    i_base settles 4.7 to 13.5 us after 90% supply  high      A current-mode detector gates a large kick      own rows law_start, law_start_slow and
-         on a 1 us ramp, so benches that read at 2 to 4            into the core until it runs. Settling is now    law_settle (pending at ss_cold), fault
-         us see no base current                                    3.2 to 6.4 us (extracted). base_current reads   no_law_startup
-                                                                   the law bench at 19 us.
+         on a 1 us ramp, so benches that read at 2 to 4            into the core and a pull-down on ptat_p until   law_settle, fault no_law_startup
+         us see no base current                                    the core runs. Settling is now 0.24 to 3.76 us
+                                                                   (extracted). base_current reads the law bench
+                                                                   at 19 us.
    B2    The settled law (16.6 to 138.4 uA) lies         high      The window is set for the new law, 12 to        base_current in the bias block sign-off
          outside the old base_current window of 38                 160 uA, as a check that the law runs. The
          to 119 uA                                                 per-corner check is law_held.
@@ -263,8 +264,11 @@ detector that answers case B1 was added after the review.
          1.205 and rises with the supply                                                                           design probes
    B6    The tail XMT leaves saturation at ss_hot        low       Open                                            none yet
          (vds 0.207 against vdsat 0.251 V)
-   B7    The mismatch row runs only at tt, 1.2 V, and    low       Open. The spread is 6.3% at tt, 1.32 V and      base_current_spread
-         not at the worst point                                    7.8% at ff_cold_wcs on the schematic.
+   B7    The mismatch row runs only at tt, 1.2 V, and    low       The row now runs at 1.2 and 1.32 V, both at     base_current_spread
+         not at the worst point                                    -40 C: 3.83% at 1.32 V on the extracted block
+                                                                   (signoff sim of the law bench, 10 samples, on
+                                                                   2026-12-25). Mismatch runs at typical process
+                                                                   only; ff_cold_wcs gave 7.8% on the schematic.
    ====  ==============================================  ========  ==============================================  ==========================================
 
 The reviewer found no second stable state, no fault in the headroom at

@@ -417,8 +417,19 @@ base_current row now reads the law bench at 19 us.
   0.3 us, because there the pair input still recovers from the kick after
   the core has settled, and i_base moves by 5% for 1.3 mV of it.
 
-The own row law_settle (at most 5 us) stays in the pending list with its
-figure of 6.36 us at ss_cold.
+- Attempt 4, kept, a kick on ptat_p. Node waveforms at ss_cold showed the
+  slow part was ptat_p itself: the 10 um mirrors put about 45 pF of gate
+  on it, and the ratio side alone took 2.5 us to pull it from 0.86 V to its
+  0.495 V. The detector's output now also drives an inverter (XMLIN,
+  XMLIP) and an nMOS (XMLK) that pulls ptat_p down through 10 kohm of rppd
+  (XRLK) while the core is off. The settled law is unchanged within 0.01%
+  on the schematic. On the extracted block (`signoff run
+  signoff/brolix_bias.toml`, 2026-12-25) the base current settles in 2.20
+  us at tt, 3.76 at ss_cold, 3.37 at ss_hot, 2.88 at ff_cold and 0.24 us at
+  ff_hot, so law_settle holds and left the pending list. A detector twice
+  as sensitive (XMLR 1.6 um wide) gave 2.4 us at ss_cold but left law_det
+  near mid-rail at the other corners, with XMLG partly on, and was not
+  kept. The fault no_law_startup now also removes XMLK.
 
 19. Empty current in the array dummies stalled the transients
 -------------------------------------------------------------

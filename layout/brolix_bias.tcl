@@ -153,6 +153,9 @@ mos_cell brolix_bias_n_cascode1 nmos 10   1    1
 mos_cell brolix_bias_p_detect   pmos 6    10   1
 mos_cell brolix_bias_n_detref   nmos 0.8  1    1
 mos_cell brolix_bias_p_kick     pmos 2    1    1
+mos_cell brolix_bias_p_inverter pmos 0.5  0.5  1
+mos_cell brolix_bias_n_inverter nmos 0.5  0.5  1
+mos_cell brolix_bias_n_ptatkick nmos 2    1    1
 rppd_cell brolix_bias_r_ptat    2   34.3
 rppd_cell brolix_bias_r_kick    0.5 20
 rppd_cell brolix_bias_r_top     1   39.52
@@ -192,8 +195,11 @@ set row_core {
     brolix_bias_n_switch  gate_base   trim1       law_p
     brolix_bias_n_switch  gate_base   trim2       law_p
     brolix_bias_n_detref  law_det     bias_n      vss
+    brolix_bias_n_inverter kick_on   law_det     vss
+    brolix_bias_n_ptatkick ptat_kick kick_on     vss
     brolix_bias_r_core    core_source vss
     brolix_bias_r_kick    law_kick    nA
+    brolix_bias_r_kick    ptat_p      ptat_kick
     brolix_bias_r_start   bias_p      start_drain
 }
 
@@ -284,6 +290,7 @@ set row_pair {
     brolix_bias_p_supply  gB      vss     vdd
     brolix_bias_p_detect  law_det  ptat_p  vdd
     brolix_bias_p_kick    law_kick law_det vdd
+    brolix_bias_p_inverter kick_on law_det vdd
 }
 
 # output mirror and its cascodes, halves in ABBA order

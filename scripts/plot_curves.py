@@ -483,13 +483,22 @@ def plot_trim(trim_runs, plots):
         raise CurveError("benches/trim.spice: no trim_code")
     held = int(held.group(1))
 
+    # A run that gave no figure is drawn as a gap and named in the notes,
+    # as the trim record lists it.
     used = []
+    gaps = []
     figure, axes = new_axes()
     for corner in CORNERS:
         values = []
         for code in CODES:
-            run = Run(folder / f"{corner}_trim_code_{code}.0", f"iip3 {corner} code {code}")
-            values.append(read_post_figure(run.file("post.log"), "iip3_dbm"))
+            label = f"iip3 {corner} code {code}"
+            try:
+                run = Run(folder / f"{corner}_trim_code_{code}.0", label)
+                values.append(read_post_figure(run.file("post.log"), "iip3_dbm"))
+            except CurveError as error:
+                values.append(float("nan"))
+                gaps.append(f"gap, {label}: {error}")
+                continue
             used.append(run)
         axes.plot(list(CODES), values, "o-", color=COLOURS[corner], markersize=3, linewidth=1.2, label=corner)
     axes.axvline(held, color="grey", linewidth=0.8, linestyle=":", label=f"held code {held:03b}")
@@ -499,7 +508,8 @@ def plot_trim(trim_runs, plots):
     axes.set_xlabel("Trim code", fontsize=8)
     axes.set_ylabel("IIP3 at -25 dBm per tone (dBm)", fontsize=8)
     finish(figure, axes, "IIP3 against trim code", f"{single_source(used)}, all corners",
-           plots / "iip3_trim.png", used, legend={"fontsize": 6, "loc": "lower right", "ncol": 2})
+           plots / "iip3_trim.png", used, notes=gaps,
+           legend={"fontsize": 6, "loc": "lower right", "ncol": 2})
 
 
 # ------------------------------------------------------------------------------

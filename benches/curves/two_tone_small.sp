@@ -37,6 +37,9 @@ Xdut   rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
 * finished run, in the order of the Fourier tables.
 .control
 set num_threads=1
+* KLU: the same figures as Sparse 1.3 to four digits at tt, and 8% less time
+* with seven runs sharing the machine
+option klu
 set nfreqs=40
 set fourgridsize=1024
 foreach level -40 -37 -34 -31 -28 -25
