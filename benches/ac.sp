@@ -6,6 +6,7 @@ brolix ac gain and input match
 
 .include ../circuit/brolix.spice
 .include ../benches/trim.spice
+.include ../benches/modes.spice
 
 * ------------------------------------------------------------------------------
 * Source, supply and mixer load
@@ -19,8 +20,7 @@ Vsrc  src     0      dc 0 ac 1
 Rsrc  src     rf_in  50
 Cmix  rf_out  0      200f
 
-Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
-
+Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
@@ -31,6 +31,12 @@ ac lin 17 2.40e9 2.48e9
 set wr_singlescale
 set wr_vecnames
 wrdata ac.txt v(rf_in) v(rf_out) v(src)
+
+* low gain
+alterparam gain_low_level = 1
+reset
+ac lin 17 2.40e9 2.48e9
+wrdata ac_low.txt v(rf_in) v(rf_out) v(src)
 .endc
 
 .end

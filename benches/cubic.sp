@@ -6,6 +6,7 @@ brolix M1 cubic and emitter tank load at the operating point
 
 .include ../circuit/brolix.spice
 .include ../benches/trim.spice
+.include ../benches/modes.spice
 
 * ------------------------------------------------------------------------------
 * Amplifier at rest
@@ -16,8 +17,7 @@ Vsrc  src     0      0
 Rsrc  src     rf_in  50
 Cmix  rf_out  0      200f
 
-Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
-
+Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 * thermal voltage at the corner temperature
 Bphit  phit  0  v = 8.617333e-5*(temper + 273.15)
 

@@ -6,6 +6,7 @@ brolix power-up and 2.44 GHz amplification
 
 .include ../circuit/brolix.spice
 .include ../benches/trim.spice
+.include ../benches/modes.spice
 
 * ------------------------------------------------------------------------------
 * Source, supply and mixer load
@@ -22,8 +23,7 @@ Vsrc  src     0      dc 0 sin(0 {emf} 2.44e9 2u)
 Rsrc  src     rf_in  50
 Cmix  rf_out  0      200f
 
-Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
-
+Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 .save v(rf_in) v(rf_out)
 
 * ------------------------------------------------------------------------------

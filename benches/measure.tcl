@@ -211,7 +211,7 @@ proc measure::band_points {data low high} {
 # ac bench
 # ------------------------------------------------------------------------------
 
-proc measure::gain_db {data low high} {
+proc measure::gain_levels {data low high} {
     set path   [dict get $data path]
     set input  [vector $data v(rf_in) complex]
     set output [vector $data v(rf_out) complex]
@@ -221,7 +221,24 @@ proc measure::gain_db {data low high} {
         set ratio [cdiv [lindex $output $index] [lindex $input $index] $where]
         lappend levels [db20 [cabs $ratio] $where]
     }
-    tcl::mathfunc::min {*}$levels
+    return $levels
+}
+
+proc measure::gain_db {data low high} {
+    tcl::mathfunc::min {*}[gain_levels $data $low $high]
+}
+
+# high-gain minus low-gain gain at each band point, as {lowest highest}
+proc measure::gain_step_db {high_data low_data low high} {
+    set high_points [lmap index [band_points $high_data $low $high] {lindex [frequencies $high_data] $index}]
+    set low_points  [lmap index [band_points $low_data $low $high] {lindex [frequencies $low_data] $index}]
+    if {$high_points ne $low_points} {
+        error "[dict get $low_data path]: band points differ from [dict get $high_data path]"
+    }
+    set steps [lmap first [gain_levels $high_data $low $high] second [gain_levels $low_data $low $high] {
+        expr {$first - $second}
+    }]
+    list [tcl::mathfunc::min {*}$steps] [tcl::mathfunc::max {*}$steps]
 }
 
 proc measure::s11_db {data low high} {

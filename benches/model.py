@@ -38,8 +38,8 @@ M1_TERMS = {(0, 0): "", (1, 0): "vds", (2, 0): "vds2", (3, 0): "vds3",
             (0, 1): "vsb", (0, 2): "vsb2", (1, 1): "vdsvsb"}
 
 # pinned nets of the transconductor, ports first, then inner nets
-PORTS = ["g", "s", "e", "out", "i_gate", "i_base", "vdd"]
-INNER = ["x", "b", "c1", "vcas"]
+PORTS = ["g", "s", "e", "out", "i_gate", "i_base", "gain_low", "vdd"]
+INNER = ["x", "b", "c1", "vcas_a", "vcas_b", "vcas_s"]
 NETS = PORTS + INNER
 BIAS_NETS = ["i_gate", "i_base", "vdd"]
 

@@ -6,6 +6,7 @@ brolix noise figure
 
 .include ../circuit/brolix.spice
 .include ../benches/trim.spice
+.include ../benches/modes.spice
 
 * ------------------------------------------------------------------------------
 * Source, supply and mixer load
@@ -21,8 +22,7 @@ Vsrc  src     0      dc 0 ac 1
 Rsrc  src     rf_in  50  noisy=0
 Cmix  rf_out  0      200f
 
-Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
-
+Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 * ------------------------------------------------------------------------------
 * Sweep
 * ------------------------------------------------------------------------------
@@ -34,6 +34,13 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt inoise_spectrum
+
+* low gain, whose spectrum is the third plot
+alterparam gain_low_level = 1
+reset
+noise v(rf_out) vsrc lin 17 2.40e9 2.48e9
+setplot noise3
+wrdata noise_low.txt inoise_spectrum
 .endc
 
 .end

@@ -6,6 +6,7 @@ brolix supply power after power-up
 
 .include ../circuit/brolix.spice
 .include ../benches/trim.spice
+.include ../benches/modes.spice
 
 * ------------------------------------------------------------------------------
 * Supply, quiet source and mixer load
@@ -16,8 +17,7 @@ Vsrc  src     0      0
 Rsrc  src     rf_in  50
 Cmix  rf_out  0      200f
 
-Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
-
+Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 .save v(vdd) i(vdd)
 
 * ------------------------------------------------------------------------------

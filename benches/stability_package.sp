@@ -6,6 +6,7 @@ brolix stability over the package bond wires
 
 .include ../circuit/brolix.spice
 .include ../benches/trim.spice
+.include ../benches/modes.spice
 
 * ------------------------------------------------------------------------------
 * Package, ports and mixer load
@@ -24,8 +25,7 @@ Vp1   rf_in   0      dc 0      ac 1  portnum 1  z0 50
 Vp2   rf_out  0      dc {vdd}  ac 0  portnum 2  z0 50
 Cmix  rf_out  0      200f
 
-Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  vss  brolix
-
+Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  vss  brolix
 * ------------------------------------------------------------------------------
 * Sweep over the package grid
 * ------------------------------------------------------------------------------
@@ -37,14 +37,22 @@ Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  vss  brolix
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach supply 0.5 1 2
-  foreach ground 0 0.15 0.3
-    let supply_henry  = $supply * 1e-9
-    let ground_henry  = $ground * 1e-9
-    alter lbond = supply_henry
-    alter lgnd  = ground_henry
-    sp lin 399 0.1e9 20e9
-    wrdata sp_{$supply}_{$ground}.txt S_1_1 S_2_1 S_1_2 S_2_2
+foreach level 0 1
+  set mode = high
+  if $level = 1
+    set mode = low
+    alterparam gain_low_level = 1
+    reset
+  end
+  foreach supply 0.5 1 2
+    foreach ground 0 0.15 0.3
+      let supply_henry  = $supply * 1e-9
+      let ground_henry  = $ground * 1e-9
+      alter lbond = supply_henry
+      alter lgnd  = ground_henry
+      sp lin 399 0.1e9 20e9
+      wrdata sp_{$mode}_{$supply}_{$ground}.txt S_1_1 S_2_1 S_1_2 S_2_2
+    end
   end
 end
 .endc

@@ -6,6 +6,7 @@ brolix bias core start-up from the zero state
 
 .include ../circuit/brolix.spice
 .include ../benches/trim.spice
+.include ../benches/modes.spice
 
 * ------------------------------------------------------------------------------
 * Supply, ports and loads
@@ -19,8 +20,7 @@ Vsrc  src     0       0
 Rsrc  rf_in   src     50
 Cmix  rf_out  0       200f
 
-Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
-
+Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 .save v(vdd) v(xdut.xbias.core_source) v(xdut.xbias.bias_p) v(xdut.xbias.start_drain)
 
 * ------------------------------------------------------------------------------

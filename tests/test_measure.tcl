@@ -188,6 +188,10 @@ test ac-1.2 {divider deck, s11 of a 100 ohm termination is 1/3} -body {
     near [figure ac_divider.sp ac_post.tcl s11_db] [expr {20 * log10(1 / 3.0)}] 1e-3
 } -result ok
 
+test ac-1.3 {divider deck, a quarter of the gain is a 12.04 dB step} -body {
+    near [figure ac_divider.sp ac_post.tcl gain_step_min_db] [expr {20 * log10(4)}] 1e-3
+} -result ok
+
 test ac-2.1 {gain lowest at the first band point} -body {
     near [measure::gain_db [read_band ac_worst_first.txt] {*}$band] [expr {20 * log10(5)}] 1e-6
 } -result ok
@@ -203,6 +207,15 @@ test ac-2.3 {s11 highest at the last band point} -body {
 test ac-2.4 {s11 highest at the first band point} -body {
     near [measure::s11_db [read_band ac_worst_last.txt] {*}$band] [expr {20 * log10(0.25)}] 1e-6
 } -result ok
+
+test ac-2.5 {gain step, a fifth at 2.40 GHz and a quarter elsewhere} -body {
+    lassign [measure::gain_step_db [read_band ac_worst_first.txt] [read_band ac_low_gain.txt] {*}$band] lowest highest
+    list [near $lowest [expr {20 * log10(4)}] 1e-6] [near $highest [expr {20 * log10(5)}] 1e-6]
+} -result {ok ok}
+
+test ac-2.6 {gain step between sweeps with different band points} -body {
+    measure::gain_step_db [read_band ac_worst_first.txt] [read_band ac_coarse.txt] {*}$band
+} -returnCodes error -match glob -result {*band points differ*}
 
 test ac-3.1 {missing file} -body {
     measure::read_wrdata [file join $scratch no_such_ac.txt]
@@ -244,6 +257,10 @@ test ac-3.6 {names but no data} -body {
 # A noiseless 50 ohm source into a 50 ohm shunt at 290 K has F = 2
 test noise-1.1 {shunt deck, NF of a matched resistor at 290 K} -body {
     near [figure noise_shunt.sp noise_post.tcl nf_db] [expr {10 * log10(2)}] 1e-3
+} -result ok
+
+test noise-1.2 {shunt deck, the second run is read from its own plot} -body {
+    near [figure noise_shunt.sp noise_post.tcl nf_low_db] [expr {10 * log10(2)}] 1e-3
 } -result ok
 
 # The worst point holds sqrt(3) times the 290 K density of 50 ohm, so F = 4
@@ -326,11 +343,13 @@ test stability-3.1 {missing S parameter} -body {
 proc package_folder {worst {skip ""}} {
     set pad [read_path [file join [simulate sp_tpad.sp] sp.txt]]
     set folder [fresh_folder package]
-    foreach supply {0.5 1 2} {
-        foreach ground {0 0.15 0.3} {
-            set name sp_${supply}_${ground}.txt
-            if {$name eq $skip} { continue }
-            write_file $folder $name [expr {$name eq $worst ? [read_case sp_worst_first.txt] : $pad}]
+    foreach mode {high low} {
+        foreach supply {0.5 1 2} {
+            foreach ground {0 0.15 0.3} {
+                set name sp_${mode}_${supply}_${ground}.txt
+                if {$name eq $skip} { continue }
+                write_file $folder $name [expr {$name eq $worst ? [read_case sp_worst_first.txt] : $pad}]
+            }
         }
     }
     return $folder
@@ -351,15 +370,22 @@ proc package_worst {folder} {
 }
 
 test stability_package-1.1 {worst at the last grid point} -body {
-    package_worst [package_folder sp_2_0.3.txt]
+    package_worst [package_folder sp_high_2_0.3.txt]
 } -result {2 0.3 ok}
 
 test stability_package-1.2 {worst at the first grid point} -body {
-    package_worst [package_folder sp_0.5_0.txt]
+    package_worst [package_folder sp_high_0.5_0.txt]
 } -result {0.5 0 ok}
 
+test stability_package-1.4 {worst point in low gain} -body {
+    lassign [run_post stability_package_post.tcl [package_folder sp_low_1_0.15.txt]] code output
+    regexp -line {^mu_min = (\S+)$} $output -> high
+    regexp -line {^mu_low_min = (\S+)$} $output -> low
+    list $code [near $high 2.0 1e-4] [near $low [expr {0.19 / 1.292}] 1e-4]
+} -result {0 ok ok}
+
 test stability_package-1.3 {a missing grid point fails} -body {
-    lindex [run_post stability_package_post.tcl [package_folder sp_2_0.3.txt sp_1_0.15.txt]] 0
+    lindex [run_post stability_package_post.tcl [package_folder sp_high_2_0.3.txt sp_low_1_0.15.txt]] 0
 } -result 1
 
 # ------------------------------------------------------------------------------
@@ -392,6 +418,14 @@ test iip3-2.1 {low IM3 side worse} -body {
         [near [dict get $values iip3_31_dbm] 2.9794 2e-4] \
         [near [dict get $values im3_slope] 2.3299 2e-4]
 } -result {ok ok ok}
+
+test iip3-3.1 {low gain, one level, low IM3 side worse} -body {
+    near [dict get [figures iip3_low_post.tcl [fourier_folder $low_worse_25]] iip3_low_dbm] 5.0 2e-4
+} -result ok
+
+test iip3-3.2 {low gain, two tables where one is expected} -body {
+    lindex [run_post iip3_low_post.tcl [fourier_folder $low_worse_31 $low_worse_25]] 0
+} -result 1
 
 test iip3-2.2 {high IM3 side worse} -body {
     set values [figures iip3_post.tcl [fourier_folder $high_worse_31 $high_worse_25]]
@@ -542,21 +576,22 @@ test need-1.3 {two tables where one is expected} -body {
 # Post script frame
 # ------------------------------------------------------------------------------
 
-set post_scripts {ac_post.tcl noise_post.tcl stability_post.tcl stability_package_post.tcl iip3_post.tcl iip3_off_post.tcl need_post.tcl}
+set post_scripts {ac_post.tcl noise_post.tcl stability_post.tcl stability_package_post.tcl iip3_post.tcl iip3_off_post.tcl iip3_low_post.tcl need_post.tcl}
 
 test post-1.1 {every post script exits 1 without SIGNOFF_DIR} -body {
     lmap script $post_scripts {lindex [run_post $script ""] 0}
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test post-1.2 {every post script exits 1 in an empty run folder} -body {
     set folder [fresh_folder empty]
     lmap script $post_scripts {lindex [run_post $script $folder] 0}
-} -result {1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 # Gain can still be worked out with v(src) at zero, s11 cannot
 test post-1.3 {a failing run prints no figure} -body {
     set folder [fresh_folder partial]
     write_file $folder ac.txt [string map {2.000000000e+00 0.000000000e+00} [read_case ac_worst_first.txt]]
+    write_file $folder ac_low.txt [string map {2.000000000e+00 0.000000000e+00} [read_case ac_low_gain.txt]]
     run_post ac_post.tcl $folder
 } -match glob -result {1 {ac_post.tcl: *division by a zero phasor}}
 

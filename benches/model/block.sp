@@ -13,7 +13,7 @@ brolix model, transconductor at its pinned operating point
 
 @SOURCES@
 
-xblock  g  s  e  out  i_gate  i_base  vdd  0  x  b  c1  vcas  @THERMAL@ @BLOCK@
+xblock  g  s  e  out  i_gate  i_base  gain_low  vdd  0  x  b  c1  vcas_a  vcas_b  vcas_s  @THERMAL@ @BLOCK@
 
 * ------------------------------------------------------------------------------
 * Runs

@@ -24,9 +24,9 @@ Rsrc   src     rf_in  50
 Cmix   rf_out  0      200f
 
 xmatch  rf_in     g         s       0       brolix_match
-xgm     g         s         e       rf_out  i_gate  i_base  vdd  0  brolix_gm
+xgm     g         s         e       rf_out  i_gate  i_base  0  vdd  0  brolix_gm
 xtank   e         s         0       brolix_tank
-xbias   bias_g    bias_b    trim2   trim1   trim0   vdd     0    brolix_bias
+xbias   bias_g    bias_b    trim2   trim1   trim0   vdd     vdd     0    brolix_bias
 xload   rf_out    vdd       0       brolix_load
 Vgate   bias_g    i_gate    0
 Vbase   bias_b    i_base    0
@@ -44,14 +44,18 @@ let op_e      = v(e)
 let op_out    = v(rf_out)
 let op_i_gate = v(i_gate)
 let op_i_base = v(i_base)
+let op_gain_low = 0*v(vdd)
 let op_vdd    = v(vdd)
 let op_x      = v(xgm.x)
 let op_b      = v(xgm.b)
 let op_c1     = v(xgm.c1)
-let op_vcas   = v(xgm.vcas)
+let op_vcas_a = v(xgm.vcas_a)
+let op_vcas_b = v(xgm.vcas_b)
+let op_vcas_s = v(xgm.vcas_s)
 let bias_gate = i(vgate)
 let bias_base = i(vbase)
-print op_g op_s op_e op_out op_i_gate op_i_base op_vdd op_x op_b op_c1 op_vcas
+print op_g op_s op_e op_out op_i_gate op_i_base op_gain_low op_vdd op_x op_b op_c1
+print op_vcas_a op_vcas_b op_vcas_s
 print bias_gate bias_base
 
 * tone amplitudes at M1 and T1, one tone at a time

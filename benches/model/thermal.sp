@@ -14,7 +14,7 @@ brolix model, thermal impedance of T1
 @SOURCES@
 
 Iheat   0  rise  dc 0 ac 1
-xblock  g  s  e  out  i_gate  i_base  vdd  0  x  b  c1  vcas  rise  brolix_gm_open
+xblock  g  s  e  out  i_gate  i_base  gain_low  vdd  0  x  b  c1  vcas_a  vcas_b  vcas_s  rise  brolix_gm_open
 
 * ------------------------------------------------------------------------------
 * Runs

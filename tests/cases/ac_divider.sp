@@ -22,6 +22,11 @@ ac lin 31 2.30e9 2.60e9
 set wr_singlescale
 set wr_vecnames
 wrdata ac.txt v(rf_in) v(rf_out) v(src)
+
+* a quarter of the gain for the low-gain sweep
+alter eamp gain = 2.5
+ac lin 31 2.30e9 2.60e9
+wrdata ac_low.txt v(rf_in) v(rf_out) v(src)
 .endc
 
 .end

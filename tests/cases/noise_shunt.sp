@@ -21,6 +21,12 @@ setplot noise1
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt inoise_spectrum
+
+* the same circuit again, read from the third plot as the low-gain run is
+reset
+noise v(rf_out) vsrc lin 17 2.40e9 2.48e9
+setplot noise3
+wrdata noise_low.txt inoise_spectrum
 .endc
 
 .end

@@ -21,6 +21,7 @@ sp lin 200 0.1e9 20e9
 set wr_singlescale
 set wr_vecnames
 wrdata sp.txt S_1_1 S_2_1 S_1_2 S_2_2
+wrdata sp_low.txt S_1_1 S_2_1 S_1_2 S_2_2
 .endc
 
 .end

@@ -1,0 +1,90 @@
+brolix wake-up from power-down
+
+* ------------------------------------------------------------------------------
+* wake_up.sp  en rising with the supply up, gain and T1 current
+* ------------------------------------------------------------------------------
+
+.include ../circuit/brolix.spice
+.include ../benches/trim.spice
+.include ../benches/modes.spice
+
+* ------------------------------------------------------------------------------
+* Supply, en edge and gated tone
+* ------------------------------------------------------------------------------
+
+* en rises at 3 us, 2 us after the supply ramp ends
+.param t_en = 3u
+.param emf  = {2*sqrt(2*50*1e-3*pwr(10, -40/10))}
+
+Vdd    vsup    0      pwl(0 0 1u {vdd})
+Lbond  vsup    vbond  1n
+Rbond  vbond   vdd    0.2
+
+* en through the same 1 kohm as the other static pins
+Vwake  wake_drv 0     pwl(0 0 {t_en} 0 {t_en + 1n} {vdd})
+Rwake  wake_drv en_pin 1k
+
+* A -40 dBm tone at 2.44 GHz is gated on for 10 ns at 1.0, 1.5 and 2.0 us
+* after en and at 10 us, so that only the windows need an RF time step.
+Vgate  gate    0      pwl(0 0
++ {t_en + 1.0u} 0 {t_en + 1.0u + 0.2n} 1 {t_en + 1.01u} 1 {t_en + 1.01u + 0.2n} 0
++ {t_en + 1.5u} 0 {t_en + 1.5u + 0.2n} 1 {t_en + 1.51u} 1 {t_en + 1.51u + 0.2n} 0
++ {t_en + 2.0u} 0 {t_en + 2.0u + 0.2n} 1 {t_en + 2.01u} 1 {t_en + 2.01u + 0.2n} 0
++ {t_en + 10u}  0 {t_en + 10u + 0.2n}  1 {t_en + 10.01u} 1)
+Btone  src     0      v = {emf}*sin(2*pi*2.44e9*time)*v(gate)
+Rsrc   src     rf_in  50
+Cmix   rf_out  0      200f
+
+Xdut   rf_in  rf_out  trim2  trim1  trim0  en_pin  gain_low  vdd  0  brolix
+
+.save v(vdd) v(rf_out) v(xdut.xgm.c1) v(en_pin)
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+* The gain is the tone's peak-to-peak at rf_out over the last 4 ns of each
+* window, against the window at 10 us. The T1 current, from the drop on Rc,
+* mirrors i_base and is read with the tone off.
+.control
+set num_threads=1
+tran 1n 13.011u 0 20n uic
+
+let ten = 3e-6
+meas tran pp_10 pp v(rf_out) from=4.006u  to=4.010u
+meas tran pp_15 pp v(rf_out) from=4.506u  to=4.510u
+meas tran pp_20 pp v(rf_out) from=5.006u  to=5.010u
+meas tran pp_fi pp v(rf_out) from=13.006u to=13.010u
+let gain_10 = 20*log10(pp_10/pp_fi)
+let gain_15 = 20*log10(pp_15/pp_fi)
+let gain_20 = 20*log10(pp_20/pp_fi)
+print gain_10 gain_15 gain_20
+
+* gain settled from the first window after which all are within 1 dB
+let t_gain = 1.0
+if abs(gain_10) > 1
+  let t_gain = 1.5
+end
+if abs(gain_15) > 1
+  let t_gain = 2.0
+end
+if abs(gain_20) > 1
+  let t_gain = 10
+end
+
+* T1 current settled within 5% of its value at 10 us, tone windows left out
+let ic       = (v(vdd) - v(xdut.xgm.c1))/650
+meas tran ic_final avg ic from=12.9u to=12.99u
+let tone_on  = (time gt 3.9999u)*(time lt 4.0105u) + (time gt 4.4999u)*(time lt 4.5105u) + (time gt 4.9999u)*(time lt 5.0105u) + (time gt 12.9999u)
+let outside  = (abs(ic - ic_final) gt 0.05*ic_final)*(1 - tone_on)
+let t_out    = vecmax(time*outside)
+let t_ic     = (t_out - ten)*1e6
+let ic_ua    = ic_final*1e6
+let wake_us  = t_ic
+if t_gain > t_ic
+  let wake_us = t_gain
+end
+print t_gain t_ic ic_ua wake_us
+.endc
+
+.end
