@@ -6,6 +6,7 @@ brolix ac gain and input match
 
 .include ../circuit/brolix.spice
 .include ../benches/trim.spice
+.include ../benches/modes.spice
 
 * ------------------------------------------------------------------------------
 * Source, supply and mixer load
@@ -19,7 +20,7 @@ Vsrc  src     0      dc 0 ac 1
 Rsrc  src     rf_in  50
 Cmix  rf_out  0      200f
 
-Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
+Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 
 * ------------------------------------------------------------------------------
 * Sweep

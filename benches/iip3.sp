@@ -6,6 +6,7 @@ brolix two-tone IIP3
 
 .include ../circuit/brolix.spice
 .include ../benches/trim.spice
+.include ../benches/modes.spice
 
 * ------------------------------------------------------------------------------
 * Source, supply and mixer load
@@ -24,7 +25,7 @@ Vhigh  mid     0      dc 0 sin(0 {emf} 2.48e9)
 Rsrc   src     rf_in  50
 Cmix   rf_out  0      200f
 
-Xdut   rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
+Xdut   rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 
 .save v(rf_out) v(vdd) v(xdut.xgm.c1) v(xdut.xgm.b) v(xdut.e) v(xdut.xmatch.xls.n)
 

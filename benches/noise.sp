@@ -6,6 +6,7 @@ brolix noise figure
 
 .include ../circuit/brolix.spice
 .include ../benches/trim.spice
+.include ../benches/modes.spice
 
 * ------------------------------------------------------------------------------
 * Source, supply and mixer load
@@ -21,7 +22,7 @@ Vsrc  src     0      dc 0 ac 1
 Rsrc  src     rf_in  50  noisy=0
 Cmix  rf_out  0      200f
 
-Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
+Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 
 * ------------------------------------------------------------------------------
 * Sweep

@@ -6,6 +6,7 @@ brolix stability with a 50 ohm output port
 
 .include ../circuit/brolix.spice
 .include ../benches/trim.spice
+.include ../benches/modes.spice
 
 * ------------------------------------------------------------------------------
 * Ports, supply and mixer load
@@ -20,7 +21,7 @@ Vp1   rf_in   0      dc 0      ac 1  portnum 1  z0 50
 Vp2   rf_out  0      dc {vdd}  ac 0  portnum 2  z0 50
 Cmix  rf_out  0      200f
 
-Xdut  rf_in  rf_out  trim2  trim1  trim0  vdd  0  brolix
+Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 
 * ------------------------------------------------------------------------------
 * Sweep

@@ -9,10 +9,10 @@
 .include brolix_match.spice
 .include brolix_load.spice
 
-.subckt brolix rf_in rf_out trim2 trim1 trim0 vdd vss
+.subckt brolix rf_in rf_out trim2 trim1 trim0 en gain_low vdd vss
 
 xmatch  rf_in   g       s      vss     brolix_match
-xgm     g       s       e      rf_out  i_gate  i_base  vdd  vss  brolix_gm
+xgm     g       s       e      rf_out  i_gate  i_base  gain_low  vdd  vss  brolix_gm
 xtank   e       s       vss    brolix_tank
 xbias   i_gate  i_base  trim2  trim1   trim0   vdd     vss  brolix_bias
 xload   rf_out  vdd     vss    brolix_load

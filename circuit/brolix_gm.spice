@@ -2,7 +2,7 @@
 * brolix_gm.spice  MBDS transconductor with nMOS cascode
 * ------------------------------------------------------------------------------
 
-.subckt brolix_gm g s e out i_gate i_base vdd vss
+.subckt brolix_gm g s e out i_gate i_base gain_low vdd vss
 
 * ------------------------------------------------------------------------------
 * MOS branch
@@ -11,12 +11,37 @@
 * 5 um fingers, 88 uA/um at tt, well above the 45 uA/um where the cubic changes sign
 XM1    x       g       s     vss  sg13_lv_nmos w=80u   l=0.13u ng=16
 
-* wide for a low vgs, so M1 keeps 0.36 V of vds at 1.08 V with vcas at vdd
-XM2    out     vcas    x     vss  sg13_lv_nmos w=180u  l=0.13u ng=36
+* ------------------------------------------------------------------------------
+* Split cascode
+* ------------------------------------------------------------------------------
 
-* cascode gate at vdd, decoupled
-XRCAS  vdd     vcas    vss   rppd      w=0.5u  l=4u    b=0
-XCCAS  vcas    vss           cap_cmim  w=36u   l=36u
+* 180 um in all as before, wide for a low vgs, so M1 keeps 0.36 V of vds at
+* 1.08 V with the cascode gates at vdd. A keeps 8 of the 36 fingers: the step
+* is 20 log(36/8) = 13.1 dB, which leaves margin over 10 dB at ss_hot.
+XM2A   out     vcas_a  x     vss  sg13_lv_nmos w=40u   l=0.13u ng=8
+XM2B   out     vcas_b  x     vss  sg13_lv_nmos w=140u  l=0.13u ng=28
+
+* takes B's share to vdd in low gain, so x sees the same cascode gm
+XM2S   vdd     vcas_s  x     vss  sg13_lv_nmos w=140u  l=0.13u ng=28
+
+* Only the DC feed of each gate is switched. Each gate returns RF through its
+* own capacitor to vss, which splits today's 1.94 pF in the ratio of the fingers.
+XRCAS  vdd     vcas_a  vss   rppd      w=0.5u  l=4u    b=0
+XRCASB gl_n    vcas_b  vss   rppd      w=0.5u  l=4u    b=0
+XRCASS gl_p    vcas_s  vss   rppd      w=0.5u  l=4u    b=0
+XCCASA vcas_a  vss           cap_cmim  w=17u   l=17u
+XCCASB vcas_b  vss           cap_cmim  w=32u   l=32u
+XCCASS vcas_s  vss           cap_cmim  w=32u   l=32u
+
+* gain-step inverters, static, so minimum devices
+XMGNN  gl_n    gain_low  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMGNP  gl_n    gain_low  vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+XMGPN  gl_p    gl_n      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
+XMGPP  gl_p    gl_n      vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Gate bias and input capacitor
+* ------------------------------------------------------------------------------
 
 * replica of M1 at 1:46, source on s so that the Ls drop is mirrored too
 XMR    i_gate  i_gate  s     vss  sg13_lv_nmos w=1.75u l=0.13u ng=1
