@@ -33,11 +33,12 @@ XCCASA vcas_a  vss           cap_cmim  w=17u   l=17u
 XCCASB vcas_b  vss           cap_cmim  w=32u   l=32u
 XCCASS vcas_s  vss           cap_cmim  w=32u   l=32u
 
-* gain-step inverters, static, so minimum devices
-XMGNN  gl_n    gain_low  vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMGNP  gl_n    gain_low  vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
-XMGPN  gl_p    gl_n      vss  vss  sg13_lv_nmos w=0.3u  l=0.13u ng=1
-XMGPP  gl_p    gl_n      vdd  vdd  sg13_lv_pmos w=0.6u  l=0.13u ng=1
+* gain-step inverters, static, minimum length. 1 um wide, because the kit's
+* contacts on narrower devices break the metal area rules.
+XMGNN  gl_n    gain_low  vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMGNP  gl_n    gain_low  vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMGPN  gl_p    gl_n      vss  vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMGPP  gl_p    gl_n      vdd  vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Gate bias and input capacitor

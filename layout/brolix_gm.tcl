@@ -86,14 +86,17 @@ gds read $kit_gds
 
 device brolix_gm_m1 sg13_lv_nmos {w 5    l 0.13 nf 8  guard 1 topc 1 botc 1 conn_gates 1}
 device brolix_gm_mr sg13_lv_nmos {w 1.75 l 0.13 nf 1  guard 1 topc 1 botc 1}
-device brolix_gm_m2 sg13_lv_nmos {w 5    l 0.13 nf 36 guard 1 topc 1 botc 1 conn_gates 1}
+device brolix_gm_m2u sg13_lv_nmos {w 5    l 0.13 nf 2  guard 0 topc 1 botc 0 conn_gates 1}
+device brolix_gm_m2s sg13_lv_nmos {w 5    l 0.13 nf 28 guard 1 topc 1 botc 1 conn_gates 1}
+device brolix_gm_invn sg13_lv_nmos {w 1    l 0.13 nf 1  guard 1}
+device brolix_gm_invp sg13_lv_pmos {w 1    l 0.13 nf 1  guard 1}
 
 resistor brolix_gm_rcas 0.5 4
 resistor brolix_gm_rg   0.5 19
 resistor brolix_gm_rb   2   2.2
 resistor brolix_gm_rc   2   5
 
-foreach {name side} {ccas 36 cvg 36 cgs 16.3 cb 20 cd 10 cc 30 cvb 52 cm1 10 ct1 2.6} {
+foreach {name side} {ccasa 17 ccasb 32 ccass 32 cvg 36 cgs 16.3 cb 20 cd 10 cc 30 cvb 52 cm1 10 ct1 2.6} {
     device brolix_gm_$name cap_cmim [list w $side l $side]
 }
 
@@ -101,7 +104,24 @@ foreach {name side} {ccas 36 cvg 36 cgs 16.3 cb 20 cd 10 cc 30 cvb 52 cm1 10 ct1
 place brolix_gm_m1  -6  0
 place brolix_gm_m1   6  0
 place brolix_gm_mr   0 -1
-place brolix_gm_m2   0 12
+
+# M2 in two-finger units, A units spread evenly among B, with M2S in line
+# on the same x strip
+set unit_pitch 1.56
+set unit_x0    -13.26
+set a_units    {2 6 11 15}
+for {set k 0} {$k < 18} {incr k} {
+    place brolix_gm_m2u [expr {$unit_x0 + $unit_pitch * $k}] 12
+}
+set steer_x 24
+place brolix_gm_m2s $steer_x 12
+
+# gain-step inverters, gain_low to gl_n on the right, gl_n to gl_p on the left
+set inverter_x {-20.5 -24}
+foreach x $inverter_x {
+    place brolix_gm_invn $x 19.2
+    place brolix_gm_invp $x 22.8
+}
 
 # QR (two left) beside T1, all in the same orientation
 set npn_x {-18 -10.8 -3.6 3.6 10.8 18}
@@ -110,7 +130,9 @@ foreach x $npn_x {
 }
 
 foreach {name x y} {
-    rcas -13  20
+    rcas  12   21
+    rcas -12   21
+    rcas  29   21
     rg   -18   3
     rb   -27 -25.5
     rc    27 -14
@@ -129,7 +151,9 @@ foreach {name x y} {
     cc    49.6   24.4
     cb    44.6  -19.4
     ct1   27    -26
-    ccas   0     46
+    ccasa 10    34
+    ccasb -16.7 44
+    ccass 17.3  61
 } {
     place brolix_gm_$name $x $y
 }
@@ -162,18 +186,6 @@ rect m2 -0.1 -0.05 0.1 5.8
 rect m2 -0.3 -2.24 0.3 -1.95
 stack 2 4 -0.4 5.0 0.4 5.8
 
-# M2 sources to x, drains to out
-for {set k 0} {$k <= 36} {incr k} {
-    set x [expr {-9.18 + 0.51 * $k}]
-    if {$k % 2 == 0} {
-        rect via2 [expr {$x - 0.1}] 12.5 [expr {$x + 0.1}] 13.9
-    } else {
-        rect via2 [expr {$x - 0.1}] 9.9 [expr {$x + 0.1}] 11.3
-    }
-}
-rect m3 -9.4  9.8 9.4 11.4
-rect m3 -9.4 12.3 9.4 14.3
-
 # s and x strips
 rect m3 -14  -3.0  8.3  -0.4
 rect m3 -14 -17  -12   -0.4
@@ -182,10 +194,112 @@ rect m3 3.7  2.5 34.2   5.5
 # g bar
 rect m2 -31.3 -6.95 41 -4.5
 
-# vcas from the cascode gate bar to RCAS
-rect m2 -9.18 14.575 9.18 15.0
-rect m2 -0.5 14.575 0.5 26.7
-rect m2 -13.18 17.4 0.5 17.9
+# M2 units and M2S: sources to x, drains to out or vdd
+for {set k 0} {$k < 18} {incr k} {
+    set x [expr {$unit_x0 + $unit_pitch * $k}]
+    rect via2 [expr {$x - 0.1}] 9.9 [expr {$x + 0.1}] 11.3
+    foreach side {-0.51 0.51} {
+        rect via2 [expr {$x + $side - 0.1}] 12.5 [expr {$x + $side + 0.1}] 13.9
+    }
+}
+for {set k 0} {$k <= 28} {incr k} {
+    set x [expr {$steer_x - 7.14 + 0.51 * $k}]
+    if {$k % 2 == 0} {
+        rect via2 [expr {$x - 0.1}] 12.5 [expr {$x + 0.1}] 13.9
+    } else {
+        rect via2 [expr {$x - 0.1}] 9.9 [expr {$x + 0.1}] 11.3
+    }
+}
+rect m3 -14    9.8 31.4 11.4
+rect m3 -14   12.3 14   14.1
+rect m3 16.6  12.3 31.4 14.1
+stack 3 4 23 12.4 24.5 14.0
+
+# one substrate ring round the M2 units, tied to the ring of M2S
+ptap_ring -14.4 8.6 14.4 16.7 0.8
+rect m1 15.0 11.5 16.45 12.5
+
+# gate rails, vcas_b on Metal2 and vcas_a on Metal3 above it
+rect m2 -14 15.3 14 15.7
+rect m3 -14 16.1 14 16.5
+for {set k 0} {$k < 18} {incr k} {
+    set x [expr {$unit_x0 + $unit_pitch * $k}]
+    if {$k in $a_units} {
+        stack 2 3 [expr {$x - 0.25}] 14.48 [expr {$x + 0.25}] 15.0
+        rect m3 [expr {$x - 0.25}] 14.48 [expr {$x + 0.25}] 16.5
+    } else {
+        rect m2 [expr {$x - 0.2}] 14.48 [expr {$x + 0.2}] 15.7
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Cascode gate feeds
+# ------------------------------------------------------------------------------
+
+# vcas_a: rail up to RCAS and the top plate of CCASA
+rect m3 9.6 16.1 10.4 22.6
+rect m2 9.6 18.4 12.18 18.9
+stack 2 3 9.6 18.3 10.4 19.0
+stack 3 6 9.0 20.6 11.0 22.6
+rect m6 9.0 20.6 11.0 26.5
+
+# vcas_b: rail up to RCASB and the top plate of CCASB
+rect m2 -10.4 15.3 -9.6 22.6
+rect m2 -12.18 18.4 -9.6 18.9
+stack 2 6 -11.0 20.6 -9.0 22.6
+rect m6 -11.0 20.6 -9.0 29.0
+
+# vcas_s: top gate bar of M2S up to RCASS and the top plate of CCASS
+rect m2 26.195 14.575 27.415 21.0
+rect m2 26.5 18.4 29.18 19.0
+stack 2 6 25.9 19.0 27.9 21.0
+rect m6 25.9 19.0 27.9 46.0
+
+# bottom plates to the substrate ring; CCASS shares the sheet of CCASA
+rect m1 14 17.0 16 25.5
+stack 1 5 14 24.6 16 25.5
+rect m1 -4 17.0 -2 28.0
+stack 1 5 -4 26.8 -2 28.0
+rect m5 5 43.0 8 44.5
+
+# ------------------------------------------------------------------------------
+# Gain-step inverters
+# ------------------------------------------------------------------------------
+
+# Each inverter: gates joined on Metal2, drains on Metal3, sources bridged on
+# Metal1 to their own guard ring. The spare gate pads are lengthened to the
+# Metal2 area rule.
+foreach x $inverter_x {
+    rect m2 [expr {$x - 0.1}] 19.775 [expr {$x + 0.1}] 22.225
+    rect m2 [expr {$x - 0.1}] 17.7   [expr {$x + 0.1}] 18.625
+    rect via2 [expr {$x - 0.355}] 19.1 [expr {$x - 0.155}] 19.3
+    rect via2 [expr {$x - 0.355}] 22.7 [expr {$x - 0.155}] 22.9
+    rect m3 [expr {$x - 0.355}] 18.835 [expr {$x - 0.155}] 23.165
+    rect m1 [expr {$x + 0.38}] 19.1 [expr {$x + 0.75}] 19.3
+    rect m1 [expr {$x + 0.38}] 22.7 [expr {$x + 0.75}] 22.9
+    rect m1 [expr {$x - 0.3}] 17.0 [expr {$x + 0.3}] 18.1
+    rect m1 [expr {$x + 0.45}] 23.8 [expr {$x + 0.95}] 24.4
+    stack 1 4 [expr {$x + 0.45}] 23.8 [expr {$x + 0.95}] 24.4
+}
+rect m1 -24.9 17.0 -15.0 17.6
+
+# gl_n from the right inverter to the left one's gate and to RCASB, on Metal4
+lassign $inverter_x gl_n_x gl_p_x
+rect m2 [expr {$gl_n_x - 0.1}] 23.375 [expr {$gl_n_x + 0.1}] 24.2
+rect m3 [expr {$gl_n_x - 0.455}] 22.8 [expr {$gl_n_x - 0.055}] 25.2
+stack 3 4 [expr {$gl_n_x - 0.455}] 24.8 [expr {$gl_n_x - 0.055}] 25.2
+rect m2 [expr {$gl_p_x - 0.1}] 23.375 [expr {$gl_p_x + 0.1}] 25.3
+stack 2 4 [expr {$gl_p_x - 0.2}] 24.8 [expr {$gl_p_x + 0.2}] 25.3
+rect m4 [expr {$gl_p_x - 0.2}] 24.8 -11.7 25.2
+rect m2 -12.18 23.24 -11.82 25.3
+stack 2 4 -12.3 24.7 -11.7 25.3
+
+# gl_p from the left inverter to RCASS, on Metal3
+rect m3 [expr {$gl_p_x - 1.7}] 22.865 [expr {$gl_p_x - 0.155}] 23.165
+rect m3 [expr {$gl_p_x - 1.7}] 22.865 [expr {$gl_p_x - 1.3}] 26.4
+rect m3 [expr {$gl_p_x - 1.7}] 26.0 29.4 26.4
+rect m2 28.82 23.24 29.18 26.5
+stack 2 3 28.7 25.9 29.3 26.5
 
 # ------------------------------------------------------------------------------
 # Bipolar branch
@@ -287,21 +401,11 @@ rect m5 31.8 -27.5 34.2 -19.5
 rect via5 31.9 -26.4 32.7 -25.6
 stack 3 5 32.2 -21.9 33.8 -20.1
 
-# CCAS top to vcas, bottom to the cascode guard ring
-rect m6 -2 24.2 2 29
-stack 2 6 -1.4 24.6 1.4 26.9
-rect m5 12 25.6 15 27.6
-stack 1 5 12.3 25.8 14.7 27.2
-rect m1 12.5 15.9 14.5 27.2
-rect m1 5 15.9 14.5 17
-rect m1 5 15.05 6 17
-
-# vdd from RC across to RCAS
+# vdd from RC up past M2S to RCAS and the inverters
 rect m4 23 -19.5 24.5 24
 rect m4 23 -19.5 27.6 -18.5
-rect m4 -13.5 22 24.5 24
-rect m2 -13.18 22.24 -12.82 23.8
-stack 2 4 -13.4 22.9 -12.6 23.9
+rect m4 -25 23.2 24.5 24.0
+stack 2 4 11.6 23.2 12.4 24.0
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -314,7 +418,8 @@ label_port out    m3    0    13.3
 label_port i_gate m4  -10     5.4
 label_port i_base m2  -24   -29
 label_port vdd    m4   23.75  10
-label_port vss    m1   13.5   20
+label_port gain_low m2 -20.5 21.0
+label_port vss    m1    0    17.3
 
 gds write $out_gds
 quit -noprompt
