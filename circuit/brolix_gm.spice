@@ -15,17 +15,17 @@ XM1    x       g       s     vss  sg13_lv_nmos w=80u   l=0.13u ng=16
 * Split cascode
 * ------------------------------------------------------------------------------
 
-* 180 um in all as before, wide for a low vgs, so M1 keeps 0.36 V of vds at
-* 1.08 V with the cascode gates at vdd. A keeps 8 of the 36 fingers: the step
-* is 20 log(36/8) = 13.1 dB, which leaves margin over 10 dB at ss_hot.
+* 180 um in all, wide for a low vgs, so M1 keeps 0.36 V of vds at 1.08 V with
+* the cascode gates at vdd. A keeps 8 of the 36 fingers, a step of
+* 20 log(36/8) = 13.1 dB nominally, so that it stays above 10 dB at ss_hot.
 XM2A   out     vcas_a  x     vss  sg13_lv_nmos w=40u   l=0.13u ng=8
 XM2B   out     vcas_b  x     vss  sg13_lv_nmos w=140u  l=0.13u ng=28
 
 * takes B's share to vdd in low gain, so x sees the same cascode gm
 XM2S   vdd     vcas_s  x     vss  sg13_lv_nmos w=140u  l=0.13u ng=28
 
-* Only the DC feed of each gate is switched. Each gate returns RF through its
-* own capacitor to vss, which splits today's 1.94 pF in the ratio of the fingers.
+* Only the DC feed of each gate is switched; each gate returns RF through its
+* own capacitor to vss. CCASA and CCASB share the former 1.94 pF by fingers.
 XRCAS  vdd     vcas_a  vss   rppd      w=0.5u  l=4u    b=0
 XRCASB gl_n    vcas_b  vss   rppd      w=0.5u  l=4u    b=0
 XRCASS gl_p    vcas_s  vss   rppd      w=0.5u  l=4u    b=0
