@@ -23,7 +23,7 @@ Cdc    src     g       100p
 Vout   vdd     out     0
 Ve     e       0       0
 
-Xdut   g  0  e  out  i_gate  i_base  vdd  0  brolix_gm
+Xdut   g  0  e  out  i_gate  i_base  0  vdd  0  brolix_gm
 
 * The ideal bias sources let the operating point settle with both diodes off
 * at ss_cold, so the diode nodes are seeded.

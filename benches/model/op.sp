@@ -24,7 +24,7 @@ Rsrc   src     rf_in  50
 Cmix   rf_out  0      200f
 
 xmatch  rf_in     g         s       0       brolix_match
-xgm     g         s         e       rf_out  i_gate  i_base  vdd  0  brolix_gm
+xgm     g         s         e       rf_out  i_gate  i_base  0  vdd  0  brolix_gm
 xtank   e         s         0       brolix_tank
 xbias   bias_g    bias_b    trim2   trim1   trim0   vdd     0    brolix_bias
 xload   rf_out    vdd       0       brolix_load
