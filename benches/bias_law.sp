@@ -18,7 +18,10 @@ Vgate   i_gate  0       0.75
 Vbase   i_base  base    0
 XQR     base    base    0     0    npn13G2 Nx=2
 
-Xdut  i_gate  i_base  trim2  trim1  trim0  vdd  0  brolix_bias
+* enabled, held
+Ren     vdd     en      1k
+
+Xdut  i_gate  i_base  trim2  trim1  trim0  en  vdd  0  brolix_bias
 
 .save i(vbase) v(i_base) v(xdut.law_p) v(xdut.ptat_p) v(xdut.no) v(xdut.ga) v(xdut.gb)
 + v(xdut.tl) v(xdut.na) v(xdut.ne) v(xdut.nd) v(vdd)

@@ -12,16 +12,17 @@ brolix bias output currents at trim code 100
 
 Vdd     vdd     0       pwl(0 0 1u {vdd})
 
-* code 100, held
+* code 100 and enabled, held
 Rtrim2  vdd     trim2   1k
 Rtrim1  0       trim1   1k
 Rtrim0  0       trim0   1k
+Ren     vdd     en      1k
 
 * stand-ins for the transconductor's diode replicas
 Vgate   i_gate  0       0.75
 Vbase   i_base  0       0.85
 
-Xdut  i_gate  i_base  trim2  trim1  trim0  vdd  0  brolix_bias
+Xdut  i_gate  i_base  trim2  trim1  trim0  en  vdd  0  brolix_bias
 
 .save i(vgate) i(vbase)
 

@@ -37,7 +37,7 @@ Cmix   rf_out  0      200f
 xmatch  rf_in   g       s      0       brolix_match
 xgm     g       s       e      rf_out  i_gate  i_base  vdd  0  brolix_gm
 xtank   e       s       0      brolix_tank
-xbias   i_gate  dac_out trim2  trim1   trim0   vdd     0    brolix_bias
+xbias   i_gate  dac_out trim2  trim1   trim0   vdd     vdd     0    brolix_bias
 xload   rf_out  vdd     0      brolix_load
 
 Vpark   dac_out 0       0.85

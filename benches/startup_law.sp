@@ -19,7 +19,10 @@ Vgate   i_gate  0       0.75
 Vbase   i_base  base    0
 XQR     base    base    0     0    npn13G2 Nx=2
 
-Xdut  i_gate  i_base  trim2  trim1  trim0  vdd  0  brolix_bias
+* enabled, held
+Ren     vdd     en      1k
+
+Xdut  i_gate  i_base  trim2  trim1  trim0  en  vdd  0  brolix_bias
 
 .save v(vdd) v(xdut.ne) i(vbase)
 

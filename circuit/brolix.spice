@@ -14,7 +14,8 @@
 xmatch  rf_in   g       s      vss     brolix_match
 xgm     g       s       e      rf_out  i_gate  i_base  vdd  vss  brolix_gm
 xtank   e       s       vss    brolix_tank
-xbias   i_gate  i_base  trim2  trim1   trim0   vdd     vss  brolix_bias
+* en held high until the top cell has its own pin
+xbias   i_gate  i_base  trim2  trim1   trim0   vdd     vdd     vss  brolix_bias
 xload   rf_out  vdd     vss    brolix_load
 
 .ends brolix

@@ -2,7 +2,7 @@
 * brolix_bias.spice  Bias cores, base current law, gate mirror and DAC
 * ------------------------------------------------------------------------------
 
-.subckt brolix_bias i_gate i_base trim2 trim1 trim0 vdd vss
+.subckt brolix_bias i_gate i_base trim2 trim1 trim0 en vdd vss
 
 * ------------------------------------------------------------------------------
 * Constant-gm core, 20 uA a branch
@@ -22,7 +22,7 @@ XMN2G   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=40u   l=1u    n
 XMN2H   bias_p      bias_n      core_source  vss  sg13_lv_nmos w=40u   l=1u    ng=4
 
 * 4.35 kohm at typical, 20 uA a branch
-XRCORE  core_source vss         vss               rppd         w=1u    l=16.7u b=0
+XRCORE  core_source core_return vss               rppd         w=1u    l=16.7u b=0
 
 * bias_n filter, 2 pF
 XCN     bias_n      vss         cap_cmim     w=37u   l=37u
@@ -43,7 +43,7 @@ XMSP    start_gate  bias_n      vdd          vdd  sg13_lv_pmos w=0.15u l=20u   n
 XMSS    start_gate  bias_n      vss          vss  sg13_lv_nmos w=10u   l=1u    ng=1
 
 * start-up leg, pulls bias_p down while start_gate is high
-XMST    start_drain start_gate  vss          vss  sg13_lv_nmos w=1u    l=0.5u  ng=1
+XMST    start_drain start_gate  start_source vss  sg13_lv_nmos w=1u    l=0.5u  ng=1
 * 10.3 kohm at typical, limits the kick and gives the leg current
 XRSTART bias_p      start_drain vss               rppd         w=0.5u  l=20u   b=0
 
@@ -416,7 +416,7 @@ XRBt    gB          vss         vss               rppd         w=1u    l=119.9u 
 
 * supply and MOS-corner term into the tap, 0.6 um wide because the 0.15 um
 * device alone gave i_base a 2.4% mismatch sigma at -40 C
-XMSU    gB          vss         vdd          vdd  sg13_lv_pmos w=0.6u  l=7.8u    ng=1
+XMSU    gB          en_n        vdd          vdd  sg13_lv_pmos w=0.6u  l=7.8u    ng=1
 
 * PTAT lift of the tap
 XMPI    gB          ptat_p      vdd          vdd  sg13_lv_pmos w=15.74u l=10u  ng=2
@@ -451,6 +451,10 @@ XMLP    law_p       law_p       vdd          vdd  sg13_lv_pmos w=96u   l=2.5u  n
 
 * law_p decoupled to vdd, 2 pF
 XCLP    law_p       vdd         cap_cmim     w=37u   l=37u
+
+* law_p kick from the law detector
+XMLB    law_p_kick  kick_on     vss          vss  sg13_lv_nmos w=2u    l=1u    ng=1
+XRLB    law_p       law_p_kick  vss               rppd         w=0.5u  l=20u   b=0
 
 * ------------------------------------------------------------------------------
 * Trim inverters
@@ -532,5 +536,30 @@ XMD18   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  n
 XMD19   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
 XMD20   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
 XMD21   i_base      gate2       vdd          vdd  sg13_lv_pmos w=24u   l=2.5u  ng=4
+
+* ------------------------------------------------------------------------------
+* Power-down gating
+* ------------------------------------------------------------------------------
+
+* en inverter
+XMEIN   en_n        en          vss          vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMEIP   en_n        en          vdd          vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* series switches, on in the active mode
+* XMEC is wide so that its 30 ohm stays under 1% of XRCORE.
+XMEC    core_return en          vss          vss  sg13_lv_nmos w=20u   l=0.13u ng=4
+XMEL    start_source en         vss          vss  sg13_lv_nmos w=2u    l=0.13u ng=1
+
+* core and law holds
+XMEP    bias_p      en          vdd          vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+XMEN    bias_n      en_n        vss          vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMET    ptat_p      en          vdd          vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+* law_det carries under 1 uA, so XMEK is long to keep its off leakage small.
+XMEK    law_det     en          vdd          vdd  sg13_lv_pmos w=0.5u  l=0.5u  ng=1
+XMEB    law_p       en          vdd          vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* output pull-downs
+XMEG    i_gate      en_n        vss          vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+XMEI    i_base      en_n        vss          vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 
 .ends brolix_bias

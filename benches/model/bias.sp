@@ -14,7 +14,7 @@ brolix model, bias generator outputs at the operating point
 
 @SOURCES@
 
-xbias  i_gate  i_base  trim2  trim1  trim0  vdd  0  brolix_bias
+xbias  i_gate  i_base  trim2  trim1  trim0  vdd  vdd  0  brolix_bias
 
 * ------------------------------------------------------------------------------
 * Runs

@@ -26,7 +26,7 @@ Cmix   rf_out  0      200f
 xmatch  rf_in     g         s       0       brolix_match
 xgm     g         s         e       rf_out  i_gate  i_base  vdd  0  brolix_gm
 xtank   e         s         0       brolix_tank
-xbias   bias_g    bias_b    trim2   trim1   trim0   vdd     0    brolix_bias
+xbias   bias_g    bias_b    trim2   trim1   trim0   vdd     vdd     0    brolix_bias
 xload   rf_out    vdd       0       brolix_load
 Vgate   bias_g    i_gate    0
 Vbase   bias_b    i_base    0
