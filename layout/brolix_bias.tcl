@@ -122,6 +122,8 @@ mos_cell brolix_bias_n_kick   nmos 1    0.5  1
 mos_cell brolix_bias_n_hold   nmos 0.15 2    1
 mos_cell brolix_bias_n_logic  nmos 0.5  0.13 1
 mos_cell brolix_bias_n_switch nmos 1    0.13 1
+mos_cell brolix_bias_n_enable nmos 5    0.13 4
+mos_cell brolix_bias_n_enable1 nmos 2   0.13 1
 rppd_cell brolix_bias_r_core  1   16.7
 rppd_cell brolix_bias_r_start 0.5 20
 
@@ -183,7 +185,7 @@ set row_core {
     brolix_bias_n_core    bias_p      bias_n      core_source
     brolix_bias_n_single  vss         vss         vss
     brolix_bias_n_single  start_gate  bias_n      vss
-    brolix_bias_n_kick    start_drain start_gate  vss
+    brolix_bias_n_kick    start_drain start_gate  start_source
     brolix_bias_n_hold    bias_n      start_gate  vss
     brolix_bias_n_logic   trim0_n     trim0       vss
     brolix_bias_n_logic   trim1_n     trim1       vss
@@ -197,9 +199,17 @@ set row_core {
     brolix_bias_n_detref  law_det     bias_n      vss
     brolix_bias_n_inverter kick_on   law_det     vss
     brolix_bias_n_ptatkick ptat_kick kick_on     vss
-    brolix_bias_r_core    core_source vss
+    brolix_bias_n_ptatkick law_p_kick kick_on    vss
+    brolix_bias_n_logic   en_n        en          vss
+    brolix_bias_n_enable  core_return en          vss
+    brolix_bias_n_enable1 start_source en         vss
+    brolix_bias_n_switch  bias_n      en_n        vss
+    brolix_bias_n_switch  i_gate      en_n        vss
+    brolix_bias_n_switch  i_base      en_n        vss
+    brolix_bias_r_core    core_source core_return
     brolix_bias_r_kick    law_kick    nA
     brolix_bias_r_kick    ptat_p      ptat_kick
+    brolix_bias_r_kick    law_p       law_p_kick
     brolix_bias_r_start   bias_p      start_drain
 }
 
@@ -287,10 +297,15 @@ set row_pair {
     brolix_bias_p_pair    vss     gA      tl
     brolix_bias_p_pair1   vdd     vdd     vdd
     brolix_bias_p_keep    nA      bias_p  vdd
-    brolix_bias_p_supply  gB      vss     vdd
+    brolix_bias_p_supply  gB      en_n    vdd
     brolix_bias_p_detect  law_det  ptat_p  vdd
     brolix_bias_p_kick    law_kick law_det vdd
     brolix_bias_p_inverter kick_on law_det vdd
+    brolix_bias_p_switch  en_n     en      vdd
+    brolix_bias_p_switch  bias_p   en      vdd
+    brolix_bias_p_switch  ptat_p   en      vdd
+    brolix_bias_p_inverter law_det en      vdd
+    brolix_bias_p_switch  law_p    en      vdd
 }
 
 # output mirror and its cascodes, halves in ABBA order
@@ -335,7 +350,7 @@ set rows [list \
     [list pmos $row_pair] \
     [list pmos $row_ptat]]
 
-set ports {i_gate i_base trim2 trim1 trim0 vdd vss}
+set ports {i_gate i_base trim2 trim1 trim0 en vdd vss}
 
 # ------------------------------------------------------------------------------
 # Placement
