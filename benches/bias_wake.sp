@@ -32,8 +32,13 @@ Xdut  i_gate  i_base  trim2  trim1  trim0  en  vdd  0  brolix_bias
 * ramp's charging currents have died away. The base current is taken as final
 * 14 us after en rises.
 
+* The extracted block stopped on 'timestep too small' at ss_cold after some
+* microseconds with en low, where every npn13G2 idles at zero current in the
+* cold, so this deck relaxes reltol to 1e-3.
+
 .control
 set num_threads=1
+option reltol=1e-3 abstol=1e-13
 tran 5n 22u 0 10n uic
 
 meas tran pd_avg avg i(vdd) from=6u to=7.99u

@@ -27,7 +27,7 @@ extraction. The coils, the tank, the match and the load stay schematic.
 | Block | File | Ports | Drawn |
 |---|---|---|---|
 | MBDS transconductor and cascode | brolix_gm.spice | g s e out i_gate i_base vdd vss | layout/brolix_gm.tcl |
-| Bias generator, base current law and trim DAC | brolix_bias.spice | i_gate i_base trim2 trim1 trim0 vdd vss | layout/brolix_bias.tcl |
+| Bias generator, base current law and trim DAC | brolix_bias.spice | i_gate i_base trim2 trim1 trim0 en vdd vss | layout/brolix_bias.tcl |
 | Emitter tank | brolix_tank.spice | e s vss | no |
 | Input match | brolix_match.spice | rf_in g s vss | no |
 | Tuned load and supply decoupling | brolix_load.spice | out vdd vss | no |
