@@ -442,3 +442,49 @@ after 30 minutes at ff_cold. The dummy sites are now left empty, which
 keeps the array's pitch and its substrate ring, and the same two runs take
 about 7 minutes together with unchanged figures (7.317 against 7.318 dBm
 at tt).
+
+20. Slow wake-up of the bias block on en
+----------------------------------------
+
+With the gating list in place (en low holds ptat_p, law_p, bias_p and
+law_det at vdd and bias_n at vss), en rising restarts both cores with the
+supply up. The wake bench (benches/bias_wake.sp) raises en at 8 us through
+1 kohm and times i_base to within 5% of its value 14 us later. Schematic
+figures are from `signoff sim build/hA_diag/diag.toml diag --schematic`, a
+copy of the wake bench that also writes the node waveforms.
+
+- Gating and the ptat_p kick only: 2.23 us at tt and 3.17 us at ss_cold.
+  ptat_p left vdd within 0.3 us, but law_p stayed at vdd until the pair's
+  output arrived, 0.5 us after en at tt and 1.6 us at ss_cold.
+- Attempt 1, kept, a law_p kick from the same detector. XMLB and XRLB
+  (2 um nMOS, 10 kohm of rppd, as XMLK and XRLK) pull law_p down while
+  kick_on is high. law_p now leaves vdd with ptat_p, but the wake-up moved
+  only to 2.20 us at tt, 3.11 at ss_cold, 2.70 at ss_hot, 2.74 at ff_cold
+  and 1.62 at ff_hot. The waveforms show the rest is ptat_p's own tail:
+  after the kick releases, ptat_p sits 20 to 27 mV above its final level at
+  tt and at the slow corners, and 22 mV below it at ff_cold, and settles
+  with a time constant of about 0.7 us (about 50 pF of mirror gate against
+  the diode's gm). i_base moves by 5% for about 2 mV of ptat_p at tt, so
+  the tail alone costs 1.5 to 2 us. The settled law moved by under 0.01%
+  at every corner, schematic and extracted.
+- Attempt 1b, a higher detector threshold. XMLR 1.2, 1.6 and 2.0 um wide in
+  place of 0.8 um gave 1.78, 0.78 and 1.26 us at tt but 2.77, 2.27 and
+  0.84 us at ss_cold and 2.92, 3.07 and 3.21 us at ff_cold. The landing
+  error changes sign between corners, so no width serves all five, and at
+  2.0 um law_det ends 88 mV under vdd at ss_hot. Not kept.
+- Attempt 2, stronger kicks. XMLK and XMLB 4 um wide and XRLK and XRLB
+  halved to 10 um: 1.99 us at tt, 3.13 at ss_cold, 1.80 at ss_hot, 3.45 at
+  ff_cold and 1.46 at ff_hot, and the off-state XMLB raised i_base at
+  ff_hot by 0.49%. Not kept.
+- Not yet tried, release from a pre-biased level. A replica diode of XMPB,
+  switched onto ptat_p with a sink of half a constant-gm branch while
+  law_det is low, would both set the landing level from the MOS core and
+  halve the time constant during the kick. Its accuracy rests on the ratio
+  of the two cores' currents over the corners.
+
+On the extracted block (`signoff sim signoff/brolix_bias.toml wake`) the
+wake-up is 1.45 us at tt, 4.71 at ss_cold, 2.60 at ss_hot, 3.71 at ff_cold
+and 1.94 us at ff_hot, so the bias_wake row stays on the pending list. The
+first extracted run stopped at ss_cold with 'timestep too small' after
+5 us with en low, where the core's npn13G2 idle at zero current in the
+cold; the wake bench therefore runs at reltol 1e-3.
