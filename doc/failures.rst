@@ -450,8 +450,8 @@ With the gating list in place (en low holds ptat_p, law_p, bias_p and
 law_det at vdd and bias_n at vss), en rising restarts both cores with the
 supply up. The wake bench (benches/bias_wake.sp) raises en at 8 us through
 1 kohm and times i_base to within 5% of its value 14 us later. Schematic
-figures are from `signoff sim build/hA_diag/diag.toml diag --schematic`, a
-copy of the wake bench that also writes the node waveforms.
+figures come from a copy of the wake bench that also writes the node
+waveforms, run with `signoff sim --schematic`.
 
 - Gating and the ptat_p kick only: 2.23 us at tt and 3.17 us at ss_cold.
   ptat_p left vdd within 0.3 us, but law_p stayed at vdd until the pair's
@@ -465,7 +465,7 @@ copy of the wake bench that also writes the node waveforms.
   tt and at the slow corners, and 22 mV below it at ff_cold, and settles
   with a time constant of about 0.7 us (about 50 pF of mirror gate against
   the diode's gm). i_base moves by 5% for about 2 mV of ptat_p at tt, so
-  the tail alone costs 1.5 to 2 us. The settled law moved by under 0.01%
+  the tail alone costs 1.5 to 2 us. The settled law moved by under 0.02%
   at every corner, schematic and extracted.
 - Attempt 1b, a higher detector threshold. XMLR 1.2, 1.6 and 2.0 um wide in
   place of 0.8 um gave 1.78, 0.78 and 1.26 us at tt but 2.77, 2.27 and
