@@ -161,11 +161,13 @@ the extracted core, in the same run.
 4. Typical curves
 -----------------
 
-The curves below were drawn by `make curves` on 2026-12-24 from runs of the
+The curves below were drawn by `make curves` on 2026-12-25 from runs of the
 extracted core (scripts/curves.toml, transconductor and bias generator
 extracted, the other blocks as schematics), at trim code 100 with the
 bond-wire supply. The trim curve is drawn from the runs of `make trim-sweep`
-on the same day.
+on the same day, both before the ptat_p kick was added to the base law's
+start-up, which leaves the settled law unchanged within 0.01% (Base current
+law, section 4).
 
 .. figure:: plots/gain.png
 
@@ -184,15 +186,18 @@ on the same day.
 
    Output per tone and the worse IM3 product against input power per tone at
    tt, as the mixer-node voltage expressed in dBm into 50 ohm. The lines are
-   fitted from -40 to -25 dBm and cross at an IIP3 of 7.0 dBm. Above -22 dBm
+   fitted from -40 to -25 dBm and cross at an IIP3 of 7.35 dBm. Above -22 dBm
    the IM3 product rises faster than 3 dB per dB, because fifth-order terms
    take over from the cancelled third-order term.
 
 .. figure:: plots/iip3_trim.png
 
-   IIP3 against trim code at the five corners. Code 000 turns T1 off.
+   IIP3 against trim code at the five corners. Code 000 turns T1 off. Two
+   runs gave no figure and are drawn as gaps: code 111 at ss_cold did not
+   finish within its time limit, and code 000 at ss_hot found no operating
+   point (Trim sweep).
 
-The model curves below were drawn by `make model-sweeps` on 2026-12-24. Each
+The model curves below were drawn by `make model-sweeps` on 2026-12-25. Each
 point refits the Verilog-A model at its own corner, code, temperature and
 supply from block simulations of the extracted blocks, and runs the model's
 two-tone alone. The record of these runs, with their commands, is the Model
@@ -201,8 +206,10 @@ sweeps document.
 .. figure:: plots/model_trim.png
 
    IIP3 of the model against trim code at the five corners, with the
-   transistor sweep at tt. The model follows the transistors within 0.2 dB
-   at every code at tt.
+   transistor sweep at tt. The model follows the transistors within 0.22 dB
+   at every code at tt. At ff_hot the model gives 22.9 and 23.7 dBm at codes
+   000 and 010, where the transistors give 3.4 and 5.7 dBm. These two fits
+   are wrong and are listed as open (model_sweep_ff_hot).
 
 .. figure:: plots/model_spacing.png
 
@@ -213,14 +220,14 @@ sweeps document.
 .. figure:: plots/model_temperature.png
 
    IIP3 of the model at code 100 against temperature at 1.08, 1.2 and 1.32 V,
-   tt process. It peaks near -15 C at 1.2 V and falls to 3.5 to 5.9 dBm at
-   85 C. At the hot corners the best code lies above the held one (trim
+   tt process. It peaks near -15 C at 1.2 V and falls to 3.6 to 6.0 dBm at
+   85 C. The point at 10 C and 1.08 V gave no figure (Model sweeps). At the hot corners the best code lies above the held one (trim
    curve above, and section 5).
 
 .. figure:: plots/stability_mu.png
 
    Stability factor mu with a 50 ohm output port from 0.1 to 20 GHz at the
-   five corners. The lowest value is 1.031 at ff_cold near 8.5 GHz.
+   five corners. The lowest value is 1.045 at ss_hot.
 
 .. figure:: brolix_gm_layout.png
 

@@ -73,7 +73,7 @@ def transistor_trim():
         raise SystemExit(f"{TRIM_RECORD}: not found, run 'make trim-sweep' first")
     values = {}
     for line in TRIM_RECORD.read_text().splitlines():
-        match = re.match(r"^\s+([01]{3})\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+", line)
+        match = re.match(r"^\s+([01]{3})\s+(-?\d+\.\d+)\s+", line)
         if match and int(match[1], 2) not in values:
             values[int(match[1], 2)] = float(match[2])
     if sorted(values) != CODES:
@@ -110,10 +110,17 @@ def save(axes, xlabel, title, name, legend_size=7, which="major"):
 def main():
     date = datetime.date.today().isoformat()
     failed_commands = []
-    for sweep in SWEEPS:
-        done = subprocess.run(command(sweep), cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            failed_commands.append(f"{' '.join(command(sweep))} exited {done.returncode}")
+
+    # --reuse reads the runs that the last full call left in build/model_sweeps
+    if "--reuse" in sys.argv[1:]:
+        missing = [sweep for sweep in SWEEPS if not (OUT / sweep / "spec").is_dir()]
+        if missing:
+            raise SystemExit(f"{OUT}: no runs of {', '.join(missing)} to reuse")
+    else:
+        for sweep in SWEEPS:
+            done = subprocess.run(command(sweep), cwd=ROOT, capture_output=True, text=True)
+            if done.returncode != 0:
+                failed_commands.append(f"{' '.join(command(sweep))} exited {done.returncode}")
 
     failures = []
     transistor = transistor_trim()
