@@ -4,14 +4,14 @@
 
 CONFIG   := signoff/brolix.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES  := ac noise stability stability_package iip3 iip3_off function startup power cubic model
+BENCHES  := ac noise stability stability_package iip3 iip3_off iip3_low function startup power power_down wake_up cubic model
 DRAWN    := brolix_gm brolix_bias
 MODEL    := build/model/brolix_mbds.osdi
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 JOBS     ?= 8
 
-.PHONY: all typical test tests layout model rules signoff pending trim-sweep need-current crossings curves model-sweeps plots clean
+.PHONY: all typical test tests layout model rules signoff pending trim-sweep need-current crossings curves modes-curves model-sweeps plots clean
 
 all: typical
 
@@ -96,6 +96,11 @@ curves: layout
 	signoff sim scripts/curves.toml gain sparam noise two_tone_small two_tone_large \
 		--samples 0 -j 3 --out build/curves
 	python3 scripts/plot_curves.py
+
+# gain in both modes and the wake-up, drawn from their own runs
+modes-curves: layout
+	signoff sim scripts/curves.toml gain_modes wake --samples 0 -j $(JOBS) --out build/modes
+	python3 scripts/plot_modes.py
 
 model-sweeps: layout $(MODEL)
 	python3 scripts/model_sweeps.py

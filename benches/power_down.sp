@@ -21,7 +21,7 @@ Cmix   rf_out  0      200f
 
 Xdut   rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 
-.save v(vdd) i(vdd) v(xdut.xbias.core_source) v(xdut.xbias.core_ret)
+.save v(vdd) i(vdd) v(xdut.xbias.core_source) v(xdut.xbias.core_return)
 + v(xdut.xbias.bias_p) v(xdut.xbias.start_drain) v(xdut.xbias.ptat_p)
 + v(xdut.xbias.ptat_kick) v(xdut.xbias.law_kick) v(xdut.xbias.na)
 + v(xdut.i_gate) v(xdut.i_base) v(xdut.xgm.x)
@@ -38,7 +38,7 @@ set num_threads=1
 alterparam en_level = 0
 reset
 tran 10n 11u 0 20n uic
-let core_drop = v(xdut.xbias.core_source) - v(xdut.xbias.core_ret)
+let core_drop = v(xdut.xbias.core_source) - v(xdut.xbias.core_return)
 let leg_drop  = v(xdut.xbias.bias_p) - v(xdut.xbias.start_drain)
 let kick_drop = v(xdut.xbias.ptat_p) - v(xdut.xbias.ptat_kick)
 let law_drop  = v(xdut.xbias.law_kick) - v(xdut.xbias.na)

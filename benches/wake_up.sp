@@ -85,6 +85,12 @@ if t_gain > t_ic
   let wake_us = t_gain
 end
 print t_gain t_ic ic_ua wake_us
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+let t1_ua = ic*1e6
+wrdata wake.txt t1_ua v(rf_out)
 .endc
 
 .end

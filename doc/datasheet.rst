@@ -66,6 +66,8 @@ The pins of the top cell are listed below.
    rf_in                analog in  RF input, 50 ohm, DC-blocked inside
    rf_out               analog     Output to the mixer input, DC at vdd through Lout
    trim2, trim1, trim0  digital    Static CMOS trim of T1's bias, 000 turns T1 off
+   en                   digital    Static CMOS enable, low powers every bias down
+   gain_low             digital    Static CMOS gain step, high for low gain
    vdd                  supply     1.2 V
    vss                  ground
    ===================  =========  ====================================================
@@ -87,6 +89,7 @@ ff_hot (1.32 V, fast MOS, best-case passives and HBT).
    Load                         200 fF            mixer input
    Trim code                    100               chosen once at tt and held at every corner
    Trim input levels            0 V and vdd       static, through about 1 kohm
+   en and gain_low levels       0 V and vdd       static, through about 1 kohm
    ===========================  ================  ========================================
 
 3. Electrical characteristics

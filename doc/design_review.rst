@@ -274,3 +274,63 @@ detector that answers case B1 was added after the review.
 The reviewer found no second stable state, no fault in the headroom at
 1.08 V and -40 C on the slow corner, and a spread of i_base under 10% at
 every -40 C point run.
+
+Review of the power-down and gain-step modes
+--------------------------------------------
+
+The two modes change the architecture, so their design (Power-down and
+gain-step modes, as drawn up) was reviewed twice before it was built. The
+first review of the plan found the four faults below.
+
+.. table:: Faults found in the plan of the modes
+
+   ====  ==============================================  ========  ==============================================  ==========================================
+   Id    Failing case                                    Severity  Fix or status                                   Covered by
+   ====  ==============================================  ========  ==============================================  ==========================================
+   D1    With bias_p held at vdd the start-up leg        high      XMEL in series with the leg, gated by en; the   pd_current, wake_up
+         conducts whenever its detector sees the core              detector stays free
+         off: 98.5 uA at tt, 127 uA at ff_cold
+   D2    XMSU with its gate at vss draws 2 to 3 uA at    high      XMSU's gate from en_n; XMEC in series with      pd_current at every corner
+         tt and 5.4 uA at ff_cold; XMN2 leaks 4.3 uA               XRCORE, gated by en
+         at ff_hot through XRCORE with bias_n at 0
+   D3    T1 moves the gain by only 0.23 dB (code 000    medium    The wake-up row also holds i_base within 5%     wake_up, fault no_law_startup on it
+         against 100 at tt), so a gain-only wake-up
+         test passes with the PTAT core dead
+   D4    A switch in series with a cascode gate puts     high      Only each gate's DC feed is switched, and each  mu_low, mu_pkg_low
+         135 to 250 ohm in front of about 180 fF, a                group has its own decoupling at its fingers
+         corner near 4 GHz, where mu is 1.031
+   ====  ==============================================  ========  ==============================================  ==========================================
+
+A second, fresh reviewer then read only the specification and the design
+as drawn up, built the gating and the split cascode as a schematic
+prototype, and worked the cases of the plan at the worst corners. The
+reviewer found no fault in the start of both cores from the zero state
+(ss_cold, ff_hot), in the current with en low (0.80 uA at ff_hot, 0.095 uA
+at tt), in mu in either gain mode (lowest 1.072 at ff_cold, schematic), or
+in switching gain_low with a -25 dBm tone present at ff_hot (supply within
+its tone ripple, neither start-up circuit fired). The faults found are
+below.
+
+.. table:: Faults found in the modes as drawn up
+
+   ====  ==============================================  ========  ==============================================  ==========================================
+   Id    Failing case                                    Severity  Fix or status                                   Covered by
+   ====  ==============================================  ========  ==============================================  ==========================================
+   M1    After en rises with the supply up, i_base       high      ptat_p kick (built with the base law), and a    wake_up
+         reaches 5% of final at 6.04 us (ss_cold),                 law_p kick from the same detector
+         4.50 us (tt) and 3.66 us (ff_hot) against 2 us;
+         ptat_p carries about 5400 um2 of gate
+   M2    XM2S drains into vdd, so the admittance at x    medium    The design text is corrected, and the low-gain  iip3_low, s11_low
+         rises in low gain: the phase at x moves by                cancellation has its own two-tone row
+         14.7 degrees at ff_hot and S11 there from -34
+         to -21 dB
+   M3    The step is 10.03 dB at ss_hot, 2.48 GHz, on    medium    Group A at 8 fingers and B at 28 (13.1 dB       gain_step
+         the schematic with a 9 to 27 split                        nominal)
+   M4    The package stability grid runs only in high    low       Own row mu_pkg_low; pd_current read from a      mu_pkg_low, pd_current
+         gain; pd_current was planned as an operating              transient; the fault's wording names the 15
+         point; the fault's text says every DAC unit               units at code 100
+         stays on
+   M5    The node list with en low is wrong: nA rests    low       Design text corrected; none of these nodes      pd_current
+         at 0.32 to 0.44 V, the source of XMST floats              drives a gate, and the total is 0.80 uA at
+         at 0.86 to 0.90 V                                         ff_hot
+   ====  ==============================================  ========  ==============================================  ==========================================

@@ -14,7 +14,7 @@ same current. A 3-bit static trim sets the bias current of T1.
  rf_in -[Cdc]-[Lg]- g -- M1 gate          M1 source s -[Ls]- vss       vdd -[Lout | Ct | Rl]- rf_out -- mixer (200 fF)
                     |                                                                  |
                     +-[Cb]- b -[Cd]- s    T1 base b, emitter e -[LE | CE]- s           M2 drain
- CM1: g to x    CT1: b to c1    T1 collector c1 -[Cc]- x,  Rc: vdd to c1    M1 drain x = M2 source, M2 gate at vdd
+ CM1: g to x    CT1: b to c1    T1 collector c1 -[Cc]- x,  Rc: vdd to c1    M1 drain x = M2 source, M2A gate at vdd, M2B and M2S gates switched by gain_low
  bias: constant-gm core -> i_gate into replica MR (on s) -[Rg]- g
        base law, PTAT tail steered by a pMOS pair -> trim2..0 DAC, i_base into reference QR (on s) -[Rb]- b
 ```
@@ -26,13 +26,13 @@ extraction. The coils, the tank, the match and the load stay schematic.
 
 | Block | File | Ports | Drawn |
 |---|---|---|---|
-| MBDS transconductor and cascode | brolix_gm.spice | g s e out i_gate i_base vdd vss | layout/brolix_gm.tcl |
+| MBDS transconductor and split cascode | brolix_gm.spice | g s e out i_gate i_base gain_low vdd vss | layout/brolix_gm.tcl |
 | Bias generator, base current law and trim DAC | brolix_bias.spice | i_gate i_base trim2 trim1 trim0 en vdd vss | layout/brolix_bias.tcl |
 | Emitter tank | brolix_tank.spice | e s vss | no |
 | Input match | brolix_match.spice | rf_in g s vss | no |
 | Tuned load and supply decoupling | brolix_load.spice | out vdd vss | no |
 | Coil model, Q of 10 at 2.44 GHz | coil.spice | a b | no |
-| Top cell | brolix.spice | rf_in rf_out trim2 trim1 trim0 vdd vss | no |
+| Top cell | brolix.spice | rf_in rf_out trim2 trim1 trim0 en gain_low vdd vss | no |
 
 The Verilog-A model `model/brolix_mbds.va` holds M1's drain current and T1's
 collector current as 7th-order polynomials about the operating point, with
@@ -48,6 +48,8 @@ The pins of the IP are listed below.
 | rf_in | RF input, 50 ohm, DC-blocked inside |
 | rf_out | output to the mixer input, DC at vdd through Lout |
 | trim2, trim1, trim0 | static 1.2 V CMOS trim of T1's bias; 000 turns T1 off, 100 is the chosen code |
+| en | static 1.2 V CMOS enable; low powers every bias current down |
+| gain_low | static 1.2 V CMOS gain step; high steers 28 of the 36 cascode fingers' current to vdd, about 12 dB less gain |
 | vdd, vss | 1.2 V supply and ground |
 
 ## Results
