@@ -36,8 +36,9 @@ Xdut   rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 * products 29 and 32. The post script voids the run on a missing harmonic.
 .control
 set num_threads=1
-* KLU: the same figures as Sparse 1.3 to four digits at tt, and 8% less time
-* with seven runs sharing the machine
+* KLU: the same figures as Sparse 1.3 to four digits at tt. reset drops the
+* option, so it follows every reset; the Sparse runs after a reset took over
+* 25 minutes at ss_hot.
 option klu
 set nfreqs=40
 set fourgridsize=1024
@@ -46,6 +47,7 @@ fourier 80e6 v(rf_out) > fourier.txt
 
 alterparam pin=-25
 reset
+option klu
 tran 1p 25n 12n
 fourier 80e6 v(rf_out) >> fourier.txt
 

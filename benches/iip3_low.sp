@@ -37,12 +37,14 @@ Xdut   rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 * level only, because the high-gain bench already shows the cubic range.
 .control
 set num_threads=1
-* KLU: the same figures as Sparse 1.3 to four digits at tt
+* KLU: the same figures as Sparse 1.3 to four digits at tt. reset drops the
+* option, so it follows every reset.
 option klu
 set nfreqs=40
 set fourgridsize=1024
 alterparam gain_low_level = 1
 reset
+option klu
 tran 1p 25n 12n
 fourier 80e6 v(rf_out) > fourier.txt
 .endc

@@ -34,8 +34,9 @@ Xdut   rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 * table order: chosen -31, chosen -25, off -31, off -25
 .control
 set num_threads=1
-* KLU: the same figures as Sparse 1.3 to four digits at tt, and 8% less time
-* with seven runs sharing the machine
+* KLU: the same figures as Sparse 1.3 to four digits at tt. reset drops the
+* option, so it follows every reset; the Sparse runs after a reset took over
+* 25 minutes at ss_hot.
 option klu
 set nfreqs=40
 set fourgridsize=1024
@@ -44,17 +45,20 @@ fourier 80e6 v(rf_out) > fourier.txt
 
 alterparam pin=-25
 reset
+option klu
 tran 1p 25n 12n
 fourier 80e6 v(rf_out) >> fourier.txt
 
 alterparam trim_code=0
 alterparam pin=-31
 reset
+option klu
 tran 1p 25n 12n
 fourier 80e6 v(rf_out) >> fourier.txt
 
 alterparam pin=-25
 reset
+option klu
 tran 1p 25n 12n
 fourier 80e6 v(rf_out) >> fourier.txt
 .endc

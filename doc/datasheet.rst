@@ -319,7 +319,78 @@ cut and is held at every corner. On the extracted core codes 100 to 111 lie
 within 0.12 dB of each other at tt (7.03 to 7.15 dBm), so the code was kept,
 as the lowest T1 current among them.
 
-6. Verification
+6. Power-down and gain step
+---------------------------
+
+Two static inputs set the mode, as shown below. Both are 1.2 V CMOS levels
+driven through about 1 kohm, like the trim pins, and the trim code keeps its
+meaning in both gain modes.
+
+.. table:: Modes
+
+   ====  ========  ==============================================================
+   en    gain_low  Mode
+   ====  ========  ==============================================================
+   low   either    power-down: every bias current off, M1's gate and T1's base
+                   pulled to vss through their bias feeds
+   high  low       active, high gain
+   high  high      active, low gain: 28 of the 36 cascode fingers' current goes
+                   to vdd through the steering cascode M2S
+   ====  ========  ==============================================================
+
+With en low the bias generator holds bias_p, ptat_p, law_det and law_p at
+vdd and bias_n, i_gate and i_base at vss, and opens the return of the
+constant-gm core and its start-up leg. When en rises with the supply up,
+both cores start from the zero state through their start-up circuits, the
+same as on a supply ramp. In low gain the input stage, the match and T1's
+bias are unchanged, so the input match and the cancellation hold, and the
+output swings 13 dB less. The design and its review are in the design note
+Power-down and gain-step modes and in the design review.
+
+The figures below come from `signoff run signoff/brolix.toml` on a working
+copy at the commit "Give the top cell en and gain_low" (2026-12-25), and
+the supply current with en low from `signoff sim signoff/brolix.toml
+power_down --samples 0` on the same copy, with both drawn blocks extracted.
+Each gives typical and the worst corner. Of the gated branches, the largest
+at ff_hot is the ptat_p kick resistor with 0.023 uA.
+
+.. table:: Modes, extracted core
+
+   ====================================================  ==================  ===========================
+   Row                                                   Limit               tt / worst
+   ====================================================  ==================  ===========================
+   Supply current with en low                            at most 1 uA (tt),  0.083 / 0.84 uA (ff_hot)
+                                                         5 uA
+   Gain step, 2.40 to 2.48 GHz                           10 to 14 dB         12.05 to 12.60 / 10.98 dB
+                                                                             (ss_hot), 13.39 dB (ff_cold)
+   S11 in low gain                                       at most -8 dB       -22.3 / -14.0 dB (ss_cold)
+   mu to 20 GHz in low gain                              above 1             1.047 / 1.042 (ss_hot)
+   mu over the package range in low gain                 above 1             1.039 / 1.034 (ff_cold)
+   IIP3 in low gain, -25 dBm tones                       at least -4 dBm,    12.68 / 11.61 dBm (ss_hot)
+                                                         stretch 10 dBm
+   NF in low gain                                        reported            9.23 / 10.50 dB (ss_hot)
+   Wake-up, gain within 1 dB and T1 current within 5%    at most 2 us        1.12 / 4.70 us (ss_cold)
+   ====================================================  ==================  ===========================
+
+The wake-up misses 2 us at ss_cold, ss_hot, ff_cold and ff_hot (4.70, 2.62,
+3.69 and 2.01 us). The gain is within 1 dB at the first window, 1 us after
+en, at every corner, because T1 moves the gain by only a fraction of a dB.
+What remains is the base law's PTAT core, whose ptat_p node carries about
+50 pF of mirror gate and settles with a time constant of about 0.7 us after
+its kick releases (design failures, item 20). The row is on the pending
+list.
+
+.. figure:: plots/gain_modes.png
+
+   Voltage gain into the 200 fF mixer node in high and low gain at tt,
+   ss_hot and ff_cold.
+
+.. figure:: plots/wake_up.png
+
+   T1 current, which mirrors i_base, after en rises with the supply up, at
+   tt and ss_cold. The blips are the short tone windows that read the gain.
+
+7. Verification
 ---------------
 
 `make` runs every bench at tt and prints its figures. `make test` runs what CI

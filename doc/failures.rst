@@ -488,3 +488,32 @@ and 1.94 us at ff_hot, so the bias_wake row stays on the pending list. The
 first extracted run stopped at ss_cold with 'timestep too small' after
 5 us with en low, where the core's npn13G2 idle at zero current in the
 cold; the wake bench therefore runs at reltol 1e-3.
+
+21. Package stability lost with the split cascode
+-------------------------------------------------
+
+With the cascode split into groups A and B and the steering group S, each
+gate bypassed to vss at its fingers, the package stability row fell to
+0.9998 at ff_cold (5.15 GHz) and 0.9982 at ff_hot (7.85 GHz) in high gain,
+at 0.5 nH on vdd and 0.3 nH on vss (`signoff run signoff/brolix.toml`,
+extracted core). Low gain kept 1.034 or more. The vss bond carries both the
+return of Ls and the output current, and the gate bypasses coupled it into
+the cascode node.
+
+- Attempt 1, more damping across Ls. XRLS at 150 ohm gave 0.9992 and 0.9997,
+  and at 100 ohm 0.9981 and 1.0012 (ff_cold and ff_hot). Not kept.
+- Attempt 2, kept, the three gate bypasses returned to vdd, which was the
+  fix found before the split and not taken then. mu over the grid is now
+  1.010 at ff_cold, 1.0115 at ff_hot and 1.023 at tt in high gain, and
+  1.036 or more in low gain (`signoff sim signoff/brolix.toml
+  stability_package --samples 0`, extracted core).
+
+22. Two-tone runs timed out at ss_hot after a reset
+---------------------------------------------------
+
+ngspice's reset drops the klu option, so the second transient of the
+two-tone decks ran on Sparse 1.3. With the gating and the split cascode
+drawn, that run did not finish within 30 minutes at ss_hot, in the iip3
+bench and in the model bench's transistor two-tone, where the first,
+KLU, transient took 5.5 minutes. The decks now set the option again after
+every reset.

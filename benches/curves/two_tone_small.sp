@@ -37,14 +37,16 @@ Xdut   rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 * finished run, in the order of the Fourier tables.
 .control
 set num_threads=1
-* KLU: the same figures as Sparse 1.3 to four digits at tt, and 8% less time
-* with seven runs sharing the machine
+* KLU: the same figures as Sparse 1.3 to four digits at tt. reset drops the
+* option, so it follows every reset; the Sparse runs after a reset took over
+* 25 minutes at ss_hot.
 option klu
 set nfreqs=40
 set fourgridsize=1024
 foreach level -40 -37 -34 -31 -28 -25
   alterparam pin = $level
   reset
+  option klu
   tran 1p 25n 12n
   fourier 80e6 v(rf_out) >> fourier.txt
   echo $level >> levels.txt
