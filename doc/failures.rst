@@ -382,6 +382,15 @@ bypass to vdd as well gave 1.014, but it needs the drawn transconductor to
 change, and was not taken. Resistive supply damping, a snubber at the
 output, a larger Ls and extra decoupling each left mu under 1.
 
+With the cascode split into A, B and the steering group S, and the three
+gate capacitors still on vss, the worst mu in high gain fell under 1 at
+ff_cold and ff_hot, again at 0.5 nH and 0.3 nH, and a larger resistor
+across Ls did not help. XCCASA, XCCASB and XCCASS now return to vdd,
+drawn as Metal5 strips from their bottom plates down to the vdd bar on
+Metal4. On the extracted core the worst mu is 1.01 at ff_cold, 1.0115 at
+ff_hot and 1.0232 at tt in high gain, and 1.0359, 1.0388 and 1.0412 in low
+gain.
+
 18. Slow start-up of the base law's core
 ----------------------------------------
 
