@@ -382,15 +382,6 @@ bypass to vdd as well gave 1.014, but it needs the drawn transconductor to
 change, and was not taken. Resistive supply damping, a snubber at the
 output, a larger Ls and extra decoupling each left mu under 1.
 
-With the cascode split into A, B and the steering group S, and the three
-gate capacitors still on vss, the worst mu in high gain fell under 1 at
-ff_cold and ff_hot, again at 0.5 nH and 0.3 nH, and a larger resistor
-across Ls did not help. XCCASA, XCCASB and XCCASS now return to vdd,
-drawn as Metal5 strips from their bottom plates down to the vdd bar on
-Metal4. On the extracted core the worst mu is 1.01 at ff_cold, 1.0115 at
-ff_hot and 1.0232 at tt in high gain, and 1.0359, 1.0388 and 1.0412 in low
-gain.
-
 18. Slow start-up of the base law's core
 ----------------------------------------
 
@@ -515,7 +506,11 @@ the cascode node.
   fix found before the split and not taken then. mu over the grid is now
   1.010 at ff_cold, 1.0115 at ff_hot and 1.023 at tt in high gain, and
   1.036 or more in low gain (`signoff sim signoff/brolix.toml
-  stability_package --samples 0`, extracted core).
+  stability_package --samples 0`, extracted core). The bypasses are drawn
+  as Metal5 strips from their bottom plates to the vdd bar. The change costs
+  0.9 dB of gain at tt (16.78 dB) and leaves 14.09 dB at ss_cold and
+  14.21 dB at ss_hot against the 14 dB limit (ac bench, same copy), a thin
+  margin that is kept in view.
 
 22. Two-tone runs timed out at ss_hot after a reset
 ---------------------------------------------------
