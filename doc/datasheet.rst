@@ -387,12 +387,15 @@ list.
 .. figure:: plots/gain_modes.png
 
    Voltage gain into the 200 fF mixer node in high and low gain at tt,
-   ss_hot and ff_cold.
+   ss_hot and ff_cold (`make modes-curves`, 2026-12-25).
 
 .. figure:: plots/wake_up.png
 
    T1 current, which mirrors i_base, after en rises with the supply up, at
-   tt and ss_cold. The blips are the short tone windows that read the gain.
+   tt and ss_cold (`make modes-curves`, 2026-12-25). The blips are the short
+   tone windows that read the gain and the en edge. At ss_cold the current
+   stays near zero for 2.2 us, overshoots and then settles slowly, at tt it
+   starts at 0.8 us and dips once before it settles.
 
 7. Verification
 ---------------
@@ -408,14 +411,18 @@ also requires zero DRC errors in the kit's deck and an LVS match. Only its last
 line SIGNOFF PASS is a sign-off, and SIGNOFF OPEN means that every failing
 item stands in the pending list.
 
-Four faults are planted as patches that a test applies to a copy. The first
+Five faults are planted as patches that a test applies to a copy. The first
 removes the start-up leg of the constant-gm core, from the schematic and the
 drawn block, and must fail the start-up current row. The second returns the
 capacitor of the emitter tank to vss instead of s, which moves the model's
 IIP3 at tt from 7.14 to 2.81 dBm and must fail the model_iip3 row (at least
 5 dBm). The third drops a via in the drawn transconductor and must fail
-LVS. The fourth removes the start-up of the base law's bipolar core, from
-the schematic and the drawn block, and must fail the law_start row.
+LVS. The fourth removes the start-up of the base law's bipolar core, its
+kicks and keep-alive, from the schematic and the drawn block, and must fail
+the law_start row and the amplifier's wake_up row. The fifth pulls law_p to
+vss instead of vdd in power-down, so that the 15 DAC units on at code 100
+stay on with en low, and must fail the power-down current rows of the bias
+block and the amplifier.
 
 The pending list held the items below at the time of writing.
 
@@ -424,9 +431,13 @@ The pending list held the items below at the time of writing.
    ==============================  ===========================================================
    Item                            State
    ==============================  ===========================================================
-   IIP3 over bipolar-off core      3.56 dB against 6 dB, out of reach after four attempts and
-                                   the probes at the cascode node
-   Base law settling               6.36 us at ss_cold against 5 us
-   Bias ratio (review case R6)     base law built and drawn, law_held in CI; the trim sweep
-                                   is not re-run on the drawn law
+   IIP3 over bipolar-off core      3.16 dB against 6 dB with the split cascode (3.56 dB
+                                   before), out of reach after four attempts and the probes
+                                   at the cascode node
+   Wake-up (amplifier and bias)    1.1 us at tt, up to 4.7 us at ss_cold against 2 us, three
+                                   attempts recorded
+   Bias ratio (review case R6)     held code 1.36 and 1.56 dB under the best at the cold
+                                   corners (Trim sweep)
+   Base law at two crossings       7.7 and 10.7 uA against the bias block's own 12 uA floor
+   Model sweep at ff_hot           two model points far off the transistors, not yet traced
    ==============================  ===========================================================

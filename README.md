@@ -121,7 +121,8 @@ Longer records are make targets outside CI. `make curves` runs the curve
 decks in `benches/curves/` on the extracted core and draws the datasheet's
 curves into `doc/plots/`, and `make model-sweeps` runs the model over trim
 code, temperature and supply, tone spacing and input level and rewrites
-doc/model_sweeps.rst and its plots. `make trim-sweep` reruns the
+doc/model_sweeps.rst and its plots. `make modes-curves` draws the gain in
+both modes and the wake-up into `doc/plots/`. `make trim-sweep` reruns the
 two-tone sweep over the eight trim codes at the five corners and rewrites
 doc/trim_sweep.rst, `make need-current` sweeps an ideal base current on the
 extracted core at the five corners and at typical process at both supply
