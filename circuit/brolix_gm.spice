@@ -25,16 +25,13 @@ XM2B   out     vcas_b  x     vss  sg13_lv_nmos w=140u  l=0.13u ng=28
 XM2S   vdd     vcas_s  x     vss  sg13_lv_nmos w=140u  l=0.13u ng=28
 
 * Only the DC feed of each gate is switched; each gate returns RF through its
-* own capacitor. CCASA and CCASB share the former 1.94 pF by fingers.
+* own capacitor to vss. CCASA and CCASB share the former 1.94 pF by fingers.
 XRCAS  vdd     vcas_a  vss   rppd      w=0.5u  l=4u    b=0
 XRCASB gl_n    vcas_b  vss   rppd      w=0.5u  l=4u    b=0
 XRCASS gl_p    vcas_s  vss   rppd      w=0.5u  l=4u    b=0
-
-* The gate capacitors return to vdd, not vss: the vss bond also carries the Ls
-* return and the output current, and couples back into the cascode node.
-XCCASA vcas_a  vdd           cap_cmim  w=17u   l=17u
-XCCASB vcas_b  vdd           cap_cmim  w=32u   l=32u
-XCCASS vcas_s  vdd           cap_cmim  w=32u   l=32u
+XCCASA vcas_a  vss           cap_cmim  w=17u   l=17u
+XCCASB vcas_b  vss           cap_cmim  w=32u   l=32u
+XCCASS vcas_s  vss           cap_cmim  w=32u   l=32u
 
 * gain-step inverters, static, minimum length. 1 um wide, because the kit's
 * contacts on narrower devices break the metal area rules.

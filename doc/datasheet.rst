@@ -347,16 +347,13 @@ bias are unchanged, so the input match and the cancellation hold, and the
 output swings 13 dB less. The design and its review are in the design note
 Power-down and gain-step modes and in the design review.
 
-The figures below were taken on the extracted core, at typical and the
-worst corner run. The supply current, the IIP3 and NF in low gain and the
-wake-up come from `signoff run signoff/brolix.toml` and `signoff sim
-signoff/brolix.toml power_down --samples 0` on a working copy at the commit
-"Give the top cell en and gain_low" (2026-12-25), before the cascode gate
-bypasses were returned to vdd (design failures, item 21). The gain step and
-S11 come from `signoff sim signoff/brolix.toml ac` at all five corners after
-that change, the mu rows from the stability bench at tt and ss_cold and the
-package bench at tt, ff_cold and ff_hot after it. Of the gated branches, the
-largest at ff_hot is the ptat_p kick resistor with 0.023 uA.
+The figures below come from `signoff run signoff/brolix.toml` on a working
+copy at the commit "Give the top cell en and gain_low" (2026-12-25), whose
+circuits are those of this landing, and the supply current with en low from
+`signoff sim signoff/brolix.toml power_down --samples 0` on the same copy,
+with both drawn blocks extracted. Each gives typical and the worst corner.
+Of the gated branches, the largest at ff_hot is the ptat_p kick resistor
+with 0.023 uA.
 
 .. table:: Modes, extracted core
 
@@ -365,16 +362,20 @@ largest at ff_hot is the ptat_p kick resistor with 0.023 uA.
    ====================================================  ==================  ===========================
    Supply current with en low                            at most 1 uA (tt),  0.083 / 0.84 uA (ff_hot)
                                                          5 uA
-   Gain step, 2.40 to 2.48 GHz                           10 to 14 dB         11.81 to 12.18 / 11.03 dB
-                                                                             (ss_hot), 13.03 dB (ff_cold)
-   S11 in low gain                                       at most -8 dB       -19.4 / -13.4 dB (ss_cold)
-   mu to 20 GHz in low gain                              above 1             1.051 / 1.051 (tt)
-   mu over the package range in low gain                 above 1             1.041 / 1.036 (ff_cold)
+   Gain step, 2.40 to 2.48 GHz                           10 to 14 dB         12.05 to 12.60 / 10.98 dB
+                                                                             (ss_hot), 13.39 dB (ff_cold)
+   S11 in low gain                                       at most -8 dB       -22.3 / -14.0 dB (ss_cold)
+   mu to 20 GHz in low gain                              above 1             1.047 / 1.042 (ss_hot)
+   mu over the package range in low gain                 above 1             1.039 / 1.034 (ff_cold)
    IIP3 in low gain, -25 dBm tones                       at least -4 dBm,    12.68 / 11.61 dBm (ss_hot)
                                                          stretch 10 dBm
    NF in low gain                                        reported            9.23 / 10.50 dB (ss_hot)
    Wake-up, gain within 1 dB and T1 current within 5%    at most 2 us        1.12 / 4.70 us (ss_cold)
    ====================================================  ==================  ===========================
+
+In high gain the package stability row is 0.9982 at ff_hot and 0.9998 at
+ff_cold in the same run, under its limit of 1, and stands on the pending
+list (design failures, item 21).
 
 The wake-up misses 2 us at ss_cold, ss_hot, ff_cold and ff_hot (4.70, 2.62,
 3.69 and 2.01 us). The gain is within 1 dB at the first window, 1 us after

@@ -500,17 +500,21 @@ extracted core). Low gain kept 1.034 or more. The vss bond carries both the
 return of Ls and the output current, and the gate bypasses coupled it into
 the cascode node.
 
-- Attempt 1, more damping across Ls. XRLS at 150 ohm gave 0.9992 and 0.9997,
-  and at 100 ohm 0.9981 and 1.0012 (ff_cold and ff_hot). Not kept.
-- Attempt 2, kept, the three gate bypasses returned to vdd, which was the
-  fix found before the split and not taken then. mu over the grid is now
-  1.010 at ff_cold, 1.0115 at ff_hot and 1.023 at tt in high gain, and
-  1.036 or more in low gain (`signoff sim signoff/brolix.toml
-  stability_package --samples 0`, extracted core). The bypasses are drawn
-  as Metal5 strips from their bottom plates to the vdd bar. The change costs
-  0.9 dB of gain at tt (16.78 dB) and leaves 14.09 dB at ss_cold and
-  14.21 dB at ss_hot against the 14 dB limit (ac bench, same copy), a thin
-  margin that is kept in view.
+- Attempt 1, more damping across Ls. XRLS at 150 ohm gave 0.9992 and
+  0.9997 (ff_cold and ff_hot). Not kept.
+- Attempt 2, XRLS at 100 ohm: 0.9981 and 1.0012. Not kept.
+- Attempt 3, the three gate bypasses returned to vdd, which was the fix
+  found before the split and not taken then. mu over the grid rose to 1.010
+  at ff_cold, 1.0115 at ff_hot and 1.023 at tt in high gain (`signoff sim
+  signoff/brolix.toml stability_package --samples 0`, extracted core), but
+  the gain fell by 0.9 dB at tt (16.78 dB) and to 14.09 dB at ss_cold in
+  the ac bench, and in the clean-clone run of `.ci/run` the transient gain
+  after power-up (the function row of the specification) fell to 13.75 dB
+  at ss_hot, under its 14 dB. Not kept, because it trades a row of the
+  specification for an own row.
+The row mu_package stays on the pending list with 0.9982 (ff_hot) and
+0.9998 (ff_cold). A fix that keeps the gain, for example a bypass split
+between vss and vdd or a separate return for the bypasses, is not built.
 
 22. Two-tone runs timed out at ss_hot after a reset
 ---------------------------------------------------

@@ -255,11 +255,11 @@ rect m2 26.5 18.4 29.18 19.0
 stack 2 6 25.9 19.0 27.9 21.0
 rect m6 25.9 19.0 27.9 46.0
 
-# bottom plates down to the vdd bar; CCASS shares the sheet of CCASA
-rect m5 14 23.2 16 25.5
-stack 4 5 14 23.2 16 24.0
-rect m5 -4 23.2 -2 28.0
-stack 4 5 -4 23.2 -2 24.0
+# bottom plates to the substrate ring; CCASS shares the sheet of CCASA
+rect m1 14 17.0 16 25.5
+stack 1 5 14 24.6 16 25.5
+rect m1 -4 17.0 -2 28.0
+stack 1 5 -4 26.8 -2 28.0
 rect m5 5 43.0 8 44.5
 
 # ------------------------------------------------------------------------------
