@@ -388,7 +388,10 @@ list.
 .. figure:: plots/gain_modes.png
 
    Voltage gain into the 200 fF mixer node in high and low gain at tt,
-   ss_hot and ff_cold (`make modes-curves`, 2026-12-25).
+   ss_hot and ff_cold (`make modes-curves`, 2026-12-25). It was drawn with
+   the cascode gate bypasses on vdd (design failures, item 21), which the
+   landed circuit returns to vss; the ac bench gave 0.4 to 0.9 dB more gain
+   in high gain with them on vss.
 
 .. figure:: plots/wake_up.png
 

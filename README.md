@@ -54,56 +54,54 @@ The pins of the IP are listed below.
 
 ## Results
 
-The extracted column below comes from `signoff run signoff/brolix.toml` in a
-run of `.ci/run` on a clean clone on 2026-12-24 (commit "Leave the dummy
-sites of the core array empty"), with the transconductor and the bias
-generator drawn and extracted (capacitance only) and the coils, tank, match
-and load as schematics, each corner with vdd fed through a 1 nH, 0.2 ohm
-bond wire. The schematic column is the
-previous landing's run with the previous bias law, and is kept for
-comparison. The model column is the model bench at tt in the same run. Each
-cell gives the figure at tt and the worst corner.
+The extracted column below comes from `signoff run signoff/brolix.toml` on a
+working copy at the commit "Give the top cell en and gain_low" (2026-12-25),
+whose circuits are those of this landing except that the two-tone decks
+there dropped the klu option after a reset, so that the iip3 run at ss_hot
+timed out and the IIP3 worst case below leaves ss_hot out. The transconductor
+and the bias generator are drawn and extracted (capacitance only), the coils,
+tank, match and load are schematics, and each corner has vdd fed through a
+1 nH, 0.2 ohm bond wire. The earlier column is the CI run of 2026-12-24,
+before the modes, with the cascode whole. Each cell gives the figure at tt
+and the worst corner.
 
-| Row | Limit | Schematic, previous law, tt / worst | Extracted, tt / worst | Model, tt | Status |
-|---|---|---|---|---|---|
-| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.39 / 14.93 dB (ff_cold) | 17.65 / 14.94 dB (ss_cold) | | met |
-| Noise figure | at most 4.5 dB | 3.33 / 4.21 dB (ss_hot) | 3.41 / 4.32 dB (ss_hot) | | met |
-| S11 | at most -8 dB | -16.4 / -13.1 dB (ss_cold) | -15.2 / -12.4 dB (ss_cold) | | met |
-| IIP3, -25 dBm tones, code 100 | at least -4 dBm | 8.67 / 4.13 dBm (ff_cold) | 7.32 / 5.70 dBm (ff_hot) | 7.46 dBm | met |
-| IIP3 over bipolar off (tt) | at least 6 dB | 5.15 dB | 3.56 dB | | out of reach |
-| Rollett K, 0.1 to 10 GHz | above 1 | 3.23 / 3.08 (ff_hot) | 2.58 / 2.18 (ff_hot) | | met |
-| Delta, 0.1 to 10 GHz | below 1 | 0.912 / 0.912 | 0.912 / 0.913 (ff_cold) | | met |
-| Transient gain after power-up | at least 14 dB | 17.91 / 15.43 dB (ss_cold) | 17.68 / 14.57 dB (ss_cold) | | met |
-| Start-up time | at most 5 us | 0.08 / 0.42 us (ss_hot) | 0.13 / 0.72 us (ss_hot) | | met |
-| Bias core current after start-up | at least 5 uA | 19.1 / 13.4 uA (ss_cold) | 19.1 / 13.4 uA (ss_cold) | | met |
-| Supply power (tt) | at most 10 mW | 8.86 mW | 9.04 mW | | met |
-| Model agreement (tt) | at most 1.5 dB | 0.49 dB | 0.14 dB | | met |
-| IIP3 stretch (tt) | at least 5 dBm | 8.67 dBm | 7.32 dBm | 7.46 dBm | met |
-| IIP3 spread, 10 mismatch samples (tt) | reported | | 0.61 dB sigma | | reported |
+| Row | Limit | Extracted, before the modes, tt / worst | Extracted, tt / worst | Status |
+|---|---|---|---|---|
+| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.65 / 14.94 dB (ss_cold) | 17.66 / 14.48 dB (ss_cold) | met |
+| Noise figure | at most 4.5 dB | 3.41 / 4.32 dB (ss_hot) | 3.45 / 4.37 dB (ss_hot) | met |
+| S11 | at most -8 dB | -15.2 / -12.4 dB (ss_cold) | -15.4 / -12.8 dB (ss_cold) | met |
+| IIP3, -25 dBm tones, code 100 | at least -4 dBm | 7.32 / 5.70 dBm (ff_hot) | 6.92 / 5.07 dBm (ff_hot) | met |
+| IIP3 over bipolar off (tt) | at least 6 dB | 3.56 dB | 3.16 dB | out of reach |
+| Rollett K, 0.1 to 10 GHz | above 1 | 2.58 / 2.18 (ff_hot) | 2.49 / 2.08 (ff_hot) | met |
+| Delta, 0.1 to 10 GHz | below 1 | 0.912 / 0.913 (ff_cold) | 0.912 / 0.913 (ff_cold) | met |
+| Transient gain after power-up | at least 14 dB | 17.68 / 14.57 dB (ss_cold) | 17.63 / 14.19 dB (ss_cold) | met |
+| Start-up time | at most 5 us | 0.13 / 0.72 us (ss_hot) | 0.15 / 0.75 us (ss_hot) | met |
+| Bias core current after start-up | at least 5 uA | 19.1 / 13.4 uA (ss_cold) | 19.1 / 13.4 uA (ss_cold) | met |
+| Supply power (tt) | at most 10 mW | 9.04 mW | 9.00 mW | met |
+| Model agreement (tt) | at most 1.5 dB | 0.14 dB | 0.15 dB | met |
+| IIP3 stretch (tt) | at least 5 dBm | 7.32 dBm | 6.92 dBm | met |
+| IIP3 spread, 10 mismatch samples (tt) | reported | 0.61 dB sigma | 0.50 dB sigma | reported |
 
-The project's own rows on the extracted core in the same run: mu above 1
-from 0.1 to 20 GHz (at least 1.045, ss_hot), T1's highest Vce during the
-two-tone at most 1.33 V (ff_cold, against 1.5 V), IIP3 of at least
-6.22 dBm and gain of at least 17.53 dB in every one of 10 mismatch samples
-at tt, M1's cubic negative (-20.3 mA/V3 at ff_cold), M1's two-tone swing at
-most 39% of its bias, the emitter tank's gm times impedance at most 0.051,
-the model within 0.61 dB of the transistors at every corner, and T1's
-current at the held code 0.87 to 1.18 of each corner's need (law_held). The
-package stability row (mu_package, vdd bond 0.5 to 2 nH, vss bond 0 to
-0.3 nH) gives at least 1.0004 (ff_cold) in that run, and 1.0003 with the
-fixed bond resistances of the bench as landed (`signoff sim
-signoff/brolix.toml stability_package --samples 0`, 2026-12-24). The bias block's own
-configuration (`signoff/brolix_bias.toml`) passes DRC, LVS and its rows
-except law_settle (6.36 us at ss_cold against 5 us), and the own LU.b and
-wide-metal spacing check (`layout/rule_check.py`) passes on both drawn
-blocks.
+The modes add the rows of the datasheet's section 6 (power-down current
+0.083 uA at tt and 0.84 uA at ff_hot, gain step 10.98 to 13.39 dB, low-gain
+S11, mu and IIP3 met at every corner, wake-up met at tt only). In the same
+run the package stability row gives 0.9982 at ff_hot and 0.9998 at ff_cold
+in high gain since the cascode was split, under its limit of 1, and the
+other own rows hold: mu to 20 GHz at least 1.040, M1's cubic negative,
+the tank's gm times impedance at most 0.052, IIP3 of at least 6.12 dBm and
+gain of at least 17.51 dB in every mismatch sample, and T1's current 0.87
+to 1.18 of the need at the four corners that ran. The bias block's own
+configuration passes DRC, LVS and its rows except bias_wake, and the own
+LU.b and wide-metal spacing check (`layout/rule_check.py`) passes on both
+drawn blocks.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the base current law,
-the needed base current, the trim sweep at five corners (from the previous
-law), the crossed corners, the design reviews, the design failures, the
-records of the IIP3 over the bipolar-off core and a picture of each drawn
-block.
+the needed base current, the trim sweep at five corners, the crossed
+corners, the model sweeps, the design of the power-down and gain-step modes,
+the design reviews, the design failures, the records of the IIP3 over the
+bipolar-off core and a picture of each drawn block. The layout pictures
+were not redrawn for the modes.
 
 ## Use
 
