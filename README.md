@@ -100,8 +100,7 @@ Open rows and parts not built yet are listed in `signoff/pending`, which
 the needed base current, the trim sweep at five corners, the crossed
 corners, the model sweeps, the design of the power-down and gain-step modes,
 the design reviews, the design failures, the records of the IIP3 over the
-bipolar-off core and a picture of each drawn block. The layout pictures
-were not redrawn for the modes.
+bipolar-off core and a picture of each drawn block.
 
 ## Use
 
