@@ -131,9 +131,9 @@ def number(text, where):
     return value
 
 
-# wrdata with wr_singlescale and wr_vecnames: frequency first, a complex vector
+# wrdata with wr_singlescale and wr_vecnames: the scale first, a complex vector
 # in two columns under one name
-def read_wrdata(path):
+def read_wrdata(path, scale="frequency"):
     names = []
     points = []
     for index, line in enumerate(path.read_text().splitlines(), start=1):
@@ -146,12 +146,12 @@ def read_wrdata(path):
         if len(fields) != len(names):
             raise CurveError(f"{path} line {index}: {len(fields)} fields under {len(names)} names")
         points.append([number(field, f"{path} line {index}") for field in fields])
-    if not names or names[0] != "frequency":
-        raise CurveError(f"{path}: first name is not frequency")
+    if not names or names[0] != scale:
+        raise CurveError(f"{path}: first name is not {scale}")
     if not points:
         raise CurveError(f"{path}: no data lines")
 
-    vectors = {"frequency": [point[0] for point in points]}
+    vectors = {scale: [point[0] for point in points]}
     column = 1
     while column < len(names):
         name = names[column]

@@ -18,27 +18,6 @@ FIGURE_ROWS = {
 }
 
 
-# wrdata of a transient: time first, one column a vector
-def read_transient(path):
-    names = []
-    points = []
-    for index, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if not names:
-            names = [field.lower() for field in fields]
-            continue
-        if len(fields) != len(names):
-            raise curves.CurveError(f"{path} line {index}: {len(fields)} fields under {len(names)} names")
-        points.append([curves.number(field, f"{path} line {index}") for field in fields])
-    if not names or names[0] != "time":
-        raise curves.CurveError(f"{path}: first name is not time")
-    if not points:
-        raise curves.CurveError(f"{path}: no data lines")
-    return {name: [point[column] for point in points] for column, name in enumerate(names)}
-
-
 def gain_curve(path):
     vectors = curves.read_wrdata(path)
     frequencies = vectors["frequency"]
@@ -82,7 +61,7 @@ def plot_wake(runs, plots):
     for corner in corners:
         run = curves.curve_run(runs, "wake", corner)
         path = run.file("wake.txt")
-        vectors = read_transient(path)
+        vectors = curves.read_wrdata(path, scale="time")
         time = curves.need(vectors, "time", path)
         current = curves.need(vectors, "t1_ua", path)
         final = current[-1]
