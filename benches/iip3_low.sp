@@ -42,10 +42,12 @@ set num_threads=1
 option klu
 set nfreqs=40
 set fourgridsize=1024
+* A 2 ps step: at tt the -25 dBm IIP3 moved 0.001 dB and the -31 dBm one
+* 0.006 dB against 1 ps, in half the time.
 alterparam gain_low_level = 1
 reset
 option klu
-tran 1p 25n 12n
+tran 2p 25n 12n
 fourier 80e6 v(rf_out) > fourier.txt
 .endc
 

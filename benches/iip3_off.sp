@@ -40,26 +40,28 @@ set num_threads=1
 option klu
 set nfreqs=40
 set fourgridsize=1024
-tran 1p 25n 12n
+* A 2 ps step: at tt the -25 dBm IIP3 moved 0.001 dB and the -31 dBm one
+* 0.006 dB against 1 ps, in half the time.
+tran 2p 25n 12n
 fourier 80e6 v(rf_out) > fourier.txt
 
 alterparam pin=-25
 reset
 option klu
-tran 1p 25n 12n
+tran 2p 25n 12n
 fourier 80e6 v(rf_out) >> fourier.txt
 
 alterparam trim_code=0
 alterparam pin=-31
 reset
 option klu
-tran 1p 25n 12n
+tran 2p 25n 12n
 fourier 80e6 v(rf_out) >> fourier.txt
 
 alterparam pin=-25
 reset
 option klu
-tran 1p 25n 12n
+tran 2p 25n 12n
 fourier 80e6 v(rf_out) >> fourier.txt
 .endc
 
