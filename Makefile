@@ -67,11 +67,23 @@ rules: layout
 		$(PYTHON) layout/rule_check.py build/layout/$$cell.gds $$cell || exit 1; \
 	done
 
+# The configurations run side by side, so the short ones fill the cores that
+# the amplifier's last long runs leave idle. Each log is printed when all end.
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config -j $(JOBS) > build/logs/signoff_$$name.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/logs/signoff_$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
