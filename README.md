@@ -112,7 +112,8 @@ Two commands cover the work.
 - `make test` runs what CI runs: the tests of the measurement code and of the
   rule check, the layouts (`make layout`, GDS into `build/layout/`), the own
   rule check on them (`make rules`), then `signoff run` on every configuration
-  in `signoff/`, then prints the pending list.
+  in `signoff/`, side by side on `JOBS` cores (8 by default) with a log each in
+  `build/logs/`, then prints the pending list.
 
 Longer records are make targets outside CI. `make curves` runs the curve
 decks in `benches/curves/` on the extracted core and draws the datasheet's
