@@ -246,6 +246,9 @@ def two_tone_deck(header, includes, trim=TRIM):
     rest = rest.replace(".include ../circuit/brolix.spice\n",
                         "".join(f".include {path}\n" for path in [header, *includes]))
     rest = rest.replace(".include ../benches/trim.spice\n", f".include {trim}\n")
+
+    # the deck's other includes are relative to benches/, not to the run folder
+    rest = re.sub(r"^\.include \.\./", f".include {ROOT}/", rest, flags=re.M)
     return f"{title}\n{rest}"
 
 
