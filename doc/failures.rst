@@ -525,3 +525,43 @@ drawn, that run did not finish within 30 minutes at ss_hot, in the iip3
 bench and in the model bench's transistor two-tone, where the first,
 KLU, transient took 5.5 minutes. The decks now set the option again after
 every reset.
+
+23. Sign-off took longer than 30 minutes
+----------------------------------------
+
+With the modes built, `.ci/run` on a clean clone took 46 minutes. The
+amplifier's spec group alone took 36 minutes for 15 960 s of simulation,
+13 650 s of it in two-tone transients (iip3 at five corners and ten
+mismatch samples, the model bench at five corners, iip3_off and iip3_low),
+and the three configurations ran one after another. Three changes were
+made.
+
+- The two-tone decks of CI run at a 2 ps step in place of 1 ps. At tt the
+  -25 dBm IIP3 moved by 0.001 dB and the -31 dBm one by 0.006 dB, in 190 s
+  against 361 s (`signoff sim signoff/brolix.toml iip3 --corner tt`). A
+  3 ps step moved the -31 dBm figure by 0.075 dB and was not taken. The
+  trim sweep runs the iip3 bench, so it takes the new step from its next
+  run. The decks of the needed current and of the curves keep 1 ps.
+- Runs start in row order, so the own rows with the longest runs (the model
+  at every corner, the modes) come first, and short rows fill the end.
+- `make signoff` starts the configurations side by side, each on `JOBS`
+  cores, and prints their logs when all have ended.
+
+The spec group then needed 6 880 s of simulation (`signoff run
+signoff/brolix.toml --only spec -j 4`, 29 minutes on four cores), with
+the same figures as before to within 0.02 dB.
+
+24. The model sweeps stopped at ff_hot and at 10 C
+--------------------------------------------------
+
+The model sweep gave 22.87 and 23.73 dBm at ff_hot for codes 000 and 010,
+against 3.38 and 5.69 dBm from the transistors, and no figure at 10 C and
+1.08 V. Those runs were made on the circuit before the modes. Since the
+modes, `make model-sweeps` did not run at all, because the model bench
+copied the iip3 deck's relative include of benches/modes.spice into a run
+folder where it does not resolve. The model bench now resolves every
+remaining include from the project. On the current circuit at the 2 ps
+step the three points give 3.08 dBm (ff_hot, 000), 5.16 dBm (ff_hot, 010)
+and 5.77 dBm (tt, 10 C, 1.08 V), from `signoff sim
+scripts/model_sweeps.toml model_trim` at those points. The cause of the
+earlier outliers was not found.
