@@ -200,19 +200,18 @@ law, section 4).
    finish within its time limit, and code 000 at ss_hot found no operating
    point (Trim sweep).
 
-The model curves below were drawn by `make model-sweeps` on 2026-12-25. Each
-point refits the Verilog-A model at its own corner, code, temperature and
-supply from block simulations of the extracted blocks, and runs the model's
-two-tone alone. The record of these runs, with their commands, is the Model
-sweeps document.
+The model curves below were drawn on 2026-12-25 by `make model-sweeps`,
+whose script read the runs listed with their commands in the Model sweeps
+document. Each point refits the Verilog-A model at its own corner, code,
+temperature and supply from block simulations of the extracted blocks, and
+runs the model's two-tone alone.
 
 .. figure:: plots/model_trim.png
 
    IIP3 of the model against trim code at the five corners, with the
-   transistor sweep at tt. The model follows the transistors within 0.22 dB
-   at every code at tt. At ff_hot the model gives 22.9 and 23.7 dBm at codes
-   000 and 010, where the transistors give 3.4 and 5.7 dBm. These two fits
-   are wrong and are listed as open (model_sweep_ff_hot).
+   transistor sweep at tt. The model follows the transistors within 0.26 dB
+   at every code at tt. At ff_hot it lies between 3.1 and 5.2 dBm, flat
+   within 0.2 dB from code 001 to 110.
 
 .. figure:: plots/model_spacing.png
 
@@ -223,9 +222,10 @@ sweeps document.
 .. figure:: plots/model_temperature.png
 
    IIP3 of the model at code 100 against temperature at 1.08, 1.2 and 1.32 V,
-   tt process. It peaks near -15 C at 1.2 V and falls to 3.6 to 6.0 dBm at
-   85 C. The point at 10 C and 1.08 V gave no figure (Model sweeps). At the hot corners the best code lies above the held one (trim
-   curve above, and section 5).
+   tt process. It peaks near -15 C at 1.2 and 1.32 V and falls to 3.7 and
+   5.0 dBm at 85 C at 1.08 and 1.2 V. The point at 85 C and 1.32 V gave no
+   figure (Model sweeps). At the hot corners the best code lies above the
+   held one (trim curve above, and section 5).
 
 .. figure:: plots/stability_mu.png
 

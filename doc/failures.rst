@@ -564,4 +564,8 @@ remaining include from the project. On the current circuit at the 2 ps
 step the three points give 3.08 dBm (ff_hot, 000), 5.16 dBm (ff_hot, 010)
 and 5.77 dBm (tt, 10 C, 1.08 V), from `signoff sim
 scripts/model_sweeps.toml model_trim` at those points. The cause of the
-earlier outliers was not found.
+earlier outliers was not found. The whole sweep was then re-run on the
+current circuit (Model sweeps, 2026-12-25). ff_hot now lies between 3.08
+and 5.19 dBm, but the point at 85 C and 1.32 V gave no figure, because the
+model's two-tone stopped after 57 ps with 'timestep too small' at node
+gain_low. That point stays open.
