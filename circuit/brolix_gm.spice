@@ -25,13 +25,17 @@ XM2B   out     vcas_b  x     vss  sg13_lv_nmos w=140u  l=0.13u ng=28
 XM2S   vdd     vcas_s  x     vss  sg13_lv_nmos w=140u  l=0.13u ng=28
 
 * Only the DC feed of each gate is switched; each gate returns RF through its
-* own capacitor to vss. CCASA and CCASB share the former 1.94 pF by fingers.
+* own capacitor. CCASA and CCASB share the former 1.94 pF by fingers.
 XRCAS  vdd     vcas_a  vss   rppd      w=0.5u  l=4u    b=0
 XRCASB gl_n    vcas_b  vss   rppd      w=0.5u  l=4u    b=0
 XRCASS gl_p    vcas_s  vss   rppd      w=0.5u  l=4u    b=0
-XCCASA vcas_a  vss           cap_cmim  w=17u   l=17u
-XCCASB vcas_b  vss           cap_cmim  w=32u   l=32u
-XCCASS vcas_s  vss           cap_cmim  w=32u   l=32u
+
+* The gate capacitors return to vdd, not vss. The vss bond carries the input
+* current, and gates bypassed to it fed its voltage to x and through CM1 to g,
+* which left mu under 1 near 5 and 8 GHz at the ff corners with a 0.3 nH bond.
+XCCASA vcas_a  vdd           cap_cmim  w=17u   l=17u
+XCCASB vcas_b  vdd           cap_cmim  w=32u   l=32u
+XCCASS vcas_s  vdd           cap_cmim  w=32u   l=32u
 
 * gain-step inverters, static, minimum length. 1 um wide, because the kit's
 * contacts on narrower devices break the metal area rules.
@@ -49,8 +53,10 @@ XMR    i_gate  i_gate  s     vss  sg13_lv_nmos w=1.75u l=0.13u ng=1
 XCVG   i_gate  s             cap_cmim  w=36u   l=36u
 XRG    i_gate  g       vss   rppd      w=0.5u  l=19u   b=0
 
-* 400 fF, input Q near 1 so the gate swing stays small at ss_cold
-XCGS   g       s             cap_cmim  w=16.3u l=16.3u
+* about 300 fF, input Q near 1 so the gate swing stays small at ss_cold. It was
+* 400 fF until the cascode gates moved to vdd, which cost 0.4 to 0.6 dB of
+* gain at ss_cold and ss_hot that the smaller CGS returns.
+XCGS   g       s             cap_cmim  w=14.1u l=14.1u
 
 * ------------------------------------------------------------------------------
 * Bipolar branch

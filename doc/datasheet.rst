@@ -389,9 +389,10 @@ list.
 
    Voltage gain into the 200 fF mixer node in high and low gain at tt,
    ss_hot and ff_cold (`make modes-curves`, 2026-12-25). It was drawn with
-   the cascode gate bypasses on vdd (design failures, item 21), which the
-   landed circuit returns to vss; the ac bench gave 0.4 to 0.9 dB more gain
-   in high gain with them on vss.
+   the cascode gate bypasses on vdd and CGS at 400 fF, and was not redrawn
+   for the landed circuit, whose CGS is about 300 fF. In high gain the ac
+   bench gives the landed circuit 17.13, 14.82 and 14.72 dB at tt, ss_hot
+   and ff_cold.
 
 .. figure:: plots/wake_up.png
 

@@ -107,9 +107,12 @@ fingers so that the step keeps margin over the 10 dB floor at ss_hot
 
 gl_n is gain_low inverted and gl_p is gl_n inverted again (two minimum
 inverters in brolix_gm). Each switched cascode gate is fed only through its
-DC resistor from an inverter output, and its RF return is its own capacitor
-to vss, so no switch sits in a gate's RF path. XCCASA and XCCASB sum to the
-1.94 pF of today's XCCAS. In high gain A and B take vdd and drive rf_out,
+DC resistor from an inverter output, and its RF return is its own capacitor,
+so no switch sits in a gate's RF path. The capacitors were first returned to
+vss and are now returned to vdd, because the vss bond carries the input
+current and gates bypassed to it left the package stability row under 1
+(design failures, item 21). XCCASA and XCCASB sum to the 1.94 pF of today's
+XCCAS. In high gain A and B take vdd and drive rf_out,
 and XM2S is off. In low gain B is off and XM2S takes B's share to vdd, so
 x sees the same cascode gm and the bias of M1 and T1 is unchanged. XM2S
 drains into vdd, an AC ground, where B drained into the 158 ohm load, so

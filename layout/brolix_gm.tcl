@@ -96,7 +96,7 @@ resistor brolix_gm_rg   0.5 19
 resistor brolix_gm_rb   2   2.2
 resistor brolix_gm_rc   2   5
 
-foreach {name side} {ccasa 17 ccasb 32 ccass 32 cvg 36 cgs 16.3 cb 20 cd 10 cc 30 cvb 52 cm1 10 ct1 2.6} {
+foreach {name side} {ccasa 17 ccasb 32 ccass 32 cvg 36 cgs 14.1 cb 20 cd 10 cc 30 cvb 52 cm1 10 ct1 2.6} {
     device brolix_gm_$name cap_cmim [list w $side l $side]
 }
 
@@ -143,7 +143,7 @@ foreach {name x y} {
 
 # caps with the bottom plate on s share one Metal5 sheet, as do those on x
 foreach {name x y} {
-    cgs  -42.75  -1.25
+    cgs  -41.65  -1.25
     cd   -39.6  -15.7
     cvg  -52.6   26.2
     cvb  -60.6  -48.0
@@ -255,11 +255,11 @@ rect m2 26.5 18.4 29.18 19.0
 stack 2 6 25.9 19.0 27.9 21.0
 rect m6 25.9 19.0 27.9 46.0
 
-# bottom plates to the substrate ring; CCASS shares the sheet of CCASA
-rect m1 14 17.0 16 25.5
-stack 1 5 14 24.6 16 25.5
-rect m1 -4 17.0 -2 28.0
-stack 1 5 -4 26.8 -2 28.0
+# bottom plates up from the vdd bus on Metal4; CCASS shares the sheet of CCASA
+rect m4 14 23.2 16 25.5
+stack 4 5 14 24.6 16 25.5
+rect m4 -4 23.2 -2 28.0
+stack 4 5 -4 26.8 -2 28.0
 rect m5 5 43.0 8 44.5
 
 # ------------------------------------------------------------------------------
