@@ -23,7 +23,7 @@ severity, the fix taken, and the bench or row that covers it now.
    R4    Needed I_Q falls below the lowest DAC code      high      M1's cubic taken from a PSP sweep at its drawn  cubic bench (m1_g3_ma_v3), make trim-sweep,
          when sized from a strong-inversion cubic                  size. Codes 001 to 111 span 0.6 to 1.4 times    iip3_over_bipolar_off
                                                                    the transistor two-tone optimum.
-   R5    M1's current swing exceeds its bias at          medium    Input Q near 1 through CGS (400 fF). The        own row m1_swing at every corner
+   R5    M1's current swing exceeds its bias at          medium    Input Q near 1 through CGS (300 fF). The        own row m1_swing at every corner
          ss_cold                                                   swing is printed at every corner.
    R6    The held trim code drifts with the rppd         medium    Not fixed yet. The iip3 row at every corner     iip3 at every corner
          corner                                                    shows the drift.

@@ -376,8 +376,7 @@ re-solved it slowly (worst mu 1.0004 at ff_cold in that run). The bond
 resistances are now fixed at 0.2 ohm (vdd) and 0.03 ohm (vss), the bench
 takes under a minute a corner, and the worst mu is 1.0003 at ff_cold and
 1.001 at ff_hot (0.5 nH and 0.3 nH), 1.015 at tt, a margin too thin to
-keep. It costs
-0.05 dB of noise figure (4.32 dB at ss_hot). Returning the cascode gate's
+keep. It costs 0.05 dB of noise figure (4.32 dB at ss_hot). Returning the cascode gate's
 bypass to vdd as well gave 1.014, but it needs the drawn transconductor to
 change, and was not taken. Resistive supply damping, a snubber at the
 output, a larger Ls and extra decoupling each left mu under 1.
@@ -512,9 +511,24 @@ the cascode node.
   after power-up (the function row of the specification) fell to 13.75 dB
   at ss_hot, under its 14 dB. Not kept, because it trades a row of the
   specification for an own row.
-The row mu_package stays on the pending list with 0.9982 (ff_hot) and
-0.9998 (ff_cold). A fix that keeps the gain, for example a bypass split
-between vss and vdd or a separate return for the bypasses, is not built.
+- Probes on copies of the extracted decks (Package stability: the cascode
+  gate return) located the loop. At 7.85 GHz the vss node moves at 0.14 of
+  the gate voltage, nearly in antiphase, because the vss bond carries the
+  return of the input current. The gate capacitors pass it to the cascode
+  gates, the cascode to x, and CM1 and M1's drain back to g. Series
+  resistance in the vss bypasses, a share of the bypass on vdd, the gates
+  bypassed to s and a separate bond for the bypasses each left ff_cold
+  under 1 or cost more gain.
+- Attempt 4, kept. All three gate capacitors on vdd, the only node on the
+  die that moves less than vss, and CGS reduced from 400 to about 300 fF
+  (14.1 um), which returns the gain that the move costs at the slow
+  corners. On the extracted core (`signoff sim` at the five corners) mu
+  over the grid is 1.0050 at ff_hot, 1.0067 at ff_cold and 1.0178 at tt,
+  the lowest gain is 14.72 dB (ff_cold) and the transient gain 14.40 dB
+  (ss_hot), S11 at most -16.2 dB and NF at most 4.16 dB. mu_package left
+  the pending list. The margin is thin. The probes suggest 0.1 pF from g to
+  vcas_b would lift ff_hot to 1.013, but it puts input signal on the
+  cascode gate, and its effect on the cancellation was not run.
 
 22. Two-tone runs timed out at ss_hot after a reset
 ---------------------------------------------------
