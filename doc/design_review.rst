@@ -219,8 +219,9 @@ core at the cascode node (case G1) were recorded with them.
          change, where a base law with a MOS-corner
          term moves T1's current
    P4    With a vdd bond up to 2 nH and a vss bond up    high      200 ohm rppd across Ls damps the shared source  own row mu_package (stability_package, 3
-         to 0.3 nH, ports on the board side, mu fell               return. Worst mu 1.0003 (ff_cold), thin         by 3 bond grid, 0.1 to 20 GHz) at every
-         to 0.994 near 8.3 GHz at ff_cold and ff_hot                                                               corner
+         to 0.3 nH, ports on the board side, mu fell               return, and the cascode gate capacitors         by 3 bond grid, 0.1 to 20 GHz) at every
+         to 0.994 near 8.3 GHz at ff_cold and ff_hot               return to vdd with CGS at 300 fF. Worst mu      corner
+                                                                   1.0050 (ff_hot), thin.
    P5    The need falls with the supply at -40 C (28.9   medium    The law's tap takes a supply and MOS-corner     Needed base current record; bias_law bench
                                                                    term (XMSU). It falls 21.5 to 13.3 uA at
                                                                    -40 C, 0.74 of the need at 1.08 V (case B3).
