@@ -373,9 +373,10 @@ with 0.023 uA.
    Wake-up, gain within 1 dB and T1 current within 5%    at most 2 us        1.12 / 4.70 us (ss_cold)
    ====================================================  ==================  ===========================
 
-In high gain the package stability row is 0.9982 at ff_hot and 0.9998 at
-ff_cold in the same run, under its limit of 1, and stands on the pending
-list (design failures, item 21).
+In high gain the package stability row was 0.9982 at ff_hot and 0.9998 at
+ff_cold in the same run. With the cascode gate capacitors returned to vdd
+and CGS at about 300 fF it is 1.0050 at ff_hot and 1.0067 at ff_cold in
+`signoff sim` runs at the five corners (design failures, item 21).
 
 The wake-up misses 2 us at ss_cold, ss_hot, ff_cold and ff_hot (4.70, 2.62,
 3.69 and 2.01 us). The gain is within 1 dB at the first window, 1 us after

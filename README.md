@@ -85,9 +85,13 @@ and the worst corner.
 The modes add the rows of the datasheet's section 6 (power-down current
 0.083 uA at tt and 0.84 uA at ff_hot, gain step 10.98 to 13.39 dB, low-gain
 S11, mu and IIP3 met at every corner, wake-up met at tt only). In the same
-run the package stability row gives 0.9982 at ff_hot and 0.9998 at ff_cold
-in high gain since the cascode was split, under its limit of 1, and the
-other own rows hold: mu to 20 GHz at least 1.040, M1's cubic negative,
+run the package stability row gave 0.9982 at ff_hot and 0.9998 at ff_cold
+in high gain since the cascode was split. The cascode gate capacitors now
+return to vdd and CGS is about 300 fF, which gives 1.0050 (ff_hot) and
+1.0067 (ff_cold), a lowest gain of 14.72 dB (ff_cold) and a lowest
+transient gain of 14.40 dB (ss_hot) in `signoff sim` runs at the five
+corners on the extracted core (design failures, item 21). The other own
+rows hold in the earlier run: mu to 20 GHz at least 1.040, M1's cubic negative,
 the tank's gm times impedance at most 0.052, IIP3 of at least 6.12 dBm and
 gain of at least 17.51 dB in every mismatch sample, and T1's current 0.87
 to 1.18 of the need at the four corners that ran. The bias block's own
