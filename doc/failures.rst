@@ -488,6 +488,14 @@ first extracted run stopped at ss_cold with 'timestep too small' after
 5 us with en low, where the core's npn13G2 idle at zero current in the
 cold; the wake bench therefore runs at reltol 1e-3.
 
+A fourth attempt is built on the branch wake-replica and is not merged:
+a faster detector (law_det carried about 0.2 pF of drawn wiring, about
+1.4 us at ss_cold) and a replica of the ratio side tied to ptat_p for a
+window after en. Its helper runs give 1.00 to 1.55 us for the amplifier at
+the five corners. On the way, a replica diode fed from the MOS core moved
+i_base by 55% at tt, an always-on copy moved the law by 1.6 to 4.5%, and a
+replica switched at its source made the wake slower (2.0 to 3.0 us).
+
 21. Package stability lost with the split cascode
 -------------------------------------------------
 
