@@ -72,10 +72,12 @@ if abs(gain_20) > 1
   let t_gain = 10
 end
 
-* T1 current settled within 5% of its value at 10 us, tone windows left out
+* T1 current settled within 5% of its value at 10 us, tone windows left out.
+* Each window is masked for 5 ns after the tone, because at ff_cold 5% of
+* T1's current is about 1 mV on Rc and the load's ring-down reads above it.
 let ic       = (v(vdd) - v(xdut.xgm.c1))/650
 meas tran ic_final avg ic from=12.9u to=12.99u
-let tone_on  = (time gt 3.9999u)*(time lt 4.0105u) + (time gt 4.4999u)*(time lt 4.5105u) + (time gt 4.9999u)*(time lt 5.0105u) + (time gt 12.9999u)
+let tone_on  = (time gt 3.9999u)*(time lt 4.0155u) + (time gt 4.4999u)*(time lt 4.5155u) + (time gt 4.9999u)*(time lt 5.0155u) + (time gt 12.9999u)
 let outside  = (abs(ic - ic_final) gt 0.05*ic_final)*(1 - tone_on)
 let t_out    = vecmax(time*outside)
 let t_ic     = (t_out - ten)*1e6
@@ -85,6 +87,7 @@ if t_gain > t_ic
   let wake_us = t_gain
 end
 print t_gain t_ic ic_ua wake_us
+echo "t1_ic_ua = $&ic_ua" > t1_current.txt
 
 * waveforms for the datasheet
 set wr_singlescale
