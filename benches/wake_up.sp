@@ -15,6 +15,7 @@ brolix wake-up from power-down
 * en rises at 3 us, 2 us after the supply ramp ends
 .param t_en = 3u
 .param emf  = {2*sqrt(2*50*1e-3*pwr(10, -40/10))}
+.param emf2 = {2*sqrt(2*50*1e-3*pwr(10, -25/10))}
 
 Vdd    vsup    0      pwl(0 0 1u {vdd})
 Lbond  vsup    vbond  1n
@@ -30,8 +31,13 @@ Vgate  gate    0      pwl(0 0
 + {t_en + 1.0u} 0 {t_en + 1.0u + 0.2n} 1 {t_en + 1.01u} 1 {t_en + 1.01u + 0.2n} 0
 + {t_en + 1.5u} 0 {t_en + 1.5u + 0.2n} 1 {t_en + 1.51u} 1 {t_en + 1.51u + 0.2n} 0
 + {t_en + 2.0u} 0 {t_en + 2.0u + 0.2n} 1 {t_en + 2.01u} 1 {t_en + 2.01u + 0.2n} 0
-+ {t_en + 10u}  0 {t_en + 10u + 0.2n}  1 {t_en + 10.01u} 1)
++ {t_en + 10u}  0 {t_en + 10u + 0.2n}  1 {t_en + 10.01u} 1 {t_en + 10.011u} 1 {t_en + 10.0112u} 0)
+
+* Then -25 dBm tones at 2.40 and 2.48 GHz for 25 ns, as in the two-tone
+* bench, so that T1's rectified current can be held to the measured need.
+Vpair  pair    0      pwl(0 0 {t_en + 10.02u} 0 {t_en + 10.0202u} 1)
 Btone  src     0      v = {emf}*sin(2*pi*2.44e9*time)*v(gate)
++                         + {emf2}*(sin(2*pi*2.40e9*time) + sin(2*pi*2.48e9*time))*v(pair)
 Rsrc   src     rf_in  50
 Cmix   rf_out  0      200f
 
@@ -48,7 +54,7 @@ Xdut   rf_in  rf_out  trim2  trim1  trim0  en_pin  gain_low  vdd  0  brolix
 * mirrors i_base and is read with the tone off.
 .control
 set num_threads=1
-tran 1n 13.011u 0 20n uic
+tran 1n 13.045u 0 20n uic
 
 let ten = 3e-6
 meas tran pp_10 pp v(rf_out) from=4.006u  to=4.010u
@@ -87,7 +93,13 @@ if t_gain > t_ic
   let wake_us = t_gain
 end
 print t_gain t_ic ic_ua wake_us
-echo "t1_ic_ua = $&ic_ua" > t1_current.txt
+
+* T1 current under the two tones over their last 12.5 ns
+meas tran vdd_two avg v(vdd)          from=13.0325u to=13.045u
+meas tran vc1_two avg v(xdut.xgm.c1)  from=13.0325u to=13.045u
+let t1_ic_ua = (vdd_two - vc1_two)/650*1e6
+print t1_ic_ua
+echo "t1_ic_ua = $&t1_ic_ua" > t1_current.txt
 
 * waveforms for the datasheet
 set wr_singlescale

@@ -64,7 +64,11 @@ def plot_wake(runs, plots):
         vectors = curves.read_wrdata(path, scale="time")
         time = curves.need(vectors, "time", path)
         current = curves.need(vectors, "t1_ua", path)
-        final = current[-1]
+        # the final value is read before the last tone windows open at 13 us
+        settled = [value for moment, value in zip(time, current) if moment <= 12.99e-6]
+        if not settled:
+            raise curves.CurveError(f"{path}: no T1 current before 12.99 us")
+        final = settled[-1]
         if not final > 0:
             raise curves.CurveError(f"{path}: T1 current at the end is {final}")
         pairs = [(1e6 * (moment - 3e-6), 100 * value / final) for moment, value in zip(time, current)
