@@ -379,12 +379,14 @@ XMPB    ptat_p      ptat_p      vdd          vdd  sg13_lv_pmos w=48u   l=10u   n
 * ptat_p decoupled to vdd, 2 pF
 XCPT    ptat_p      vdd         cap_cmim     w=37u   l=37u
 
-* Law start-up. XMLD copies the core current and XMLR a fiftieth of the MOS
-* core's, so law_det stays low and XMLG drives tens of uA into nA through
-* 10 kohm until the bipolar core carries about a third of its current. XMKS alone took up to
-* 13 us at ss_cold to charge the core's 288 base junctions.
-XMLD    law_det     ptat_p      vdd          vdd  sg13_lv_pmos w=6u    l=10u   ng=1
-XMLR    law_det     bias_n      vss          vss  sg13_lv_nmos w=0.8u  l=1u    ng=1
+* Law start-up. XMLD copies the ratio side's current and XMLR a quarter of
+* the MOS core's, so law_det stays low and XMLG drives tens of uA into nA
+* through 10 kohm until the bipolar core carries about 60% of its current.
+* XMKS alone took up to 13 us at ss_cold to charge the core's 288 base
+* junctions. Both devices carry about 8 uA, so the 0.2 pF of drawn wiring on
+* law_det slews within tens of ns.
+XMLD    law_det     ptat_p      vdd          vdd  sg13_lv_pmos w=12u   l=2.5u  ng=2
+XMLR    law_det     bias_n      vss          vss  sg13_lv_nmos w=10u   l=1u    ng=1
 XMLG    law_kick    law_det     vdd          vdd  sg13_lv_pmos w=2u    l=1u    ng=1
 XRLG    law_kick    nA          vss               rppd         w=0.5u  l=20u   b=0
 
@@ -398,6 +400,154 @@ XRLK    ptat_p      ptat_kick   vss               rppd         w=0.5u  l=20u   b
 
 * start-up and keep-alive from the MOS core, about 0.25 uA
 XMKS    nA          bias_p      vdd          vdd  sg13_lv_pmos w=2.4u  l=5u    ng=1
+
+* ------------------------------------------------------------------------------
+* Base current law, wake-up replica
+* ------------------------------------------------------------------------------
+
+* A copy of the ratio side at three times its current is tied to ptat_p for
+* the wake-up window. With 88 units and R1/8 it balances at the core's own
+* ptat_p (density ratio 32^0.375), and it raises the conductance on ptat_p's
+* 50 pF about three times. It is switched out after the window, because an
+* always-on copy moved the law by 1.6 to 4.5%.
+
+* diodes, three copies of XMPB
+XMWB1   replica_p   replica_p   vdd          vdd  sg13_lv_pmos w=48u   l=10u   ng=8
+XMWB2   replica_p   replica_p   vdd          vdd  sg13_lv_pmos w=48u   l=10u   ng=8
+XMWB3   replica_p   replica_p   vdd          vdd  sg13_lv_pmos w=48u   l=10u   ng=8
+
+* ratio units, 88 single emitters
+XQW01   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW02   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW03   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW04   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW05   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW06   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW07   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW08   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW09   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW10   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW11   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW12   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW13   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW14   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW15   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW16   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW17   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW18   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW19   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW20   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW21   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW22   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW23   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW24   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW25   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW26   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW27   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW28   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW29   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW30   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW31   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW32   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW33   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW34   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW35   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW36   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW37   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW38   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW39   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW40   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW41   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW42   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW43   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW44   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW45   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW46   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW47   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW48   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW49   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW50   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW51   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW52   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW53   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW54   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW55   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW56   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW57   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW58   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW59   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW60   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW61   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW62   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW63   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW64   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW65   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW66   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW67   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW68   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW69   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW70   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW71   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW72   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW73   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW74   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW75   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW76   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW77   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW78   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW79   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW80   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW81   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW82   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW83   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW84   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW85   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW86   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW87   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+XQW88   replica_p   nA          replica_e    vss  npn13G2      Nx=1
+
+* R1/8, drawn as R1's two segments eight times wider. It is 0.5% short of
+* R1/8, which centres the replica's base-current and switch errors between
+* ss_cold and ff_cold.
+XRW     replica_e   replica_tail vss              rppd         w=16u   l=68.1u   b=0
+
+* Emitter switch. Its resistance adds to XRW, so it is 200 um wide.
+XMWS    replica_tail window     vss          vss  sg13_lv_nmos w=200u  l=0.13u ng=20
+
+* Transmission gate to ptat_p. Off, replica_p is left on its diodes near
+* ptat_p, because a pull-up to vdd let the gate's leakage move the law by
+* 0.4% at ff_hot.
+XMWTN   replica_p   window      ptat_p       vss  sg13_lv_nmos w=20u   l=0.13u ng=4
+XMWTP   replica_p   window_n    ptat_p       vdd  sg13_lv_pmos w=20u   l=0.13u ng=4
+
+* ------------------------------------------------------------------------------
+* Wake-up timer
+* ------------------------------------------------------------------------------
+
+* Two ramps of the MOS core's current, each about 0.1 uA into 0.15 pF, hold
+* the window open for 0.9 us (ff_hot) to 2.4 us (ss_cold) after en rises.
+* Long inverters limit the crossing current on the slow ramps.
+
+* ramp 1
+XMWR1   ramp1       bias_p      vdd          vdd  sg13_lv_pmos w=0.5u  l=2.5u  ng=1
+XCW1    ramp1       vss         cap_cmim     w=10u   l=10u
+XMWI1N  ramp1_n     ramp1       vss          vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
+XMWI1P  ramp1_n     ramp1       vdd          vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
+
+* ramp 2, held at ground until ramp 1 crosses
+XMWR2   ramp2       bias_p      vdd          vdd  sg13_lv_pmos w=0.5u  l=2.5u  ng=1
+XMWC2   ramp2       ramp1_n     vss          vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XCW2    ramp2       vss         cap_cmim     w=10u   l=10u
+XMWI2N  ramp2_n     ramp2       vss          vss  sg13_lv_nmos w=0.5u  l=1u    ng=1
+XMWI2P  ramp2_n     ramp2       vdd          vdd  sg13_lv_pmos w=0.5u  l=1u    ng=1
+
+* window, en and not ramp 2
+XMWNA   window_n    en          window_mid   vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMWNB   window_mid  ramp2_n     vss          vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMWPA   window_n    en          vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMWPB   window_n    ramp2_n     vdd          vdd  sg13_lv_pmos w=0.5u  l=0.13u ng=1
+XMWI3N  window      window_n    vss          vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
+XMWI3P  window      window_n    vdd          vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Base current law, pair input
@@ -557,6 +707,10 @@ XMET    ptat_p      en          vdd          vdd  sg13_lv_pmos w=1u    l=0.13u n
 * law_det carries under 1 uA, so XMEK is long to keep its off leakage small.
 XMEK    law_det     en          vdd          vdd  sg13_lv_pmos w=0.5u  l=0.5u  ng=1
 XMEB    law_p       en          vdd          vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
+
+* Timer reset. With en low the ramps sit at ground, the window is shut and
+* bias_p at vdd holds both ramp sources off.
+XMWC1   ramp1       en_n        vss          vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * output pull-downs
 XMEG    i_gate      en_n        vss          vss  sg13_lv_nmos w=1u    l=0.13u ng=1

@@ -124,6 +124,8 @@ mos_cell brolix_bias_n_logic  nmos 0.5  0.13 1
 mos_cell brolix_bias_n_switch nmos 1    0.13 1
 mos_cell brolix_bias_n_enable nmos 5    0.13 4
 mos_cell brolix_bias_n_enable1 nmos 2   0.13 1
+mos_cell brolix_bias_n_replica nmos 10  0.13 20
+mos_cell brolix_bias_n_slow   nmos 0.5  1    1
 rppd_cell brolix_bias_r_core  1   16.7
 rppd_cell brolix_bias_r_start 0.5 20
 
@@ -136,6 +138,9 @@ mos_cell brolix_bias_p_unit1    pmos 6    2.5  1
 mos_cell brolix_bias_p_pullup   pmos 0.15 20   1
 mos_cell brolix_bias_p_switch   pmos 1    0.13 1
 mos_cell brolix_bias_p_logic    pmos 0.5  0.13 1
+mos_cell brolix_bias_p_gate     pmos 5    0.13 4
+mos_cell brolix_bias_p_ramp     pmos 0.5  2.5  1
+mos_cell brolix_bias_p_slow     pmos 0.5  1    1
 
 # base current law
 mos_cell brolix_bias_p_ptat32   pmos 6    10   32
@@ -152,8 +157,7 @@ mos_cell brolix_bias_n_out      nmos 10   8    2
 mos_cell brolix_bias_n_out1     nmos 10   8    1
 mos_cell brolix_bias_n_cascode  nmos 10   1    2
 mos_cell brolix_bias_n_cascode1 nmos 10   1    1
-mos_cell brolix_bias_p_detect   pmos 6    10   1
-mos_cell brolix_bias_n_detref   nmos 0.8  1    1
+mos_cell brolix_bias_p_detect   pmos 6    2.5  2
 mos_cell brolix_bias_p_kick     pmos 2    1    1
 mos_cell brolix_bias_p_inverter pmos 0.5  0.5  1
 mos_cell brolix_bias_n_inverter nmos 0.5  0.5  1
@@ -163,6 +167,7 @@ rppd_cell brolix_bias_r_kick    0.5 20
 rppd_cell brolix_bias_r_top     1   39.52
 rppd_cell brolix_bias_r_bottom  1   29.975
 rppd_cell brolix_bias_r_gate    1   27.03
+rppd_cell brolix_bias_r_replica 16  34.05
 
 # ------------------------------------------------------------------------------
 # Rows
@@ -196,7 +201,7 @@ set row_core {
     brolix_bias_n_switch  gate_base   trim0       law_p
     brolix_bias_n_switch  gate_base   trim1       law_p
     brolix_bias_n_switch  gate_base   trim2       law_p
-    brolix_bias_n_detref  law_det     bias_n      vss
+    brolix_bias_n_single  law_det     bias_n      vss
     brolix_bias_n_inverter kick_on   law_det     vss
     brolix_bias_n_ptatkick ptat_kick kick_on     vss
     brolix_bias_n_ptatkick law_p_kick kick_on    vss
@@ -206,6 +211,15 @@ set row_core {
     brolix_bias_n_switch  bias_n      en_n        vss
     brolix_bias_n_switch  i_gate      en_n        vss
     brolix_bias_n_switch  i_base      en_n        vss
+    brolix_bias_n_enable  replica_p   window      ptat_p
+    brolix_bias_n_replica replica_tail window     vss
+    brolix_bias_n_logic   ramp1       en_n        vss
+    brolix_bias_n_logic   ramp2       ramp1_n     vss
+    brolix_bias_n_slow    ramp1_n     ramp1       vss
+    brolix_bias_n_slow    ramp2_n     ramp2       vss
+    brolix_bias_n_logic   window_n    en          window_mid
+    brolix_bias_n_logic   window_mid  ramp2_n     vss
+    brolix_bias_n_logic   window      window_n    vss
     brolix_bias_r_core    core_source core_return
     brolix_bias_r_kick    law_kick    nA
     brolix_bias_r_kick    ptat_p      ptat_kick
@@ -286,7 +300,8 @@ set row_resistors [concat \
     [resistor_chain brolix_bias_r_ptat   nE vss 2 r1] \
     [resistor_chain brolix_bias_r_top    nD gB  5 rt] \
     [resistor_chain brolix_bias_r_bottom gB vss 4 rbt] \
-    [resistor_chain brolix_bias_r_gate   gA vss 6 ra]]
+    [resistor_chain brolix_bias_r_gate   gA vss 6 ra] \
+    [resistor_chain brolix_bias_r_replica replica_e replica_tail 2 rw]]
 
 # pair halves in ABBA order
 set row_pair {
@@ -306,6 +321,14 @@ set row_pair {
     brolix_bias_p_switch  ptat_p   en      vdd
     brolix_bias_p_inverter law_det en      vdd
     brolix_bias_p_switch  law_p    en      vdd
+    brolix_bias_p_gate    replica_p window_n ptat_p
+    brolix_bias_p_ramp    ramp1    bias_p  vdd
+    brolix_bias_p_ramp    ramp2    bias_p  vdd
+    brolix_bias_p_slow    ramp1_n  ramp1   vdd
+    brolix_bias_p_slow    ramp2_n  ramp2   vdd
+    brolix_bias_p_logic   window_n en      vdd
+    brolix_bias_p_logic   window_n ramp2_n vdd
+    brolix_bias_p_switch  window   window_n vdd
 }
 
 # output mirror and its cascodes, halves in ABBA order
@@ -332,6 +355,9 @@ set row_ptat {
     brolix_bias_p_ptat8     ptat_p  ptat_p  vdd
     brolix_bias_p_ptat16    nD      ptat_p  vdd
     brolix_bias_p_tail      tl      ptat_p  vdd
+    brolix_bias_p_ptat8     replica_p replica_p vdd
+    brolix_bias_p_ptat8     replica_p replica_p vdd
+    brolix_bias_p_ptat8     replica_p replica_p vdd
     brolix_bias_p_ptat1     vdd     vdd     vdd
     brolix_bias_p_mirror1   vdd     vdd     vdd
     brolix_bias_p_mirror12  law_p   law_p   vdd
@@ -475,9 +501,10 @@ set unit_nets {
     A  {nA      nA  vss}
     B  {ptat_p  nA  nE}
     D  {nD      nD  vss}
+    R  {replica_p nA replica_e}
 }
-set emitter_offset {vss 0.4 nE -0.4}
-set channel_order  {nA ptat_p nD}
+set emitter_offset {vss 0.4 nE -0.4 replica_e -0.4}
+set channel_order  {nA ptat_p nD replica_p}
 
 set npn_pitch_x  7.2
 set npn_pitch_y  7.7
@@ -499,6 +526,12 @@ for {set row 0} {$row < $npn_rows} {incr row} {
 }
 lappend npn_grid $dummy_row
 lappend npn_grid {X D D D D X}
+
+# wake-up replica, 88 units in five rows above the reference
+foreach count {18 18 18 18 16} {
+    set pad [lrepeat [expr {($npn_columns + 2 - $count) / 2}] X]
+    lappend npn_grid [concat $pad [lrepeat $count R] $pad]
+}
 
 # channel nets: collectors below, bases above
 set channel_nets [dict create]
@@ -580,7 +613,9 @@ foreach units $npn_grid {
 
 # substrate ring, tied to every vss emitter track on its left side
 set ring_x1 [expr {$npn_x0 + ($npn_columns + 1) * $npn_pitch_x + 3.35 + 1.0}]
-set ring_y1 [expr {[channel_y [expr {[llength $npn_grid] - 1}] nD] + 1.0}]
+set top_units [lsearch -all -inline -not [lindex $npn_grid end] X]
+set top_collector [lindex [dict get $unit_nets [lindex $top_units 0]] 0]
+set ring_y1 [expr {[channel_y [expr {[llength $npn_grid] - 1}] $top_collector] + 1.0}]
 set ring_inner_x0 [expr {$ring_x0 + $ring_width}]
 set ring_inner_y0 [expr {$ring_y0 + $ring_width}]
 foreach {x1 y1 x2 y2} [list \
@@ -647,14 +682,20 @@ proc riser_reach {net y} {
 # plates drop below its bottom edge to the row's own tracks, which run on under
 # it.
 
-load brolix_bias_c_mim
-set params [sg13g2::cap_cmim_defaults]
-dict set params w 37
-dict set params l 37
-sg13g2::cap_cmim_draw $params
-select top cell
-lassign [box values] cx1 cy1 cx2 cy2
-erase labels
+set cap_cells [dict create]
+proc cap_cell {name size} {
+    global cap_cells
+    load $name
+    set params [sg13g2::cap_cmim_defaults]
+    dict set params w $size
+    dict set params l $size
+    sg13g2::cap_cmim_draw $params
+    select top cell
+    dict set cap_cells $name [box values]
+    erase labels
+}
+cap_cell brolix_bias_c_mim   37
+cap_cell brolix_bias_c_ramp  10
 load $top
 
 proc stack {x y top_layer} {
@@ -670,8 +711,9 @@ proc stack {x y top_layer} {
 set cap_pins [dict create]
 set cap_boxes {}
 
-proc place_cap {row_index top_net bottom_net} {
-    global row_data cap_pins cap_boxes cx1 cy1 cx2 cy2
+proc place_cap {cell row_index top_net bottom_net} {
+    global row_data cap_pins cap_boxes cap_cells
+    lassign [dict get $cap_cells $cell] cx1 cy1 cx2 cy2
     set data [lindex $row_data $row_index]
     set cap_bottom [dict get $data device_y0]
     set cap_top [expr {$cap_bottom + $cy2 - $cy1}]
@@ -690,7 +732,7 @@ proc place_cap {row_index top_net bottom_net} {
     set cap_x [expr {$cap_left - $cx1}]
     set cap_y [expr {$cap_bottom - $cy1}]
     box values [snap $cap_x]um [snap $cap_y]um [snap $cap_x]um [snap $cap_y]um
-    getcell brolix_bias_c_mim child 0 0
+    getcell $cell child 0 0
     lappend cap_boxes [list $cap_left $cap_bottom [expr {$cap_left + $cx2 - $cx1}] $cap_top]
 
     # bottom plate
@@ -708,11 +750,13 @@ proc place_cap {row_index top_net bottom_net} {
     dict lappend cap_pins $row_index [list $bottom_net down $bottom_x] [list $top_net down $top_x]
 }
 
-# bias_n filter, then ptat_p and law_p to vdd
+# bias_n filter and the timer ramps, then ptat_p and law_p to vdd
 set ptat_row [expr {[llength $row_data] - 1}]
-place_cap 0         bias_n  vss
-place_cap $ptat_row ptat_p  vdd
-place_cap $ptat_row law_p   vdd
+place_cap brolix_bias_c_mim  0         bias_n  vss
+place_cap brolix_bias_c_ramp 0         ramp1   vss
+place_cap brolix_bias_c_ramp 0         ramp2   vss
+place_cap brolix_bias_c_mim  $ptat_row ptat_p  vdd
+place_cap brolix_bias_c_mim  $ptat_row law_p   vdd
 
 # ------------------------------------------------------------------------------
 # Straps, tracks and taps
