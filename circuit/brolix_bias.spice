@@ -704,16 +704,16 @@ XMEL    start_source en         vss          vss  sg13_lv_nmos w=2u    l=0.13u n
 XMEP    bias_p      en          vdd          vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
 XMEN    bias_n      en_n        vss          vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XMET    ptat_p      en          vdd          vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-* law_det carries under 1 uA, so XMEK is long to keep its off leakage small.
+* XMEK is long to keep its off leakage on law_det small.
 XMEK    law_det     en          vdd          vdd  sg13_lv_pmos w=0.5u  l=0.5u  ng=1
 XMEB    law_p       en          vdd          vdd  sg13_lv_pmos w=1u    l=0.13u ng=1
-
-* Timer reset. With en low the ramps sit at ground, the window is shut and
-* bias_p at vdd holds both ramp sources off.
-XMWC1   ramp1       en_n        vss          vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 * output pull-downs
 XMEG    i_gate      en_n        vss          vss  sg13_lv_nmos w=1u    l=0.13u ng=1
 XMEI    i_base      en_n        vss          vss  sg13_lv_nmos w=1u    l=0.13u ng=1
+
+* Timer reset. With en low the ramps sit at ground, the window is shut and
+* bias_p at vdd holds both ramp sources off.
+XMWC1   ramp1       en_n        vss          vss  sg13_lv_nmos w=0.5u  l=0.13u ng=1
 
 .ends brolix_bias
