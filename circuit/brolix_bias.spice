@@ -383,7 +383,7 @@ XCPT    ptat_p      vdd         cap_cmim     w=37u   l=37u
 * the MOS core's, so law_det stays low and XMLG drives tens of uA into nA
 * through 10 kohm until the bipolar core carries about 60% of its current.
 * XMKS alone took up to 13 us at ss_cold to charge the core's 288 base
-* junctions. Both devices carry about 8 uA, so the 0.2 pF of drawn wiring on
+* junctions. Both devices carry 4 to 10 uA, so the 0.2 pF of drawn wiring on
 * law_det slews within tens of ns.
 XMLD    law_det     ptat_p      vdd          vdd  sg13_lv_pmos w=12u   l=2.5u  ng=2
 XMLR    law_det     bias_n      vss          vss  sg13_lv_nmos w=10u   l=1u    ng=1
@@ -407,9 +407,9 @@ XMKS    nA          bias_p      vdd          vdd  sg13_lv_pmos w=2.4u  l=5u    n
 
 * A copy of the ratio side at three times its current is tied to ptat_p for
 * the wake-up window. With 88 units and R1/8 it balances at the core's own
-* ptat_p (density ratio 32^0.375), and it raises the conductance on ptat_p's
-* 50 pF about three times. It is switched out after the window, because an
-* always-on copy moved the law by 1.6 to 4.5%.
+* ptat_p (density ratio 32^0.375), and it halves the 0.7 us time constant of
+* ptat_p's 50 pF. It is switched out after the window, because held on it
+* moves the law by up to 2%.
 
 * diodes, three copies of XMPB
 XMWB1   replica_p   replica_p   vdd          vdd  sg13_lv_pmos w=48u   l=10u   ng=8
@@ -507,8 +507,8 @@ XQW87   replica_p   nA          replica_e    vss  npn13G2      Nx=1
 XQW88   replica_p   nA          replica_e    vss  npn13G2      Nx=1
 
 * R1/8, drawn as R1's two segments eight times wider. It is 0.5% short of
-* R1/8, which centres the replica's base-current and switch errors between
-* ss_cold and ff_cold.
+* R1/8, which centres the replica's balance error between ss_cold and
+* ff_cold.
 XRW     replica_e   replica_tail vss              rppd         w=16u   l=68.1u   b=0
 
 * Emitter switch. Its resistance adds to XRW, so it is 200 um wide.
@@ -525,7 +525,7 @@ XMWTP   replica_p   window_n    ptat_p       vdd  sg13_lv_pmos w=20u   l=0.13u n
 * ------------------------------------------------------------------------------
 
 * Two ramps of the MOS core's current, each about 0.1 uA into 0.15 pF, hold
-* the window open for 0.9 us (ff_hot) to 2.4 us (ss_cold) after en rises.
+* the window open for 0.8 us (ff_hot) to 2.0 us (ss_cold) after en rises.
 * Long inverters limit the crossing current on the slow ramps.
 
 * ramp 1

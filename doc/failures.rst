@@ -483,18 +483,111 @@ waveforms, run with `signoff sim --schematic`.
 
 On the extracted block (`signoff sim signoff/brolix_bias.toml wake`) the
 wake-up is 1.45 us at tt, 4.71 at ss_cold, 2.60 at ss_hot, 3.71 at ff_cold
-and 1.94 us at ff_hot, so the bias_wake row stays on the pending list. The
+and 1.94 us at ff_hot, and the bias_wake row stayed on the pending list. The
 first extracted run stopped at ss_cold with 'timestep too small' after
 5 us with en low, where the core's npn13G2 idle at zero current in the
 cold; the wake bench therefore runs at reltol 1e-3.
 
-A fourth attempt is built on the branch wake-replica and is not merged:
-a faster detector (law_det carried about 0.2 pF of drawn wiring, about
-1.4 us at ss_cold) and a replica of the ratio side tied to ptat_p for a
-window after en. Its helper runs give 1.00 to 1.55 us for the amplifier at
-the five corners. On the way, a replica diode fed from the MOS core moved
-i_base by 55% at tt, an always-on copy moved the law by 1.6 to 4.5%, and a
-replica switched at its source made the wake slower (2.0 to 3.0 us).
+- Attempt 4, kept, a replica of the ratio side for a window after en. Two
+  causes remained. The first is ptat_p's slow mode, about 50 pF of mirror
+  gate against the diode's gm with a time constant of about 0.7 us. The
+  second is law_det, whose 0.2 pF of drawn wiring was slewed by under 1 uA,
+  about 1.4 us at ss_cold. The detector now runs at about 8 uA (XMLD 12 um
+  by 2.5 um, XMLR 10 um by 1 um, a quarter of XMN1). It releases the kicks
+  at 55 to 73% of the core's final current, and law_det ends 74 to 153 mV
+  under vdd once the core runs (schematic). Three copies of XMPB (XMWB1 to
+  XMWB3), 88 single-emitter npn13G2 with their bases on nA (XQW01 to XQW88)
+  and R1/8 of rppd (XRW) form a copy of the ratio side at three times its
+  current. With a density ratio of 32^0.375 it balances at the core's own
+  ptat_p, and while it is tied on, ptat_p settles with a time constant of
+  about 0.35 us at tt and ss_cold in place of 0.7 us. A transmission gate
+  (XMWTN, XMWTP) ties it to ptat_p and a 200 um emitter switch (XMWS) turns
+  it on while the window is high. The window opens with en and closes after
+  two ramps of about 0.1 uA from bias_p into 10 um by 10 um cap_cmim,
+  0.8 us (ff_hot) to 2.0 us (ss_cold) after en on the schematic. With en
+  low both ramps are held at ground, the window is shut and the replica
+  carries no current.
+
+The extracted figures of attempt 4 are given below. The wake-up comes from
+`signoff sim signoff/brolix_bias.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5`,
+the power-down current from the same run, and the base current at code 100
+from `signoff sim signoff/brolix_bias.toml law` before and after the change.
+
+.. table:: Bias block wake-up with the replica (extracted)
+
+   ========  ============  ================  ==================  ========
+   Corner    Wake-up us    Power-down uA     i_base before, uA   Change
+   ========  ============  ================  ==================  ========
+   tt        0.70          0.121             81.954              -0.006%
+   ss_cold   1.20          0.004             18.749              -0.037%
+   ss_hot    1.13          0.208             107.38              0.000%
+   ff_cold   1.64          0.076             16.805              -0.018%
+   ff_hot    0.38          0.940             139.52              +0.014%
+   ========  ============  ================  ==================  ========
+
+At codes 1 to 7 the base current moved by at most 0.037% at tt, ss_cold and
+ff_cold. On the schematic the wake-up is 1.12, 1.89, 1.33, 0.46 and 0.88 us
+in the same corner order. The window also opens on a supply ramp with en
+held high, and the law_settle row gives 0.52 (tt), 1.31 (ss_cold), 1.73
+(ss_hot), 1.44 (ff_cold) and 0.71 us (ff_hot). `signoff run
+signoff/brolix_bias.toml -j 4` then passed DRC, LVS, every row and both
+faults, and the bias_wake row has left the pending list.
+
+In the amplifier, `signoff sim signoff/brolix.toml wake_up power_down
+--corner C` at each corner gives the wake-up and power-down figures below,
+with the bias block extracted.
+
+.. table:: Amplifier wake-up with the replica
+
+   ========  ============  ================  ==================
+   Corner    Wake-up us    Power-down uA     T1 over the need
+   ========  ============  ================  ==================
+   tt        1.00          0.098             0.771
+   ss_cold   1.22          0.004             0.704
+   ss_hot    1.12          0.181             0.914
+   ff_cold   1.64          0.062             0.693
+   ff_hot    1.00          1.127             1.091
+   ========  ============  ================  ==================
+
+The gain is within 1 dB at the first window at every corner, so the T1
+current sets the wake-up. The wake_law row misses at tt, ss_cold and
+ff_cold. It missed in the same way before the replica (0.772 at tt on the
+previous circuit), because the settled law is unchanged and lies under the
+need at those corners (bias_ratio_r6). With the base law's start-up fault
+planted, the core stays off, i_base settles within 1.92 us at a wrong
+current and wake_up holds, so that fault can no longer fail wake_up. T1
+then runs at 1.28 to 12.1 times the need, which only wake_law catches.
+
+The failures met while building attempt 4 were these. Schematic figures
+come from a copy of the wake bench that writes the node waveforms.
+
+- The replica's emitter switch adds its resistance to R1/8. At 40 um wide
+  the replica balanced 1.1 mV above the core's ptat_p at ss_cold, where
+  i_base moves by about 10% per mV, and the wake-up was 2.83 us there. The
+  switch is now 200 um wide and XRW 0.5% short of R1/8. Held on for good,
+  the replica then moves ptat_p by +0.18 mV (ss_cold), +0.33 mV (ss_hot),
+  -0.11 mV (tt), -0.30 mV (ff_cold) and -0.38 mV (ff_hot), and i_base by
+  -1.2% to +2.2%, which is what the window leaves behind when it closes.
+- A pull-up of replica_p to vdd outside the window let the transmission
+  gate's leakage move the settled law by 0.4% at ff_hot. replica_p is now
+  left on its own diodes, which keep it near ptat_p.
+- XMLR at a fiftieth of the MOS core's current (10 um by 12.5 um) with the
+  new XMLD released the kicks at about 4% of the core's current, and the
+  wake-up grew to 2.65 us at tt and 3.47 us at ss_cold (schematic, 40 um
+  switch). XMLR 10 um by 2 um and by 3 um were slower than by 1 um at four
+  corners and equal at ss_cold.
+- A second XMLR switched in for the window, to release the kicks nearer the
+  final current, gave 0.81 us at tt and 0.40 us at ff_hot but 2.17 us at
+  ff_cold, where the raised threshold passed the core's final current. It
+  was not kept.
+- A replica at six times the ratio side's current (176 units) settled 1.4
+  times faster at ss_cold but, always on, moved i_base by 3.6% there. It
+  was not kept.
+
+Earlier builds of the same idea, which were not kept, showed that a replica
+diode fed from the MOS core moved i_base by 55% at tt, an always-on copy
+moved the law by 1.6 to 4.5%, and a replica switched at its source made the
+wake-up slower (2.0 to 3.0 us).
 
 21. Package stability lost with the split cascode
 -------------------------------------------------
