@@ -526,7 +526,10 @@ XMWTP   replica_p   window_n    ptat_p       vdd  sg13_lv_pmos w=20u   l=0.13u n
 
 * Two ramps of the MOS core's current, each about 0.1 uA into 0.15 pF, hold
 * the window open for 0.8 us (ff_hot) to 2.0 us (ss_cold) after en rises.
-* Long inverters limit the crossing current on the slow ramps.
+* The drawn ramps carry about 0.26 pF of wiring each, which stretches the
+* window to 2.5 to 6 us. That only delays the replica's release, because
+* the replica balances where the core does. Long inverters limit the
+* crossing current on the slow ramps.
 
 * ramp 1
 XMWR1   ramp1       bias_p      vdd          vdd  sg13_lv_pmos w=0.5u  l=2.5u  ng=1

@@ -504,9 +504,9 @@ cold; the wake bench therefore runs at reltol 1e-3.
   (XMWTN, XMWTP) ties it to ptat_p and a 200 um emitter switch (XMWS) turns
   it on while the window is high. The window opens with en and closes after
   two ramps of about 0.1 uA from bias_p into 10 um by 10 um cap_cmim,
-  0.8 us (ff_hot) to 2.0 us (ss_cold) after en on the schematic. With en
-  low both ramps are held at ground, the window is shut and the replica
-  carries no current.
+  0.8 us (ff_hot) to 2.0 us (ss_cold) after en on the schematic and 2.5 to
+  6.0 us on the extracted block. With en low both ramps are held at ground,
+  the window is shut and the replica carries no current.
 
 The extracted figures of attempt 4 are given below. The wake-up comes from
 `signoff sim signoff/brolix_bias.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5`,
@@ -532,6 +532,13 @@ held high, and the law_settle row gives 0.52 (tt), 1.31 (ss_cold), 1.73
 (ss_hot), 1.44 (ff_cold) and 0.71 us (ff_hot). `signoff run
 signoff/brolix_bias.toml -j 4` then passed DRC, LVS, every row and both
 faults, and the bias_wake row has left the pending list.
+
+When the window closes, ptat_p moves from the replica's balance to the
+core's own. On the extracted block, 0.4 us after the window closes, i_base
+is 3.9% under its final value at ss_cold, 2.4% under at ff_cold and within
+1.1% at the other corners. This is inside the 5% band, but close to it at
+ss_cold, and mismatch between the replica and the core is not simulated in
+the bias_wake row.
 
 In the amplifier, `signoff sim signoff/brolix.toml wake_up power_down
 --corner C` at each corner gives the wake-up and power-down figures below,
@@ -580,6 +587,11 @@ come from a copy of the wake bench that writes the node waveforms.
   final current, gave 0.81 us at tt and 0.40 us at ff_hot but 2.17 us at
   ff_cold, where the raised threshold passed the core's final current. It
   was not kept.
+- The drawn ramps carry about 0.26 pF of wiring each, 0.13 pF of it between
+  ramp1 and ramp2, so the extracted window is about three times the
+  schematic one. Moving the timer's pMOS into the row next to the core row
+  cut this to 0.20 pF and changed the wake-up by under 0.03 us, so it was
+  not kept.
 - A replica at six times the ratio side's current (176 units) settled 1.4
   times faster at ss_cold but, always on, moved i_base by 3.6% there. It
   was not kept.
