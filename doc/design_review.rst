@@ -294,9 +294,10 @@ first review of the plan found the four faults below.
    D2    XMSU with its gate at vss draws 2 to 3 uA at    high      XMSU's gate from en_n; XMEC in series with      pd_current at every corner
          tt and 5.4 uA at ff_cold; XMN2 leaks 4.3 uA               XRCORE, gated by en
          at ff_hot through XRCORE with bias_n at 0
-   D3    T1 moves the gain by only 0.23 dB (code 000    medium    The wake-up row also holds i_base within 5%     wake_up, fault no_law_startup on it
-         against 100 at tt), so a gain-only wake-up
-         test passes with the PTAT core dead
+   D3    T1 moves the gain by only 0.23 dB (code 000     medium    The wake-up row also holds i_base within 5%,    wake_up, wake_law, fault
+         against 100 at tt), so a gain-only wake-up                and wake_law holds the woken T1 current to the  no_law_startup_wake on wake_law
+         test passes with the PTAT core dead                       need, because a dead core settles in time at
+                                                                   a wrong current
    D4    A switch in series with a cascode gate puts     high      Only each gate's DC feed is switched, and each  mu_low, mu_pkg_low
          135 to 250 ohm in front of about 180 fF, a                group has its own decoupling at its fingers
          corner near 4 GHz, where mu is 1.031
@@ -317,10 +318,10 @@ below.
    ====  ==============================================  ========  ==============================================  ==========================================
    Id    Failing case                                    Severity  Fix or status                                   Covered by
    ====  ==============================================  ========  ==============================================  ==========================================
-   M1    After en rises with the supply up, i_base       high      ptat_p kick (built with the base law), and a    wake_up
-         reaches 5% of final at 6.04 us (ss_cold),                 law_p kick from the same detector
-         4.50 us (tt) and 3.66 us (ff_hot) against 2 us;
-         ptat_p carries about 5400 um2 of gate
+   M1    After en rises with the supply up, i_base       high      ptat_p kick (built with the base law), a law_p  wake_up, bias_wake
+         reaches 5% of final at 6.04 us (ss_cold),                 kick, a faster law detector and a timed
+         4.50 us (tt) and 3.66 us (ff_hot) against 2               replica of the ratio side on ptat_p
+         us; ptat_p carries about 5400 um2 of gate
    M2    XM2S drains into vdd, so the admittance at x    medium    The design text is corrected, and the low-gain  iip3_low, s11_low
          rises in low gain: the phase at x moves by                cancellation has its own two-tone row
          14.7 degrees at ff_hot and S11 there from -34

@@ -541,29 +541,30 @@ ss_cold, and mismatch between the replica and the core is not simulated in
 the bias_wake row.
 
 In the amplifier, `signoff sim signoff/brolix.toml wake_up power_down
---corner C` at each corner gives the wake-up and power-down figures below,
-with the bias block extracted.
+--corner C` at each corner gives the figures below, with both drawn blocks
+extracted. The last column is the wake_law row, T1's current under -25 dBm
+tones 10 us after en over the need at that corner. It is read under the
+same tones as the need, because the tones raise T1's mean current by 10 to
+13% over its quiet value.
 
 .. table:: Amplifier wake-up with the replica
 
    ========  ============  ================  ==================
    Corner    Wake-up us    Power-down uA     T1 over the need
    ========  ============  ================  ==================
-   tt        1.00          0.098             0.771
-   ss_cold   1.22          0.004             0.704
-   ss_hot    1.12          0.181             0.914
-   ff_cold   1.64          0.062             0.693
-   ff_hot    1.00          1.127             1.091
+   tt        1.00          0.098             0.871
+   ss_cold   1.22          0.004             0.923
+   ss_hot    1.12          0.181             1.000
+   ff_cold   1.64          0.062             0.891
+   ff_hot    1.00          1.127             1.180
    ========  ============  ================  ==================
 
 The gain is within 1 dB at the first window at every corner, so the T1
-current sets the wake-up. The wake_law row misses at tt, ss_cold and
-ff_cold. It missed in the same way before the replica (0.772 at tt on the
-previous circuit), because the settled law is unchanged and lies under the
-need at those corners (bias_ratio_r6). With the base law's start-up fault
-planted, the core stays off, i_base settles within 1.92 us at a wrong
-current and wake_up holds, so that fault can no longer fail wake_up. T1
-then runs at 1.28 to 12.1 times the need, which only wake_law catches.
+current sets the wake-up. With the base law's start-up fault planted, the
+core stays off, i_base settles within 1.92 us at a wrong current and
+wake_up holds, so that fault can no longer fail wake_up. T1 then runs far
+above the need (2.15 times at tt under the tones), which the wake_law row
+catches, so the fault is aimed at that row.
 
 The failures met while building attempt 4 were these. Schematic figures
 come from a copy of the wake bench that writes the node waveforms.

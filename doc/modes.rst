@@ -56,6 +56,8 @@ below is off in the active mode, except the series devices, which are on.
    XMEB    pMOS, law_p to vdd           en          holds every DAC unit off
    XMEG    nMOS, i_gate to vss          en_n        pulls M1's gate to vss through XRG
    XMEI    nMOS, i_base to vss          en_n        pulls T1's base to vss through XRB
+   XMWC1   nMOS, ramp1 to vss           en_n        resets the wake-up timer, so the window shuts and
+                                                    the replica's emitter switch XMWS is open
    ======  ===========================  ==========  =====================================================
 
 With en low the remaining nodes are set by the switches: the Vbe reference
@@ -83,6 +85,13 @@ with i_base within 5% therefore needs a faster start of law_p as well.
 Candidates, in the order they will be tried: a law_p kick from the same
 detector, a stronger kick for the supply-up case, and releasing ptat_p and
 law_p from a pre-biased level.
+
+As built, the first two were not enough (design failures, item 20). A
+replica of the ratio side at three times its current, 88 npn13G2 units on
+R1/8, is tied to ptat_p through a transmission gate for a window that a
+two-ramp timer opens when en rises. It balances where the core does and
+halves the time constant of ptat_p, and a faster law detector (XMLD, XMLR)
+releases the kicks nearer the final current.
 
 3. Gain step in brolix_gm
 -------------------------
@@ -142,6 +151,8 @@ and gain_low low.
                                                                   most 5 uA at every corner
    wake_up       en rising to gain within 1 dB and i_base within  at most 2 us                wake_up (tran)
                  5% of their final values
+   wake_law      T1 current under -25 dBm tones 10 us after en,   0.8 to 1.25                 wake_up (tran)
+                 over the need at the corner
    gain_step     high-gain minus low-gain gain, 2.40 to 2.48 GHz  10 to 14 dB                 ac
    s11_low       S11 in low gain                                  at most -8 dB               ac
    mu_low        mu from 0.1 to 20 GHz in low gain                above 1                     stability
@@ -154,7 +165,9 @@ and gain_low low.
 The wake-up bench runs the supply up with en low, raises en at a fixed
 time, and gates a small 2.44 GHz tone on in short windows, so that the gain
 is read in each window without an RF time step over the whole transient.
-The base law's start-up fault no_law_startup is also run on the wake-up row.
+The base law's start-up fault no_law_startup is also run on the wake-up
+bench. With the core left off, i_base still settles in time at a wrong
+current, so the fault is aimed at wake_law.
 
 Planted fault: the DAC's pull-up XMEB turned into a pull-down to vss, so
 that the 15 DAC units on gate_base and gate2 stay on with en low at code
