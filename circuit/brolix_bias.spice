@@ -408,8 +408,10 @@ XMKS    nA          bias_p      vdd          vdd  sg13_lv_pmos w=2.4u  l=5u    n
 * A copy of the ratio side at three times its current is tied to ptat_p for
 * the wake-up window. With 88 units and R1/8 it balances at the core's own
 * ptat_p (density ratio 32^0.375), and it halves the 0.7 us time constant of
-* ptat_p's 50 pF. It is switched out after the window, because held on it
-* moves the law by up to 2%.
+* ptat_p's 50 pF. It is cut off from ptat_p after the window, because held
+* on it moves the law by up to 2%, but keeps its own current while en is
+* high. With its emitters open the 88 units idled at zero current, and the
+* operating points at ff_hot and ss_cold failed or fell back to a transient.
 
 * diodes, three copies of XMPB
 XMWB1   replica_p   replica_p   vdd          vdd  sg13_lv_pmos w=48u   l=10u   ng=8
@@ -511,8 +513,9 @@ XQW88   replica_p   nA          replica_e    vss  npn13G2      Nx=1
 * ff_cold.
 XRW     replica_e   replica_tail vss              rppd         w=16u   l=68.1u   b=0
 
-* Emitter switch. Its resistance adds to XRW, so it is 200 um wide.
-XMWS    replica_tail window     vss          vss  sg13_lv_nmos w=200u  l=0.13u ng=20
+* Emitter switch, on with en. Its resistance adds to XRW, so it is 200 um
+* wide.
+XMWS    replica_tail en         vss          vss  sg13_lv_nmos w=200u  l=0.13u ng=20
 
 * Transmission gate to ptat_p. Off, replica_p is left on its diodes near
 * ptat_p, because a pull-up to vdd let the gate's leakage move the law by

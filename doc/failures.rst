@@ -501,12 +501,13 @@ cold; the wake bench therefore runs at reltol 1e-3.
   current. With a density ratio of 32^0.375 it balances at the core's own
   ptat_p, and while it is tied on, ptat_p settles with a time constant of
   about 0.35 us at tt and ss_cold in place of 0.7 us. A transmission gate
-  (XMWTN, XMWTP) ties it to ptat_p and a 200 um emitter switch (XMWS) turns
-  it on while the window is high. The window opens with en and closes after
+  (XMWTN, XMWTP) ties it to ptat_p while the window is high, and a 200 um
+  emitter switch (XMWS) turns it on with en (item 25). The window opens with
+  en and closes after
   two ramps of about 0.1 uA from bias_p into 10 um by 10 um cap_cmim,
   0.8 us (ff_hot) to 2.0 us (ss_cold) after en on the schematic and 2.5 to
   6.0 us on the extracted block. With en low both ramps are held at ground,
-  the window is shut and the replica carries no current.
+  the window is shut, and XMWS leaves the replica without current.
 
 The extracted figures of attempt 4 are given below. The wake-up comes from
 `signoff sim signoff/brolix_bias.toml wake --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 5`,
@@ -697,3 +698,25 @@ current circuit (Model sweeps, 2026-12-25). ff_hot now lies between 3.08
 and 5.19 dBm, but the point at 85 C and 1.32 V gave no figure, because the
 model's two-tone stopped after 57 ps with 'timestep too small' at node
 gain_low. That point stays open.
+
+25. Operating points failed with the replica's emitters open
+------------------------------------------------------------
+
+The wake-up replica was first switched at its emitters by the window, so
+once the window had closed, and in every DC operating point, its 88
+npn13G2 units idled at zero current, as the array dummies of item 19 did.
+In `signoff run signoff/brolix.toml` on commit 74ff1f9 the model bench's
+transistor run at tt stopped because its operating point fell back to a
+transient, the cubic bench at ss_cold found a wrong operating point
+(M1's cubic +377 mA/V3 against -36 mA/V3), the iip3 and iip3_off benches
+at tt converged only through the transient fallback, and the package
+stability bench took 615 s at ff_hot against 72 s before the replica.
+
+XMWS now follows en, so the replica keeps its own current (about 30 uA at
+tt) while the amplifier is on and is tied to ptat_p only for the window.
+With that change `signoff sim` gives M1's cubic as -36.1 mA/V3 at ss_cold,
+the package stability bench at ff_hot finishes in under 2 minutes with mu
+1.0022, the model bench at tt agrees within 0.18 dB, the iip3 operating
+point at tt converges by gmin stepping, and the wake-up, the power-down
+current and the settled law at code 100 are within 0.1% of the figures
+of item 20.

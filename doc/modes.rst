@@ -56,8 +56,9 @@ below is off in the active mode, except the series devices, which are on.
    XMEB    pMOS, law_p to vdd           en          holds every DAC unit off
    XMEG    nMOS, i_gate to vss          en_n        pulls M1's gate to vss through XRG
    XMEI    nMOS, i_base to vss          en_n        pulls T1's base to vss through XRB
-   XMWC1   nMOS, ramp1 to vss           en_n        resets the wake-up timer, so the window shuts and
-                                                    the replica's emitter switch XMWS is open
+   XMWC1   nMOS, ramp1 to vss           en_n        resets the wake-up timer, so the window shuts
+   XMWS    nMOS in series with XRW      en          opens the return of the wake-up replica's emitters
+           at vss, 200 um by 0.13 um
    ======  ===========================  ==========  =====================================================
 
 With en low the remaining nodes are set by the switches: the Vbe reference
@@ -88,8 +89,8 @@ law_p from a pre-biased level.
 
 As built, the first two were not enough (design failures, item 20). A
 replica of the ratio side at three times its current, 88 npn13G2 units on
-R1/8, is tied to ptat_p through a transmission gate for a window that a
-two-ramp timer opens when en rises. It balances where the core does and
+R1/8, runs while en is high and is tied to ptat_p through a transmission
+gate for a window that a two-ramp timer opens when en rises. It balances where the core does and
 halves the time constant of ptat_p, and a faster law detector (XMLD, XMLR)
 releases the kicks nearer the final current.
 

@@ -212,7 +212,7 @@ set row_core {
     brolix_bias_n_switch  i_gate      en_n        vss
     brolix_bias_n_switch  i_base      en_n        vss
     brolix_bias_n_enable  replica_p   window      ptat_p
-    brolix_bias_n_replica replica_tail window     vss
+    brolix_bias_n_replica replica_tail en         vss
     brolix_bias_n_logic   ramp1       en_n        vss
     brolix_bias_n_logic   ramp2       ramp1_n     vss
     brolix_bias_n_slow    ramp1_n     ramp1       vss
