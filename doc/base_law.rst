@@ -107,32 +107,36 @@ alone took up to 13.4 us to charge the base junctions of the 288 units
 (Design failures, item 18). A current-mode detector now drives the start-up.
 XMLD copies the core current from ptat_p and XMLR sinks a fixed fraction of
 the constant-gm core's current, so law_det stays low until the bipolar core
-carries about a third of its current, and while it is low XMLG drives tens of
+carries 55 to 73% of its current, and while it is low XMLG drives tens of
 uA into nA through XRLG (10 kohm). The same detector, through the inverter
 XMLIN and XMLIP, turns on XMLK, which pulls ptat_p down through XRLK
 (10 kohm), because the 10 um mirrors put about 45 pF of gate on ptat_p.
 Once the core runs, law_det rises to vdd and both kicks are off, so the law
 is unchanged (within 0.01% on the schematic at every corner).
 
+For a wake-up from power-down the detector was made faster (XMLD 12 um by
+2.5 um, XMLR 10 um by 1 um), and a replica of the ratio side is tied to
+ptat_p for a timed window after en rises (Design failures, items 20 and
+25). The window also opens on a supply ramp with en high.
+
 The figures below come from the drawn bias block, extracted, in `signoff run
-signoff/brolix_bias.toml` on 2026-12-25. The settling time runs from 90% of
-the supply on a 1 us ramp until i_base stays within 5% of its final value.
+signoff/brolix_bias.toml` in the CI run of commit cd87f13 (2026-12-25). The
+settling time runs from 90% of the supply on a 1 us ramp until i_base stays
+within 5% of its final value.
 
 .. table:: Start-up of the base law (extracted bias block)
 
    ========  ===========  ==========  ==============
    Corner    Core uA      i_base uA   Settling us
    ========  ===========  ==========  ==============
-   tt        10.00        82.0        2.20
-   ss_cold   7.67         18.8        3.76
-   ss_hot    12.04        107.4       3.37
-   ff_cold   7.69         16.8        2.88
-   ff_hot    12.07        139.5       0.24
+   tt        10.00        81.9        0.52
+   ss_cold   7.66         18.7        1.32
+   ss_hot    12.03        107.3       1.72
+   ff_cold   7.69         16.8        1.43
+   ff_hot    12.07        139.5       0.71
    ========  ===========  ==========  ==============
 
-What remains at ss_cold is the slow approach of the self-biased core to its
-operating point, seen at the pair input, where i_base moves by 5% for about
-1.3 mV. With the kicks and the keep-alive removed (the planted fault
+With the kicks and the keep-alive removed (the planted fault
 no_law_startup) the core stays at zero and the law_start row fails.
 
 5. On the amplifier

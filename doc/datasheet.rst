@@ -98,53 +98,57 @@ ff_hot (1.32 V, fast MOS, best-case passives and HBT).
 The table gives every row of the specification with its limit, the figure at
 tt and at the worst corner on the extracted core, and the schematic figure
 beside it. The extracted column is `signoff run signoff/brolix.toml` in a
-run of `.ci/run` on a clean clone on 2026-12-24, with the transconductor and
-the bias generator with its base law extracted for capacitance and the
-other blocks as schematics. The schematic column
-is from the previous bias law (`signoff sim signoff/brolix.toml
---schematic --samples 0` at the five corners) and was not re-run.
+run of `.ci/run` on a clean clone of commit cd87f13 (2026-12-25), with the
+transconductor and the bias generator extracted for capacitance and the
+other blocks as schematics, en high and gain_low low. The schematic column
+is from an earlier bias law and the whole cascode (`signoff sim
+signoff/brolix.toml --schematic --samples 0` at the five corners) and was
+not re-run.
 
 .. table:: Electrical characteristics at trim code 100
 
    ===================================  ===============  ==========================  ==========================  ======
    Parameter                            Limit            Extracted, tt / worst       Schematic, tt / worst       Status
    ===================================  ===============  ==========================  ==========================  ======
-   Voltage gain, 2.40 to 2.48 GHz       at least 14 dB   17.65 / 14.94 dB (ss_cold)  17.39 / 14.93 dB (ff_cold)  met
-   Noise figure, in band                at most 4.5 dB   3.41 / 4.32 dB (ss_hot)     3.33 / 4.21 dB (ss_hot)     met
-   S11, in band                         at most -8 dB    -15.2 / -12.4 dB (ss_cold)  -16.4 / -13.1 dB (ss_cold)  met
-   IIP3, -25 dBm tones                  at least -4 dBm  7.32 / 5.70 dBm (ff_hot)    8.67 / 4.13 dBm (ff_cold)   met
-   IIP3 over bipolar-off core (tt)      at least 6 dB    3.56 dB                     5.15 dB                     open
-   Rollett K, 0.1 to 10 GHz             above 1          2.58 / 2.18 (ff_hot)        3.23 / 3.08 (ff_hot)        met
-   Delta, 0.1 to 10 GHz                 below 1          0.912 / 0.912               0.912 / 0.912               met
-   Transient gain after power-up        at least 14 dB   17.68 / 14.57 dB (ss_cold)  17.91 / 15.43 dB (ss_cold)  met
-   Start-up time                        at most 5 us     0.13 / 0.72 us (ss_hot)     0.08 / 0.42 us (ss_hot)     met
+   Voltage gain, 2.40 to 2.48 GHz       at least 14 dB   17.10 / 14.70 dB (ff_cold)  17.39 / 14.93 dB (ff_cold)  met
+   Noise figure, in band                at most 4.5 dB   3.34 / 4.17 dB (ss_hot)     3.33 / 4.21 dB (ss_hot)     met
+   S11, in band                         at most -8 dB    -18.8 / -16.2 dB (ss_hot)   -16.4 / -13.1 dB (ss_cold)  met
+   IIP3, -25 dBm tones                  at least -4 dBm  7.02 / 5.89 dBm (ff_hot)    8.67 / 4.13 dBm (ff_cold)   met
+   IIP3 over bipolar-off core (tt)      at least 6 dB    3.03 dB                     5.15 dB                     open
+   Rollett K, 0.1 to 10 GHz             above 1          1.95 / 1.60 (ff_hot)        3.23 / 3.08 (ff_hot)        met
+   Delta, 0.1 to 10 GHz                 below 1          0.912 / 0.913 (ff_cold)     0.912 / 0.912               met
+   Transient gain after power-up        at least 14 dB   17.36 / 14.47 dB (ss_hot)   17.91 / 15.43 dB (ss_cold)  met
+   Start-up time                        at most 5 us     0.16 / 0.75 us (ss_hot)     0.08 / 0.42 us (ss_hot)     met
    Bias core current after start-up     at least 5 uA    19.1 / 13.4 uA (ss_cold)    19.1 / 13.4 uA (ss_cold)    met
-   Supply power (tt)                    at most 10 mW    9.04 mW                     8.86 mW                     met
-   IIP3 stretch (tt)                    at least 5 dBm   7.32 dBm                    8.67 dBm                    met
-   Model agreement on IIP3 (tt)         at most 1.5 dB   0.14 dB                     0.49 dB                     met
+   Supply power (tt)                    at most 10 mW    9.05 mW                     8.86 mW                     met
+   IIP3 stretch (tt)                    at least 5 dBm   7.02 dBm                    8.67 dBm                    met
+   Model agreement on IIP3 (tt)         at most 1.5 dB   0.18 dB                     0.49 dB                     met
    ===================================  ===============  ==========================  ==========================  ======
 
 The Verilog-A model was compared with the transistors by the model bench in
-the CI run of `signoff run signoff/brolix.toml` on commit 4237216
-(2026-12-24). Its coefficients were fitted at each corner from block
+the same run. Its coefficients were fitted at each corner from block
 simulations of the extracted transconductor and bias generator, and both
-two-tone runs used the same deck and the same IIP3 reading.
+two-tone runs used the same deck and the same IIP3 reading. At ss_hot the
+bench stopped in that run, because the DC sweeps of its block simulation
+failed to converge at T1. The sweeps now run with higher iteration counts,
+and the row below is from `signoff sim signoff/brolix.toml model --corner
+ss_hot` on the same circuit.
 
 .. table:: Model against transistors, IIP3 at -25 dBm per tone
 
    ========  ==============  =================  ==========
    Corner    Model dBm       Transistors dBm    Error dB
    ========  ==============  =================  ==========
-   tt        7.14            7.03               0.11
-   ss_cold   8.55            8.78               0.23
-   ss_hot    6.69            6.56               0.12
-   ff_cold   6.51            6.78               0.27
-   ff_hot    5.51            5.44               0.08
+   tt        7.20            7.02               0.18
+   ss_cold   8.57            8.50               0.07
+   ss_hot    6.63            6.42               0.20
+   ff_cold   10.55           9.89               0.66
+   ff_hot    6.11            5.89               0.22
    ========  ==============  =================  ==========
 
 The IIP3 spread under mismatch was taken from 10 fixed-seed samples at tt on
-the extracted core in the same run. Its sigma is 0.61 dB, the lowest IIP3
-of the ten is 6.22 dBm and the lowest gain 17.53 dB.
+the extracted core in the same run. Its sigma is 0.49 dB, the lowest IIP3
+of the ten is 6.30 dBm and the lowest gain 16.98 dB.
 
 The project holds the design to the further rows below at every corner, on
 the extracted core, in the same run.
@@ -154,11 +158,13 @@ the extracted core, in the same run.
    ==================================================  ==============  ======================
    Parameter                                           Limit           Worst figure
    ==================================================  ==============  ======================
-   Stability factor mu, 0.1 to 20 GHz                  above 1         1.045 (ss_hot)
-   Highest T1 Vce during the -25 dBm two-tone          at most 1.5 V   1.33 V (ff_cold)
-   M1 third-order coefficient at its bias              below 0         -20.3 mA/V3 (ff_cold)
-   M1 branch swing over its mean, -25 dBm two-tone     at most 60%     39%
-   T1 gm times emitter tank impedance                  at most 0.2     0.051
+   Stability factor mu, 0.1 to 20 GHz                  above 1         1.034 (ff_cold)
+   mu over the package range, 0.1 to 20 GHz            above 1         1.002 (ff_hot)
+   Highest T1 Vce during the -25 dBm two-tone          at most 1.5 V   1.34 V (ff_cold)
+   M1 third-order coefficient at its bias              below 0         -19.8 mA/V3 (ff_cold)
+   M1 branch swing over its mean, -25 dBm two-tone     at most 60%     41% (ss_cold)
+   T1 gm times emitter tank impedance                  at most 0.2     0.052 (ff_hot)
+   T1 current over the need                            0.8 to 1.25     0.87 (tt), 1.18 (ff_hot)
    ==================================================  ==============  ======================
 
 4. Typical curves
@@ -170,7 +176,9 @@ extracted, the other blocks as schematics), at trim code 100 with the
 bond-wire supply. The trim curve is drawn from the runs of `make trim-sweep`
 on the same day, both before the ptat_p kick was added to the base law's
 start-up, which leaves the settled law unchanged within 0.01% (Base current
-law, section 4).
+law, section 4). They were not redrawn after the package stability fix and
+the wake-up replica, so they show the circuit with CGS at 400 fF. The
+replica moves the settled law by under 0.04%.
 
 .. figure:: plots/gain.png
 
@@ -251,13 +259,13 @@ things had to change for SG13G2 and for this receiver.
 and the fast corner runs at 1.32 V. T1's collector is therefore fed through
 Rc (650 ohm, rppd) from vdd and coupled to the cascode node through Cc
 (1.35 pF), not tied to the cascode node, where the collector would saturate
-at ss_cold. The highest Vce during the -25 dBm two-tone is 1.25 V at ff_cold,
+at ss_cold. The highest Vce during the -25 dBm two-tone is 1.34 V at ff_cold,
 and the Rc drop stays under 0.2 V at the rectified mean current.
 
 **Tank and feedback values.** The emitter tank (0.13 nH with 15 pF) resonates
 near 3.6 GHz, between the carrier and its second harmonic, so its impedance
 stays far below 1/gm of T1 at the tone spacing, the carrier and the second
-harmonic (gm times impedance at most 0.038). CM1 is 150 fF, because below that
+harmonic (gm times impedance at most 0.052). CM1 is 150 fF, because below that
 the extracted core, where M1 and M2 are simulated finger by finger, lost
 input stability near 8.5 GHz at ff_cold. CT1 is 10 fF. T1 is driven through
 Cb (600 fF) and Cd (150 fF) from g to s, which gives about 0.68 of vgs with a
@@ -285,21 +293,22 @@ delivered T1 current at code 100.
    Corner    Needed uA    Delivered uA  Ratio
    ========  ===========  ============  =========
    tt        222.9        194.7         0.87
-   ss_cold   60.5         55.1          0.91
-   ss_hot    268.0        267.0         1.00
-   ff_cold   46.0         41.4          0.90
-   ff_hot    246.5        291.5         1.18
+   ss_cold   60.5         56.1          0.93
+   ss_hot    268.0        268.2         1.00
+   ff_cold   46.0         41.3          0.90
+   ff_hot    246.5        291.4         1.18
    ========  ===========  ============  =========
 
 The needed current comes from `make need-current` on 2026-12-24, and the
-delivered current from `signoff sim signoff/brolix.toml iip3 --samples 0`
-on the extracted core on the same day. The held code gives 7.32 dBm at tt,
-9.61 at ss_cold, 6.82 at ss_hot, 10.64 at ff_cold and 5.70 dBm at ff_hot in
-those runs. At typical process the law gives 0.74 of the need at
+delivered current from the iip3 bench in the CI run of commit cd87f13
+(2026-12-25) on the extracted core. The held code gives 7.02 dBm at tt,
+8.50 at ss_cold, 6.42 at ss_hot, 9.89 at ff_cold and 5.89 dBm at ff_hot in
+that run. At typical process the law gives 0.74 of the need at
 1.08 V and -40 C, and it runs low at the crossed corners with slow
 transistors and fast resistors or the reverse (review cases B3 and B4), so
-the supply term is not yet held everywhere. The law's core takes 6.4 us to
-settle at ss_cold against the 5 us aimed for.
+the supply term is not yet held everywhere. After a 1 us supply ramp the
+base current settles within 5% in 0.52 us (tt) to 1.72 us (ss_hot) on the
+extracted bias block.
 
 **IIP3 over the bipolar-off core.** T1 cancels M1's cubic, but the nMOS
 cascode node x swings about as much as the gate (about 25 mV a tone at
@@ -307,10 +316,11 @@ cascode node x swings about as much as the gate (about 25 mV a tone at
 23 ohm at x. That swing adds third-order current through M1's drain and
 through CM1, and one T1 current cannot cancel it on both IM3 products at
 once, so the on state plateaus near 7 to 8 dBm at tt instead of nulling.
-The best figure on the extracted core as built is 3.29 dB against the 6 dB
-of the specification (7.03 against 3.74 dBm, signoff run in CI). Four
-attempts and the probes at the cascode node are recorded, and none that
-keeps the nMOS cascode passed 5.75 dB. With ideal elements holding x the
+The figure on the extracted core as built is 3.03 dB against the 6 dB of
+the specification (7.02 against 4.00 dBm, CI run of commit cd87f13), and
+it was 3.56 dB before the cascode was split. Four attempts and the probes
+at the cascode node are recorded, and none that keeps the nMOS cascode
+passed 5.75 dB. With ideal elements holding x the
 on state reached 11.09 dBm, and with an ideal cascode 16.1 dBm. The row is
 printed as unmet.
 
@@ -340,68 +350,72 @@ meaning in both gain modes.
 
 With en low the bias generator holds bias_p, ptat_p, law_det and law_p at
 vdd and bias_n, i_gate and i_base at vss, and opens the return of the
-constant-gm core and its start-up leg. When en rises with the supply up,
+constant-gm core, its start-up leg and the wake-up replica, and resets the
+wake-up timer. When en rises with the supply up,
 both cores start from the zero state through their start-up circuits, the
 same as on a supply ramp. In low gain the input stage, the match and T1's
 bias are unchanged, so the input match and the cancellation hold, and the
 output swings 13 dB less. The design and its review are in the design note
 Power-down and gain-step modes and in the design review.
 
-The figures below come from `signoff run signoff/brolix.toml` on a working
-copy at the commit "Give the top cell en and gain_low" (2026-12-25), whose
-circuits are those of this landing, and the supply current with en low from
-`signoff sim signoff/brolix.toml power_down --samples 0` on the same copy,
-with both drawn blocks extracted. Each gives typical and the worst corner.
-Of the gated branches, the largest at ff_hot is the ptat_p kick resistor
-with 0.023 uA.
+The figures below come from `signoff run signoff/brolix.toml` in a run of
+`.ci/run` on a clean clone of commit cd87f13 (2026-12-25), with both drawn
+blocks extracted. Each gives typical and the worst corner. Of the gated
+branches, the largest at ff_hot is the ptat_p kick resistor with 0.023 uA.
 
 .. table:: Modes, extracted core
 
    ====================================================  ==================  ===========================
    Row                                                   Limit               tt / worst
    ====================================================  ==================  ===========================
-   Supply current with en low                            at most 1 uA (tt),  0.083 / 0.84 uA (ff_hot)
+   Supply current with en low                            at most 1 uA (tt),  0.098 / 1.13 uA (ff_hot)
                                                          5 uA
-   Gain step, 2.40 to 2.48 GHz                           10 to 14 dB         12.05 to 12.60 / 10.98 dB
-                                                                             (ss_hot), 13.39 dB (ff_cold)
-   S11 in low gain                                       at most -8 dB       -22.3 / -14.0 dB (ss_cold)
-   mu to 20 GHz in low gain                              above 1             1.047 / 1.042 (ss_hot)
-   mu over the package range in low gain                 above 1             1.039 / 1.034 (ff_cold)
-   IIP3 in low gain, -25 dBm tones                       at least -4 dBm,    12.68 / 11.61 dBm (ss_hot)
+   Wake-up, gain within 1 dB and T1 current within 5%    at most 2 us        1.00 / 1.64 us (ff_cold)
+   T1 current 10 us after en over the need               0.8 to 1.25         0.87 / 1.18 (ff_hot)
+   Gain step, 2.40 to 2.48 GHz                           10 to 14 dB         12.00 to 12.43 / 11.04 dB
+                                                                             (ss_hot), 13.22 dB (ff_cold)
+   S11 in low gain                                       at most -8 dB       -30.2 / -18.1 dB (ss_cold)
+   mu to 20 GHz in low gain                              above 1             1.040 / 1.035 (ss_hot)
+   mu over the package range in low gain                 above 1             1.037 / 1.032 (ff_cold)
+   IIP3 in low gain, -25 dBm tones                       at least -4 dBm,    13.69 / 9.44 dBm (ss_hot)
                                                          stretch 10 dBm
-   NF in low gain                                        reported            9.23 / 10.50 dB (ss_hot)
-   Wake-up, gain within 1 dB and T1 current within 5%    at most 2 us        1.12 / 4.70 us (ss_cold)
+   NF in low gain                                        reported            9.19 / 10.42 dB (ss_hot)
    ====================================================  ==================  ===========================
 
-In high gain the package stability row was 0.9982 at ff_hot and 0.9998 at
-ff_cold in the same run. With the cascode gate capacitors returned to vdd
-and CGS at about 300 fF it is 1.0050 at ff_hot and 1.0067 at ff_cold in
-`signoff sim` runs at the five corners (design failures, item 21).
+In high gain the package stability row is 1.015 at tt and 1.002 at ff_hot
+in the same run, with the cascode gate capacitors returned to vdd and CGS
+at about 300 fF (design failures, item 21). The margin at ff_hot is thin.
 
-The wake-up misses 2 us at ss_cold, ss_hot, ff_cold and ff_hot (4.70, 2.62,
-3.69 and 2.01 us). The gain is within 1 dB at the first window, 1 us after
-en, at every corner, because T1 moves the gain by only a fraction of a dB.
-What remains is the base law's PTAT core, whose ptat_p node carries about
-50 pF of mirror gate and settles with a time constant of about 0.7 us after
-its kick releases (design failures, item 20). The row is on the pending
-list.
+The wake-up is set by the base law's PTAT core, whose ptat_p node carries
+about 50 pF of mirror gate. When en rises, a two-ramp timer opens a window
+during which a replica of the core's ratio side (three copies of XMPB, 88
+npn13G2 units and R1/8) is tied to ptat_p through a transmission gate. The
+replica balances where the core does and halves the settling time constant
+of ptat_p, and a faster law detector releases the start-up kicks at 55 to
+73% of the core's final current. The replica runs while en is high and
+draws about 30 uA at tt. When the window closes (2.5 to 6 us after en on
+the drawn block) it is cut off from ptat_p, and the settled law moves by
+under 0.04%. The gain is within 1 dB at the first window, 1 us after en,
+at every corner, because T1 moves the gain by only a fraction of a dB, so
+T1's current sets the wake-up. The wake_law row holds T1's current under
+-25 dBm tones 10 us after en to 0.8 to 1.25 of the need at each corner, so
+that a law core which never starts, and settles in time at a wrong
+current, fails (design failures, items 20 and 25).
 
 .. figure:: plots/gain_modes.png
 
    Voltage gain into the 200 fF mixer node in high and low gain at tt,
-   ss_hot and ff_cold (`make modes-curves`, 2026-12-25). It was drawn with
-   the cascode gate bypasses on vdd and CGS at 400 fF, and was not redrawn
-   for the landed circuit, whose CGS is about 300 fF. In high gain the ac
-   bench gives the landed circuit 17.13, 14.82 and 14.72 dB at tt, ss_hot
-   and ff_cold.
+   ss_hot and ff_cold (`make modes-curves` on commit cd87f13, 2026-12-25,
+   extracted core).
 
 .. figure:: plots/wake_up.png
 
-   T1 current, which mirrors i_base, after en rises with the supply up, at
-   tt and ss_cold (`make modes-curves`, 2026-12-25). The blips are the short
-   tone windows that read the gain and the en edge. At ss_cold the current
-   stays near zero for 2.2 us, overshoots and then settles slowly, at tt it
-   starts at 0.8 us and dips once before it settles.
+   T1 current, which mirrors i_base, over its value 10 us after en rises
+   with the supply up, at tt and ss_cold (`make modes-curves` on commit
+   cd87f13). The spikes are the en edge and the short tone windows that read
+   the gain. The current stays within 5% of its final value from 1.0 us
+   at tt and from 1.2 us at ss_cold, and the release of the replica when
+   the window closes moves it by under 1%.
 
 7. Verification
 ---------------
@@ -425,7 +439,9 @@ IIP3 at tt from 7.14 to 2.81 dBm and must fail the model_iip3 row (at least
 5 dBm). The third drops a via in the drawn transconductor and must fail
 LVS. The fourth removes the start-up of the base law's bipolar core, its
 kicks and keep-alive, from the schematic and the drawn block, and must fail
-the law_start row and the amplifier's wake_up row. The fifth pulls law_p to
+the law_start row of the bias block and the amplifier's wake_law row. With
+the core left off, i_base still settles within 2 us, but T1 then runs at
+about twice the need, which wake_law catches and wake_up cannot. The fifth pulls law_p to
 vss instead of vdd in power-down, so that the 15 DAC units on at code 100
 stay on with en low, and must fail the power-down current rows of the bias
 block and the amplifier.
@@ -437,13 +453,13 @@ The pending list held the items below at the time of writing.
    ==============================  ===========================================================
    Item                            State
    ==============================  ===========================================================
-   IIP3 over bipolar-off core      3.16 dB against 6 dB with the split cascode (3.56 dB
-                                   before), out of reach after four attempts and the probes
-                                   at the cascode node
-   Wake-up (amplifier and bias)    1.1 us at tt, up to 4.7 us at ss_cold against 2 us, three
-                                   attempts recorded
+   IIP3 over bipolar-off core      3.03 dB against 6 dB at tt, out of reach after four
+                                   attempts and the probes at the cascode node
    Bias ratio (review case R6)     held code 1.36 and 1.56 dB under the best at the cold
                                    corners (Trim sweep)
    Base law at two crossings       7.7 and 10.7 uA against the bias block's own 12 uA floor
-   Model sweep at ff_hot           two model points far off the transistors, not yet traced
+   Model sweep point               the model's two-tone at 85 C and 1.32 V stopped with
+                                   'timestep too small'
+   Row wording (tool)              signoff calls every row of the amplifier "schematic"
+                                   although the drawn blocks run extracted
    ==============================  ===========================================================

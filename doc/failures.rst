@@ -720,3 +720,18 @@ the package stability bench at ff_hot finishes in under 2 minutes with mu
 point at tt converges by gmin stepping, and the wake-up, the power-down
 current and the settled law at code 100 are within 0.1% of the figures
 of item 20.
+
+26. The model's block sweep stopped at ss_hot
+---------------------------------------------
+
+In the CI run of commit cd87f13 the model bench gave no figure at ss_hot.
+Its block simulation holds every net of the transconductor at the
+amplifier's operating point and sweeps M1's gate with the drain and body
+offset, and the first point of each offset sweep failed at T1's internal
+collector (gmin and source stepping and the transient fallback all
+failed), so all 17 sweeps were dropped. The operating point there differed
+from the previous run by microvolts, so the failure is numerical. The block
+deck now runs with itl1 and itl6 at 1000 and 100 gmin and source steps.
+Re-run on the saved ss_hot deck, all 17 sweeps finish, and `signoff sim
+signoff/brolix.toml model --corner ss_hot,tt` gives 0.20 dB at ss_hot and
+an unchanged 0.18 dB at tt.

@@ -17,6 +17,7 @@ same current. A 3-bit static trim sets the bias current of T1.
  CM1: g to x    CT1: b to c1    T1 collector c1 -[Cc]- x,  Rc: vdd to c1    M1 drain x = M2 source, M2A gate at vdd, M2B and M2S gates switched by gain_low
  bias: constant-gm core -> i_gate into replica MR (on s) -[Rg]- g
        base law, PTAT tail steered by a pMOS pair -> trim2..0 DAC, i_base into reference QR (on s) -[Rb]- b
+       en: gating of both cores, a timed replica of the PTAT ratio side speeds the wake-up
 ```
 
 Each block is one hand-written SPICE subcircuit in `circuit/`. The
@@ -27,7 +28,7 @@ extraction. The coils, the tank, the match and the load stay schematic.
 | Block | File | Ports | Drawn |
 |---|---|---|---|
 | MBDS transconductor and split cascode | brolix_gm.spice | g s e out i_gate i_base gain_low vdd vss | layout/brolix_gm.tcl |
-| Bias generator, base current law and trim DAC | brolix_bias.spice | i_gate i_base trim2 trim1 trim0 en vdd vss | layout/brolix_bias.tcl |
+| Bias generator, base current law with its wake-up replica, trim DAC | brolix_bias.spice | i_gate i_base trim2 trim1 trim0 en vdd vss | layout/brolix_bias.tcl |
 | Emitter tank | brolix_tank.spice | e s vss | no |
 | Input match | brolix_match.spice | rf_in g s vss | no |
 | Tuned load and supply decoupling | brolix_load.spice | out vdd vss | no |
@@ -54,50 +55,58 @@ The pins of the IP are listed below.
 
 ## Results
 
-The extracted column below comes from `signoff run signoff/brolix.toml` on a
-working copy at the commit "Give the top cell en and gain_low" (2026-12-25),
-whose circuits are those of this landing except that the two-tone decks
-there dropped the klu option after a reset, so that the iip3 run at ss_hot
-timed out and the IIP3 worst case below leaves ss_hot out. The transconductor
-and the bias generator are drawn and extracted (capacitance only), the coils,
+The figures below come from `.ci/run` on a clean clone of commit cd87f13
+(2026-12-25), whose `signoff run signoff/brolix.toml` ended SIGNOFF OPEN
+with only the IIP3 over the bipolar-off core unmet. The transconductor and
+the bias generator are drawn and extracted (capacitance only), the coils,
 tank, match and load are schematics, and each corner has vdd fed through a
-1 nH, 0.2 ohm bond wire. The earlier column is the CI run of 2026-12-24,
-before the modes, with the cascode whole. Each cell gives the figure at tt
-and the worst corner.
+1 nH, 0.2 ohm bond wire. Each cell gives the figure at tt and at the worst
+corner, at trim code 100 with en high and gain_low low.
 
-| Row | Limit | Extracted, before the modes, tt / worst | Extracted, tt / worst | Status |
-|---|---|---|---|---|
-| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.65 / 14.94 dB (ss_cold) | 17.66 / 14.48 dB (ss_cold) | met |
-| Noise figure | at most 4.5 dB | 3.41 / 4.32 dB (ss_hot) | 3.45 / 4.37 dB (ss_hot) | met |
-| S11 | at most -8 dB | -15.2 / -12.4 dB (ss_cold) | -15.4 / -12.8 dB (ss_cold) | met |
-| IIP3, -25 dBm tones, code 100 | at least -4 dBm | 7.32 / 5.70 dBm (ff_hot) | 6.92 / 5.07 dBm (ff_hot) | met |
-| IIP3 over bipolar off (tt) | at least 6 dB | 3.56 dB | 3.16 dB | out of reach |
-| Rollett K, 0.1 to 10 GHz | above 1 | 2.58 / 2.18 (ff_hot) | 2.49 / 2.08 (ff_hot) | met |
-| Delta, 0.1 to 10 GHz | below 1 | 0.912 / 0.913 (ff_cold) | 0.912 / 0.913 (ff_cold) | met |
-| Transient gain after power-up | at least 14 dB | 17.68 / 14.57 dB (ss_cold) | 17.63 / 14.19 dB (ss_cold) | met |
-| Start-up time | at most 5 us | 0.13 / 0.72 us (ss_hot) | 0.15 / 0.75 us (ss_hot) | met |
-| Bias core current after start-up | at least 5 uA | 19.1 / 13.4 uA (ss_cold) | 19.1 / 13.4 uA (ss_cold) | met |
-| Supply power (tt) | at most 10 mW | 9.04 mW | 9.00 mW | met |
-| Model agreement (tt) | at most 1.5 dB | 0.14 dB | 0.15 dB | met |
-| IIP3 stretch (tt) | at least 5 dBm | 7.32 dBm | 6.92 dBm | met |
-| IIP3 spread, 10 mismatch samples (tt) | reported | 0.61 dB sigma | 0.50 dB sigma | reported |
+| Row | Limit | Extracted, tt / worst | Status |
+|---|---|---|---|
+| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.10 / 14.70 dB (ff_cold) | met |
+| Noise figure | at most 4.5 dB | 3.34 / 4.17 dB (ss_hot) | met |
+| S11 | at most -8 dB | -18.8 / -16.2 dB (ss_hot) | met |
+| IIP3, -25 dBm tones | at least -4 dBm | 7.02 / 5.89 dBm (ff_hot) | met |
+| IIP3 over bipolar off (tt) | at least 6 dB | 3.03 dB | out of reach |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1.95 / 1.60 (ff_hot) | met |
+| Delta, 0.1 to 10 GHz | below 1 | 0.912 / 0.913 (ff_cold) | met |
+| Transient gain after power-up | at least 14 dB | 17.36 / 14.47 dB (ss_hot) | met |
+| Start-up time | at most 5 us | 0.16 / 0.75 us (ss_hot) | met |
+| Bias core current after start-up | at least 5 uA | 19.1 / 13.4 uA (ss_cold) | met |
+| Supply power (tt) | at most 10 mW | 9.05 mW | met |
+| Model agreement (tt) | at most 1.5 dB | 0.18 dB | met |
+| IIP3 stretch (tt) | at least 5 dBm | 7.02 dBm | met |
+| IIP3 spread, 10 mismatch samples (tt) | reported | 0.49 dB sigma | reported |
 
-The modes add the rows of the datasheet's section 6 (power-down current
-0.083 uA at tt and 0.84 uA at ff_hot, gain step 10.98 to 13.39 dB, low-gain
-S11, mu and IIP3 met at every corner, wake-up met at tt only). In the same
-run the package stability row gave 0.9982 at ff_hot and 0.9998 at ff_cold
-in high gain since the cascode was split. The cascode gate capacitors now
-return to vdd and CGS is about 300 fF, which gives 1.0050 (ff_hot) and
-1.0067 (ff_cold), a lowest gain of 14.72 dB (ff_cold) and a lowest
-transient gain of 14.40 dB (ss_hot) in `signoff sim` runs at the five
-corners on the extracted core (design failures, item 21). The other own
-rows hold in the earlier run: mu to 20 GHz at least 1.040, M1's cubic negative,
-the tank's gm times impedance at most 0.052, IIP3 of at least 6.12 dBm and
-gain of at least 17.51 dB in every mismatch sample, and T1's current 0.87
-to 1.18 of the need at the four corners that ran. The bias block's own
-configuration passes DRC, LVS and its rows except bias_wake, and the own
-LU.b and wide-metal spacing check (`layout/rule_check.py`) passes on both
-drawn blocks.
+The modes are judged in the same run, also on the extracted core.
+
+| Row | Limit | Extracted, tt / worst | Status |
+|---|---|---|---|
+| Supply current with en low | at most 1 uA at tt, 5 uA | 0.098 / 1.13 uA (ff_hot) | met |
+| Wake-up, en rising with the supply up | at most 2 us | 1.00 / 1.64 us (ff_cold) | met |
+| T1 current after wake-up over the need | 0.8 to 1.25 | 0.87 (tt) to 1.18 (ff_hot) | met |
+| Gain step, 2.40 to 2.48 GHz | 10 to 14 dB | 12.00 to 12.43 / 11.04 (ss_hot) to 13.22 dB (ff_cold) | met |
+| S11 in low gain | at most -8 dB | -30.2 / -18.1 dB (ss_cold) | met |
+| mu to 20 GHz in low gain | above 1 | 1.040 / 1.035 (ss_hot) | met |
+| mu over the package range in low gain | above 1 | 1.037 / 1.032 (ff_cold) | met |
+| IIP3 in low gain, -25 dBm tones | at least -4 dBm, stretch 10 dBm at tt | 13.69 / 9.44 dBm (ss_hot) | met |
+| NF in low gain | reported | 9.19 / 10.42 dB (ss_hot) | reported |
+
+The own rows of the core hold in the same run: mu to 20 GHz at least
+1.034 (ff_cold), mu over the package range at least 1.002 (ff_hot), M1's
+cubic negative (-19.8 mA/V3 at ff_cold), the tank's gm times impedance at
+most 0.052, T1's Vce at most 1.34 V, IIP3 of at least 6.30 dBm and gain of
+at least 16.98 dB in every mismatch sample, and T1's current 0.87 to 1.18
+of the need at the five corners. The model agrees with the transistors
+within 0.66 dB at four corners. At ss_hot its block sweep stopped on a
+convergence failure in that run; with higher iteration counts in the sweep
+deck, `signoff sim` gives 0.20 dB there (design failures, item 26). The bias block's
+own configuration and the transconductor's end SIGNOFF PASS, with DRC,
+LVS, every row and their faults, and the own LU.b and wide-metal spacing
+check (`layout/rule_check.py`) passes on both drawn blocks. That CI run
+took 39 min 26 s on 8 cores (240 CPU-minutes).
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the base current law,
