@@ -680,6 +680,20 @@ The spec group then needed 6 880 s of simulation (`signoff run
 signoff/brolix.toml --only spec -j 4`, 29 minutes on four cores), with
 the same figures as before to within 0.02 dB.
 
+`.ci/run` on a clean clone of commit cd87f13 (2026-12-25), with the
+machine's 8 cores to itself, took 39 min 26 s and 240 CPU-minutes, so the
+30 minutes aimed for is still not met. The amplifier's spec group took
+1596 s and its faults 482 s, one after the other. Of the spec group's
+12 600 s of runs, the iip3 bench at five corners and ten mismatch samples
+took 6 100 s, the model bench 1 700 s, the wake-up bench 800 s, iip3_low
+700 s, the function bench 690 s and iip3_off 670 s. The stability bench at
+ss_hot took 508 s of it, because its operating point needed slow dynamic
+gmin stepping there, and higher iteration counts made that operating point
+fall back to a transient, so they were not taken for every deck. The spec
+group alone is over 26 minutes, so CI under 30 minutes needs less
+two-tone work (the iip3 bench also runs the -31 dBm level, which no row of
+that bench reads) or a faster operating point, neither of which is done.
+
 24. The model sweeps stopped at ff_hot and at 10 C
 --------------------------------------------------
 
