@@ -410,8 +410,8 @@ XMKS    nA          bias_p      vdd          vdd  sg13_lv_pmos w=2.4u  l=5u    n
 * ptat_p (density ratio 32^0.375), and it halves the 0.7 us time constant of
 * ptat_p's 50 pF. It is cut off from ptat_p after the window, because held
 * on it moves the law by up to 2%, but keeps its own current while en is
-* high. With its emitters open the 88 units idled at zero current, and the
-* operating points at ff_hot and ss_cold failed or fell back to a transient.
+* high. With its emitters open the 88 units idled at zero current, and
+* operating points failed, went wrong or fell back to a transient.
 
 * diodes, three copies of XMPB
 XMWB1   replica_p   replica_p   vdd          vdd  sg13_lv_pmos w=48u   l=10u   ng=8
