@@ -131,8 +131,8 @@ simulations of the extracted transconductor and bias generator, and both
 two-tone runs used the same deck and the same IIP3 reading. At ss_hot the
 bench stopped in that run, because the DC sweeps of its block simulation
 failed to converge at T1. The sweeps now run with higher iteration counts,
-and the row below is from `signoff sim signoff/brolix.toml model --corner
-ss_hot` on the same circuit.
+and the row below is from the CI run of commit df233e7, which gave the
+same figures as the table at the other corners.
 
 .. table:: Model against transistors, IIP3 at -25 dBm per tone
 

@@ -693,6 +693,9 @@ fall back to a transient, so they were not taken for every deck. The spec
 group alone is over 26 minutes, so CI under 30 minutes needs less
 two-tone work (the iip3 bench also runs the -31 dBm level, which no row of
 that bench reads) or a faster operating point, neither of which is done.
+The next run, on commit df233e7, took 34 min 23 s and 209 CPU-minutes,
+with the spec group at 1394 s, the faults at 382 s and the stability bench
+at ss_hot at 440 s.
 
 24. The model sweeps stopped at ff_hot and at 10 C
 --------------------------------------------------
@@ -748,4 +751,5 @@ from the previous run by microvolts, so the failure is numerical. The block
 deck now runs with itl1 and itl6 at 1000 and 100 gmin and source steps.
 Re-run on the saved ss_hot deck, all 17 sweeps finish, and `signoff sim
 signoff/brolix.toml model --corner ss_hot,tt` gives 0.20 dB at ss_hot and
-an unchanged 0.18 dB at tt.
+an unchanged 0.18 dB at tt. The CI run of commit df233e7 gives the same at
+all five corners.

@@ -101,12 +101,14 @@ most 0.052, T1's Vce at most 1.34 V, IIP3 of at least 6.30 dBm and gain of
 at least 16.98 dB in every mismatch sample, and T1's current 0.87 to 1.18
 of the need at the five corners. The model agrees with the transistors
 within 0.66 dB at four corners. At ss_hot its block sweep stopped on a
-convergence failure in that run; with higher iteration counts in the sweep
-deck, `signoff sim` gives 0.20 dB there (design failures, item 26). The bias block's
+convergence failure in that run. With higher iteration counts in the sweep
+deck, the CI run of commit df233e7 gives 0.20 dB there, and every other
+figure of that run equals the one above (design failures, item 26). The bias block's
 own configuration and the transconductor's end SIGNOFF PASS, with DRC,
 LVS, every row and their faults, and the own LU.b and wide-metal spacing
-check (`layout/rule_check.py`) passes on both drawn blocks. That CI run
-took 39 min 26 s on 8 cores (240 CPU-minutes).
+check (`layout/rule_check.py`) passes on both drawn blocks. The CI runs
+took 39 min 26 s (cd87f13, 240 CPU-minutes) and 34 min 23 s (df233e7, 209
+CPU-minutes) on 8 cores, over the 30 minutes aimed for.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the base current law,
