@@ -11,7 +11,7 @@ MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/mag
 PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 JOBS     ?= 8
 
-.PHONY: all typical test tests layout model rules signoff pending trim-sweep need-current crossings curves modes-curves model-sweeps plots clean
+.PHONY: all typical test tests layout model rules signoff checks pending trim-sweep need-current crossings curves modes-curves model-sweeps plots clean
 
 all: typical
 
@@ -35,7 +35,7 @@ typical: layout $(MODEL)
 # What CI runs
 # ------------------------------------------------------------------------------
 
-test: tests layout $(MODEL) rules signoff pending
+test: tests layout $(MODEL) checks pending
 
 tests:
 	tclsh tests/run_tests.tcl
@@ -66,6 +66,18 @@ rules: layout
 		echo "rule_check $$cell"; \
 		$(PYTHON) layout/rule_check.py build/layout/$$cell.gds $$cell || exit 1; \
 	done
+
+# The own rule checks take one core for about four minutes, so they run beside
+# the sign-off instead of before it. Both logs are printed, and either failing
+# fails the target.
+checks: layout $(MODEL)
+	@mkdir -p build/logs
+	@$(MAKE) --no-print-directory rules > build/logs/rules.log 2>&1 & rules=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$rules; rules_status=$$?; \
+	cat build/logs/rules.log; \
+	if [ $$rules_status -ne 0 ]; then echo "make: the own rule checks failed (exit $$rules_status)"; status=1; fi; \
+	exit $$status
 
 # The configurations run side by side, so the short ones fill the cores that
 # the amplifier's last long runs leave idle. Each log is printed when all end.

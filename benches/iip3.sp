@@ -1,7 +1,7 @@
 brolix two-tone IIP3
 
 * ------------------------------------------------------------------------------
-* iip3.sp  Two tones at 2.40 and 2.48 GHz, -31 and -25 dBm each
+* iip3.sp  Two tones at 2.40 and 2.48 GHz, -25 dBm each
 * ------------------------------------------------------------------------------
 
 .include ../circuit/brolix.spice
@@ -13,7 +13,7 @@ brolix two-tone IIP3
 * ------------------------------------------------------------------------------
 
 * EMF amplitude for the available power pin of each tone into 50 ohm
-.param pin = -31
+.param pin = -25
 .param emf = {2*sqrt(2*50*1e-3*pwr(10, pin/10))}
 
 * supply through a bond wire
@@ -34,24 +34,18 @@ Xdut   rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 
 * Fourier at 80 MHz over the last 12.5 ns: tones are harmonics 30 and 31, IM3
 * products 29 and 32. The post script voids the run on a missing harmonic.
+* One level: the -31 dBm level of the slope is run with the bipolar branch off
+* (iip3_off), and the chosen state's slope is in the level sweep (make curves).
 .control
 set num_threads=1
-* KLU: the same figures as Sparse 1.3 to four digits at tt. reset drops the
-* option, so it follows every reset; the Sparse runs after a reset took over
-* 25 minutes at ss_hot.
+* KLU: the same figures as Sparse 1.3 to four digits at tt.
 option klu
 set nfreqs=40
 set fourgridsize=1024
-* A 2 ps step: at tt the -25 dBm IIP3 moved 0.001 dB and the -31 dBm one
-* 0.006 dB against 1 ps, in half the time.
+* A 2 ps step: at tt the -25 dBm IIP3 moved 0.001 dB against 1 ps, in half
+* the time.
 tran 2p 25n 12n
 fourier 80e6 v(rf_out) > fourier.txt
-
-alterparam pin=-25
-reset
-option klu
-tran 2p 25n 12n
-fourier 80e6 v(rf_out) >> fourier.txt
 
 * T1 collector current from the drop on Rc (650 ohm nominal), M1 branch
 * current from the series loss of Ls (1.2265 ohm), both estimates

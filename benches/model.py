@@ -278,7 +278,7 @@ def intercept(folder):
     done = subprocess.run(["tclsh", str(TEMPLATES / "iip3.tcl"), str(fourier)], capture_output=True, text=True)
     if done.returncode != 0:
         raise BenchError(f"{folder.name}: {done.stderr.strip() or done.stdout.strip()}")
-    return printed(done.stdout, ["iip3_dbm", "iip3_31_dbm", "im3_slope"], f"{folder.name} two-tone")
+    return printed(done.stdout, ["iip3_dbm"], f"{folder.name} two-tone")
 
 
 # ------------------------------------------------------------------------------
@@ -536,8 +536,7 @@ def run():
 
     return [("iip3_error_db", abs(model["iip3_dbm"] - transistor["iip3_dbm"])),
             ("iip3_model_dbm", model["iip3_dbm"]),
-            ("iip3_transistor_dbm", transistor["iip3_dbm"]),
-            ("iip3_31_error_db", abs(model["iip3_31_dbm"] - transistor["iip3_31_dbm"]))]
+            ("iip3_transistor_dbm", transistor["iip3_dbm"])]
 
 
 def report(figures_of, program):

@@ -112,7 +112,7 @@ def run(mode):
     if mode == "trim":
         simulate(work / "two_tone", model.two_tone_deck(header, [netlist, cells], trim))
         figures = model.intercept(work / "two_tone")
-        return [("iip3_model_dbm", figures["iip3_dbm"]), ("iip3_31_model_dbm", figures["iip3_31_dbm"])]
+        return [("iip3_model_dbm", figures["iip3_dbm"])]
 
     if mode == "spacing":
         spacing = float(setting("SIGNOFF_SPACING_MHZ")) * 1e6

@@ -28,6 +28,10 @@ Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 
 .control
 set num_threads=1
+* KLU: at ss_hot the low-gain operating point took over 7 minutes of gmin
+* stepping with Sparse 1.3 and 8 s with KLU, and the S-parameters agreed to
+* 1e-7. reset drops the option, so it follows every reset.
+option klu
 sp lin 399 0.1e9 20e9
 set wr_singlescale
 set wr_vecnames
@@ -36,6 +40,7 @@ wrdata sp.txt S_1_1 S_2_1 S_1_2 S_2_2
 * low gain
 alterparam gain_low_level = 1
 reset
+option klu
 sp lin 399 0.1e9 20e9
 wrdata sp_low.txt S_1_1 S_2_1 S_1_2 S_2_2
 .endc

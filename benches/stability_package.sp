@@ -35,6 +35,8 @@ Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  vss  brolix
 * ss_hot re-solving it for the 2 nH bond took 25 minutes.
 .control
 set num_threads=1
+* KLU, as in the stability bench; reset drops it, so it follows the reset.
+option klu
 set wr_singlescale
 set wr_vecnames
 foreach level 0 1
@@ -43,6 +45,7 @@ foreach level 0 1
     set mode = low
     alterparam gain_low_level = 1
     reset
+    option klu
   end
   foreach supply 0.5 1 2
     foreach ground 0 0.15 0.3

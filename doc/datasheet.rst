@@ -422,7 +422,7 @@ current, fails (design failures, items 20 and 25).
 
 `make` runs every bench at tt and prints its figures. `make test` runs what CI
 runs: the tests of the measurement code and of the own rule check, the
-layouts, the own LU.b and wide-metal spacing check on the built GDS, and
+layouts, the own LU.b and wide-metal spacing check on the built GDS beside
 `signoff run` on every configuration in signoff/, and then prints the pending
 list. signoff simulates every bench at the five corners, on the extracted
 netlists of the drawn blocks, with 10 fixed-seed mismatch samples where a row

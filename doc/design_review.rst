@@ -12,9 +12,10 @@ severity, the fix taken, and the bench or row that covers it now.
    ====  ==============================================  ========  ==============================================  ==========================================
    Id    Failing case                                    Severity  Fix                                             Covered by
    ====  ==============================================  ========  ==============================================  ==========================================
-   R1    -25 dBm tones put 30 to 48 mV on the gate, so   high      T1 is driven through a divider from g to s,     iip3 prints t1_ic_ua, t1_vcb_min_v and
-         a base driven at the full gate voltage leaves             with I_Q sized for the reduced drive. Rc        iip3_31_dbm at every corner; own row
-         its cubic range and rectifies its bias                    keeps its drop under 0.2 V.                     im3_slope_off
+   R1    -25 dBm tones put 30 to 48 mV on the gate, so   high      T1 is driven through a divider from g to s,     iip3 prints t1_ic_ua and t1_vcb_min_v at
+         a base driven at the full gate voltage leaves             with I_Q sized for the reduced drive. Rc        every corner; own rows t1_vce and
+         its cubic range and rectifies its bias                    keeps its drop under 0.2 V.                     im3_slope_off; level sweep at tt (make
+                                                                                                                   curves)
    R2    Divider and tank returned to vss give T1 a      high      Divider, tank, and both bias decoupling caps    iip3_over_bipolar_off at tt
          drive that leads vgs of M1, capping the                   return to s.
          benefit near 4 dB

@@ -697,6 +697,33 @@ The next run, on commit df233e7, took 34 min 23 s and 209 CPU-minutes,
 with the spec group at 1394 s, the faults at 382 s and the stability bench
 at ss_hot at 440 s.
 
+Three more changes were then made, each checked against the CI run of
+commit f885f97 (36 min 34 s), whose spec group took 1485 s and its faults
+416 s.
+
+- The iip3 bench, the model bench's two-tone and the chosen state of
+  iip3_off run at -25 dBm only, the level that every row reads. The
+  -31 dBm level of the chosen state gated nothing. Its last figures, from
+  that run, were 7.50, 8.52, 6.60, 10.03 and 6.31 dBm at tt, ss_cold,
+  ss_hot, ff_cold and ff_hot against 7.02, 8.50, 6.42, 9.89 and 5.89 dBm at
+  -25 dBm, with IM3 slopes of 3.01 to 3.16. The bipolar-off state keeps both
+  levels for the row im3_slope_off, and the chosen state's slope at tt is in
+  the level sweep of the datasheet's curves. At tt the iip3, iip3_off and
+  model figures are unchanged to the last digit printed (iip3 7.0243 dBm,
+  benefit 3.0285 dB, model error 0.1777 dB; `signoff sim
+  signoff/brolix.toml iip3 iip3_off model --corner tt`), and the iip3 run
+  took 138 s against 190 s.
+- The stability and package stability decks use KLU. At ss_hot the low-gain
+  operating point that took over 7 minutes of gmin stepping with Sparse 1.3
+  converged in seconds, both benches took 58 s together, and every figure
+  (k, delta, mu in both modes, over the package range too) equals the CI
+  run's at ss_hot and ff_cold. KLU on the wake-up bench moved t_ic in the
+  third digit (0.7648 against 0.7633 us at tt) and took 128 s alone against
+  149 s for the CI run's Sparse run on a full machine, so no saving was shown
+  and it was not taken there.
+- The own rule check, about 4 minutes on one core for the bias block, runs
+  beside the sign-off instead of before it (`make checks`).
+
 24. The model sweeps stopped at ff_hot and at 10 C
 --------------------------------------------------
 

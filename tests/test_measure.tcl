@@ -404,20 +404,9 @@ test iip3-1.1 {cubic deck, IIP3 at -25 dBm} -body {
     near [figure cubic_two_tone.sp iip3_post.tcl iip3_dbm] 10.0 0.2
 } -result ok
 
-test iip3-1.2 {cubic deck, IIP3 at -31 dBm} -body {
-    near [figure cubic_two_tone.sp iip3_post.tcl iip3_31_dbm] 10.0 0.2
-} -result ok
-
-test iip3-1.3 {cubic deck, IM3 slope} -body {
-    near [figure cubic_two_tone.sp iip3_post.tcl im3_slope] 3.0 0.1
-} -result ok
-
 test iip3-2.1 {low IM3 side worse} -body {
-    set values [figures iip3_post.tcl [fourier_folder $low_worse_31 $low_worse_25]]
-    list [near [dict get $values iip3_dbm] 5.0 2e-4] \
-        [near [dict get $values iip3_31_dbm] 2.9794 2e-4] \
-        [near [dict get $values im3_slope] 2.3299 2e-4]
-} -result {ok ok ok}
+    near [dict get [figures iip3_post.tcl [fourier_folder $low_worse_25]] iip3_dbm] 5.0 2e-4
+} -result ok
 
 test iip3-3.1 {low gain, one level, low IM3 side worse} -body {
     near [dict get [figures iip3_low_post.tcl [fourier_folder $low_worse_25]] iip3_low_dbm] 5.0 2e-4
@@ -428,22 +417,19 @@ test iip3-3.2 {low gain, two tables where one is expected} -body {
 } -result 1
 
 test iip3-2.2 {high IM3 side worse} -body {
-    set values [figures iip3_post.tcl [fourier_folder $high_worse_31 $high_worse_25]]
-    list [near [dict get $values iip3_dbm] 5.0 2e-4] \
-        [near [dict get $values iip3_31_dbm] 2.9794 2e-4] \
-        [near [dict get $values im3_slope] 2.3299 2e-4]
-} -result {ok ok ok}
+    near [dict get [figures iip3_post.tcl [fourier_folder $high_worse_25]] iip3_dbm] 5.0 2e-4
+} -result ok
 
 test iip3-3.1 {cubic deck with 32 harmonics voids the run} -body {
     figures iip3_post.tcl [simulate cubic_two_tone.sp {nfreqs=40 nfreqs=32}]
 } -returnCodes error -match glob -result {iip3_post.tcl exit 1: *table 1: harmonic 32 missing*}
 
-test iip3-3.2 {one table where two are expected} -body {
-    figures iip3_post.tcl [fourier_folder $low_worse_25]
-} -returnCodes error -match glob -result {*1 Fourier tables, expected 2}
+test iip3-3.2 {two tables where one is expected} -body {
+    figures iip3_post.tcl [fourier_folder $low_worse_31 $low_worse_25]
+} -returnCodes error -match glob -result {*2 Fourier tables, expected 1}
 
 test iip3-3.3 {garbled harmonic line} -body {
-    set folder [fourier_folder $low_worse_31 $low_worse_25]
+    set folder [fourier_folder $low_worse_25]
     set text [read_path [file join $folder fourier.txt]]
     write_file $folder fourier.txt [regsub -line {^ 31 (\s+\S+\s+)\S+} $text { 31 \1 0.1e}]
     figures iip3_post.tcl $folder
@@ -451,8 +437,7 @@ test iip3-3.3 {garbled harmonic line} -body {
 
 test iip3-3.4 {fourier run at the wrong fundamental} -body {
     set folder [fresh_folder fundamental]
-    write_file $folder fourier.txt \
-        [fourier_table $low_worse_31 40 40e6][fourier_table $low_worse_25 40 40e6]
+    write_file $folder fourier.txt [fourier_table $low_worse_25 40 40e6]
     figures iip3_post.tcl $folder
 } -returnCodes error -match glob -result {*harmonic 29 at 1.16e+09 Hz, expected 2.32e+09 Hz}
 
@@ -473,24 +458,22 @@ test iip3_off-1.1 {cubic two-state deck, benefit and both intercepts} -body {
         [near [dict get $values iip3_off_dbm] 0.0 0.2]
 } -result {ok ok ok}
 
-test iip3_off-1.2 {cubic two-state deck, both slopes} -body {
-    set values [deck_figures cubic_two_state.sp iip3_off_post.tcl]
-    list [near [dict get $values slope_chosen] 3.0 0.1] [near [dict get $values slope_off] 3.0 0.1]
-} -result {ok ok}
+test iip3_off-1.2 {cubic two-state deck, slope of the off state} -body {
+    near [dict get [deck_figures cubic_two_state.sp iip3_off_post.tcl] slope_off] 3.0 0.1
+} -result ok
 
 test iip3_off-2.1 {hand tables, chosen state first} -body {
     set values [figures iip3_off_post.tcl \
-        [fourier_folder $low_worse_31 $low_worse_25 $weak_31 $weak_25]]
+        [fourier_folder $low_worse_25 $weak_31 $weak_25]]
     list [near [dict get $values benefit_db] 10.0 2e-4] \
         [near [dict get $values iip3_chosen_dbm] 5.0 2e-4] \
         [near [dict get $values iip3_off_dbm] -5.0 2e-4] \
-        [near [dict get $values slope_chosen] 2.3299 2e-4] \
         [near [dict get $values slope_off] 3.0 2e-4]
-} -result {ok ok ok ok ok}
+} -result {ok ok ok ok}
 
-test iip3_off-3.1 {three tables where four are expected} -body {
-    figures iip3_off_post.tcl [fourier_folder $low_worse_31 $low_worse_25 $weak_31]
-} -returnCodes error -match glob -result {*3 Fourier tables, expected 4}
+test iip3_off-3.1 {two tables where three are expected} -body {
+    figures iip3_off_post.tcl [fourier_folder $low_worse_25 $weak_31]
+} -returnCodes error -match glob -result {*2 Fourier tables, expected 3}
 
 # ------------------------------------------------------------------------------
 # T1 current over its need
@@ -533,25 +516,25 @@ test need_ratio-1.6 {a short entry fails} -body {
 test need_ratio-2.1 {post script, ratio at tt} -body {
     source [file join $benches needed_current.tcl]
     set need [lindex [dict get $needed_current tt] 3]
-    set folder [fourier_folder $low_worse_31 $low_worse_25]
+    set folder [fourier_folder $low_worse_25]
     write_file $folder t1_current.txt "t1_ic_ua = 150\n"
     set values [with_corner tt 1.2 27 {figures iip3_post.tcl $folder}]
     list [near [dict get $values t1_need_ratio] [expr {150.0 / $need}] 1e-4] [near [dict get $values iip3_dbm] 5.0 2e-4]
 } -result {ok ok}
 
 test need_ratio-2.2 {post script, no ratio off the table} -body {
-    set folder [fourier_folder $low_worse_31 $low_worse_25]
+    set folder [fourier_folder $low_worse_25]
     write_file $folder t1_current.txt "t1_ic_ua = 150\n"
     dict exists [with_corner tt 1.2 -40 {figures iip3_post.tcl $folder}] t1_need_ratio
 } -result 0
 
 test need_ratio-2.3 {post script, missing T1 current at a listed corner} -body {
-    set folder [fourier_folder $low_worse_31 $low_worse_25]
+    set folder [fourier_folder $low_worse_25]
     with_corner tt 1.2 27 {run_post iip3_post.tcl $folder}
 } -match glob -result {1 {*t1_current.txt*}}
 
 test need_ratio-2.4 {post script, garbled T1 current} -body {
-    set folder [fourier_folder $low_worse_31 $low_worse_25]
+    set folder [fourier_folder $low_worse_25]
     write_file $folder t1_current.txt "t1_ic_ua = 1.5e\n"
     with_corner tt 1.2 27 {run_post iip3_post.tcl $folder}
 } -match glob -result {1 {*cannot read '1.5e'*}}

@@ -1,12 +1,12 @@
 two-state reader case
 * ------------------------------------------------------------------------------
-* cubic_two_state.sp  Cubic amplifier in two bias states, two levels each
+* cubic_two_state.sp  Cubic amplifier in two bias states, as the iip3_off bench runs them
 * ------------------------------------------------------------------------------
 
 .option seed=1
 
 * tone level in dBm available per tone, and the EMF that gives it from 50 ohm
-.param pin=-31
+.param pin=-25
 .param emf={2 * sqrt(2 * 50 * 1e-3 * pwr(10, pin / 10))}
 
 * y = a1 x + a3 x^3, IIP3 of 10 dBm at spread 1 and 0 dBm at spread 10
@@ -30,13 +30,9 @@ set num_threads=1
 set nfreqs=40
 set fourgridsize=1024
 
-* chosen state
+* chosen state, -25 dBm only
 tran 1p 12.5n
 fourier 80e6 v(rf_out) > fourier.txt
-alterparam pin=-25
-reset
-tran 1p 12.5n
-fourier 80e6 v(rf_out) >> fourier.txt
 
 * off state
 alterparam spread=10

@@ -1,12 +1,12 @@
 two-tone reader case
 * ------------------------------------------------------------------------------
-* cubic_two_tone.sp  Cubic amplifier under two tones at two levels
+* cubic_two_tone.sp  Cubic amplifier under two tones at -25 dBm each
 * ------------------------------------------------------------------------------
 
 .option seed=1
 
 * tone level in dBm available per tone, and the EMF that gives it from 50 ohm
-.param pin=-31
+.param pin=-25
 .param emf={2 * sqrt(2 * 50 * 1e-3 * pwr(10, pin / 10))}
 
 * y = a1 x + a3 x^3, IIP3 of 10 dBm
@@ -30,10 +30,6 @@ set nfreqs=40
 set fourgridsize=1024
 tran 1p 12.5n
 fourier 80e6 v(rf_out) > fourier.txt
-alterparam pin=-25
-reset
-tran 1p 12.5n
-fourier 80e6 v(rf_out) >> fourier.txt
 .endc
 
 .end

@@ -125,10 +125,10 @@ Two commands cover the work.
   `signoff sim` call, without mismatch, and prints its figures. It fails when a
   bench gives no figure. A missed row is printed and does not stop it.
 - `make test` runs what CI runs: the tests of the measurement code and of the
-  rule check, the layouts (`make layout`, GDS into `build/layout/`), the own
-  rule check on them (`make rules`), then `signoff run` on every configuration
-  in `signoff/`, side by side on `JOBS` cores (8 by default) with a log each in
-  `build/logs/`, then prints the pending list.
+  rule check, the layouts (`make layout`, GDS into `build/layout/`), then the
+  own rule check on them (`make rules`) beside `signoff run` on every
+  configuration in `signoff/`, side by side on `JOBS` cores (8 by default)
+  with a log each in `build/logs/`, then prints the pending list.
 
 Longer records are make targets outside CI. `make curves` runs the curve
 decks in `benches/curves/` on the extracted core and draws the datasheet's
