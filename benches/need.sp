@@ -57,7 +57,9 @@ set num_threads=1
 option klu
 set nfreqs=40
 set fourgridsize=1024
-tran 1p 25n 12n
+* The 2 ps step of the iip3 bench, so that the need and the held code are
+* read with the same step
+tran 2p 25n 12n
 fourier 80e6 v(rf_out) > fourier.txt
 
 * T1 collector current from the drop on Rc (650 ohm nominal), an estimate

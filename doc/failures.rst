@@ -724,6 +724,13 @@ commit f885f97 (36 min 34 s), whose spec group took 1485 s and its faults
 - The own rule check, about 4 minutes on one core for the bias block, runs
   beside the sign-off instead of before it (`make checks`).
 
+`.ci/run` on a clean clone of commit 897eba2, with the 8 cores to itself,
+then took 23 min 33 s: the amplifier's spec group 1000 s, its faults 372 s,
+the bias block's spec group 369 s. Every figure in the amplifier's
+values.csv equals that of the run of commit f885f97, and the three
+configurations ended as before (SIGNOFF OPEN on iip3_over_bipolar_off
+alone, and SIGNOFF PASS twice).
+
 24. The model sweeps stopped at ff_hot and at 10 C
 --------------------------------------------------
 

@@ -12,25 +12,47 @@
 set root     [file dirname [file dirname [file normalize [info script]]]]
 set record   [file join $root doc needed_current.rst]
 set table    [file join $root benches needed_current.tcl]
-set currents {10 14 20 28 40 56 80 113 160}
-set corners  {tt ss_cold ss_hot ff_cold ff_hot tt_cold_low tt_cold_high tt_hot_low tt_hot_high}
-set cores    [expr {[info exists env(NEED_CORES)] ? $env(NEED_CORES) : 4}]
 
-# With --reuse the records are written again from the output that the last
-# run saved in build/need/sim.log, without simulating.
+# Each corner has its own grid of eight currents in steps of 1.1 times, from
+# 0.75 to 1.46 times its need in the table before (i_base in uA), so that at
+# least three points lie within 0.8 to 1.25 times each peak.
+set centres {
+    tt 93.8  ss_cold 20.4  ss_hot 107.2  ff_cold 18.4  ff_hot 116.4
+    tt_cold_low 28.9  tt_cold_high 14.7  tt_hot_low 110.9  tt_hot_high 106.3
+}
+set corners [dict keys $centres]
+set grids [dict create]
+dict for {corner centre} $centres {
+    dict set grids $corner [lmap step {-3 -2 -1 0 1 2 3 4} {
+        format %.1f [expr {$centre * pow(1.1, $step)}]
+    }]
+}
+set cores [expr {[info exists env(NEED_CORES)] ? $env(NEED_CORES) : 8}]
+
+# One signoff sim a corner, its eight currents side by side. With --reuse the
+# records are written again from the output that the last run saved in
+# build/need/sim.log, without simulating.
 cd $root
-set command [list signoff sim scripts/need.toml need --samples 0 -j $cores \
-    --corner [join $corners ,] --at ib_ua=[join $currents ,] --out build/need]
+set commands {}
+foreach corner $corners {
+    lappend commands [list signoff sim scripts/need.toml need --samples 0 -j $cores \
+        --corner $corner --at ib_ua=[join [dict get $grids $corner] ,] --out build/need/$corner]
+}
+file mkdir build/need
 set saved build/need/sim.log
 if {$argv eq "--reuse"} {
     set channel [open $saved]
     set output [read $channel]
     close $channel
 } else {
-    puts "running: $command"
-    if {[catch {exec {*}$command 2>@1} output]} {
-        puts $output
-        puts "need current: signoff sim failed"
+    set output ""
+    foreach command $commands {
+        puts "running: $command"
+        if {[catch {exec {*}$command 2>@1} text]} {
+            puts $text
+            puts "need current: signoff sim failed"
+        }
+        append output $text \n
     }
     set channel [open $saved w]
     puts $channel $output
@@ -65,7 +87,7 @@ foreach line [split $output \n] {
     if {![regexp {^need (\w+) ib_ua=([0-9.]+): (.*)$} $line -> corner current values]} {
         continue
     }
-    set current [expr {int(round($current))}]
+    set current [format %.1f $current]
     foreach pair [split $values ,] {
         if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value] && [string is double -strict $value]} {
             dict set results $corner $current $name $value
@@ -115,6 +137,7 @@ proc interpolate {xs ys x} {
 set misses {}
 set needs  [dict create]
 foreach corner $corners {
+    set currents [dict get $grids $corner]
     set iip3s {}
     set t1s   {}
     foreach current $currents {
@@ -190,33 +213,37 @@ puts $out "==================="
 puts $out ""
 puts $out "An ideal source fed T1's base reference in place of the DAC, and the need"
 puts $out "bench was run at each current and corner with the transconductor"
-puts $out "extracted and without mismatch, by `[join $command]` on $day. IIP3 is"
-puts $out "the worse IM3 side at -25 dBm per tone. The needed current is the peak of"
-puts $out "a parabola in log current through the best point and its neighbours, and"
-puts $out "the T1 current at that peak is interpolated from the Rc drop of the same"
-puts $out "runs. The flat range holds every grid current within 0.3 dB of the peak."
+puts $out "extracted and without mismatch, on $day, one corner at a time by"
 puts $out ""
-puts $out "The IIP3 at each current and corner is given below in dBm."
+puts $out "    [join [lindex $commands 0]]"
 puts $out ""
-set rule "=====  [join [lrepeat [llength $corners] ============] {  }]"
-puts $out ".. table:: IIP3 against base current (extracted core, dBm)"
+puts $out "with each corner's own grid. Each grid has eight currents in steps of 1.1"
+puts $out "times around the corner's need in the table before. IIP3 is the worse IM3"
+puts $out "side at -25 dBm per tone. The needed current is the peak of a parabola in"
+puts $out "log current through the best point and its neighbours, and the T1 current"
+puts $out "at that peak is interpolated from the Rc drop of the same runs. The flat"
+puts $out "range holds every grid current within 0.3 dB of the peak."
 puts $out ""
-puts $out "   $rule"
-puts $out [string trimright "   uA     [join [lmap corner $corners {format %-12s $corner}] {  }]"]
-puts $out "   $rule"
-foreach current $currents {
-    set cells [lmap corner $corners {
-        set value [figure $results $corner $current iip3_dbm]
-        if {$value ne ""} {
-            set value [format %.2f $value]
-        } else {
-            set value none
+puts $out "The IIP3 and the T1 current at each grid point are given below."
+puts $out ""
+puts $out ".. table:: IIP3 against base current (extracted core)"
+puts $out ""
+set rule "   ============  ========  ========  ========"
+puts $out $rule
+puts $out "   Corner        i_base    T1        IIP3"
+puts $out "                 uA        uA        dBm"
+puts $out $rule
+foreach corner $corners {
+    foreach current [dict get $grids $corner] {
+        set cells {}
+        foreach name {t1_ic_ua iip3_dbm} {
+            set value [figure $results $corner $current $name]
+            lappend cells [expr {$value eq "" ? "none" : [format %.2f $value]}]
         }
-        format %-12s $value
-    }]
-    puts $out [string trimright "   [format %-5s $current]  [join $cells {  }]"]
+        puts $out [string trimright [format "   %-12s  %-8s  %-8s  %s" $corner $current {*}$cells]]
+    }
 }
-puts $out "   $rule"
+puts $out $rule
 puts $out ""
 puts $out "The needed currents are given below."
 puts $out ""

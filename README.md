@@ -106,9 +106,12 @@ deck, the CI run of commit df233e7 gives 0.20 dB there, and every other
 figure of that run equals the one above (design failures, item 26). The bias block's
 own configuration and the transconductor's end SIGNOFF PASS, with DRC,
 LVS, every row and their faults, and the own LU.b and wide-metal spacing
-check (`layout/rule_check.py`) passes on both drawn blocks. The CI runs
-took 39 min 26 s (cd87f13, 240 CPU-minutes) and 34 min 23 s (df233e7, 209
-CPU-minutes) on 8 cores, over the 30 minutes aimed for.
+check (`layout/rule_check.py`) passes on both drawn blocks. With the
+two-tone benches at the one level that the rows read, the stability decks
+on KLU and the rule check beside the sign-off, the clean-clone CI run of
+commit 897eba2 took 23 min 33 s on 8 cores, under the 30 minutes aimed
+for, with every figure in values.csv equal to that of the run above
+(design failures, item 23).
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the base current law,
