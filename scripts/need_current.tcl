@@ -238,7 +238,11 @@ foreach corner $corners {
         set cells {}
         foreach name {t1_ic_ua iip3_dbm} {
             set value [figure $results $corner $current $name]
-            lappend cells [expr {$value eq "" ? "none" : [format %.2f $value]}]
+            if {$value eq ""} {
+                lappend cells none
+            } else {
+                lappend cells [format %.2f $value]
+            }
         }
         puts $out [string trimright [format "   %-12s  %-8s  %-8s  %s" $corner $current {*}$cells]]
     }
