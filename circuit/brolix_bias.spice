@@ -566,27 +566,28 @@ XQD2    nD          nD          vss          vss  npn13G2      Nx=1
 XQD3    nD          nD          vss          vss  npn13G2      Nx=1
 XQD4    nD          nD          vss          vss  npn13G2      Nx=1
 
-* divider, r about 0.35, 1 um wide for its mismatch
+* divider, r about 0.37, 1 um wide for its mismatch
 XRT     nD          gB          vss               rppd         w=1u    l=197.6u  b=0
-XRBt    gB          vss         vss               rppd         w=1u    l=119.9u  b=0
+XRBt    gB          vss         vss               rppd         w=1u    l=116.72u b=0
 
-* supply and MOS-corner term into the tap, 0.6 um wide because the 0.15 um
+* supply and MOS-corner term into the tap, about 0.6 um wide because the 0.15 um
 * device alone gave i_base a 2.4% mismatch sigma at -40 C
-XMSU    gB          en_n        vdd          vdd  sg13_lv_pmos w=0.6u  l=7.8u    ng=1
+XMSU    gB          en_n        vdd          vdd  sg13_lv_pmos w=0.62u l=7.8u    ng=1
 
 * PTAT lift of the tap
 XMPI    gB          ptat_p      vdd          vdd  sg13_lv_pmos w=15.74u l=10u  ng=2
 
 * PTAT gate voltage
 XMPA2   gA          ptat_p      vdd          vdd  sg13_lv_pmos w=48u   l=10u   ng=8
-XRA     gA          vss         vss               rppd         w=1u    l=162.18u b=0
+XRA     gA          vss         vss               rppd         w=1u    l=169.32u b=0
 
 * ------------------------------------------------------------------------------
 * Base current law, steered tail
 * ------------------------------------------------------------------------------
 
-* tail I_T, 28 uA at tt
-XMT     tl          ptat_p      vdd          vdd  sg13_lv_pmos w=136.3u l=10u  ng=16
+* tail I_T, about 26 uA at tt; its width, XRA, XRBt and XMSU are fitted to the
+* needed base current at nine points (Base current law, section 3)
+XMT     tl          ptat_p      vdd          vdd  sg13_lv_pmos w=128.48u l=10u ng=16
 
 * pair in weak inversion, 160 um2 each for its offset
 XMA     vss         gA          tl           vdd  sg13_lv_pmos w=80u   l=2u    ng=8

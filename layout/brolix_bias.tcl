@@ -148,11 +148,11 @@ mos_cell brolix_bias_p_ptat16   pmos 6    10   16
 mos_cell brolix_bias_p_ptat8    pmos 6    10   8
 mos_cell brolix_bias_p_ptat1    pmos 6    10   1
 mos_cell brolix_bias_p_lift     pmos 7.87 10   2
-mos_cell brolix_bias_p_tail     pmos 8.52 10   16
+mos_cell brolix_bias_p_tail     pmos 8.03 10   16
 mos_cell brolix_bias_p_pair     pmos 10   2    4
 mos_cell brolix_bias_p_pair1    pmos 10   2    1
 mos_cell brolix_bias_p_keep     pmos 2.4  5    1
-mos_cell brolix_bias_p_supply   pmos 0.6  7.8  1
+mos_cell brolix_bias_p_supply   pmos 0.62 7.8  1
 mos_cell brolix_bias_n_out      nmos 10   8    2
 mos_cell brolix_bias_n_out1     nmos 10   8    1
 mos_cell brolix_bias_n_cascode  nmos 10   1    2
@@ -165,8 +165,8 @@ mos_cell brolix_bias_n_ptatkick nmos 2    1    1
 rppd_cell brolix_bias_r_ptat    2   34.3
 rppd_cell brolix_bias_r_kick    0.5 20
 rppd_cell brolix_bias_r_top     1   39.52
-rppd_cell brolix_bias_r_bottom  1   29.975
-rppd_cell brolix_bias_r_gate    1   27.03
+rppd_cell brolix_bias_r_bottom  1   29.18
+rppd_cell brolix_bias_r_gate    1   28.22
 rppd_cell brolix_bias_r_replica 16  34.05
 
 # ------------------------------------------------------------------------------

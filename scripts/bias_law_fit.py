@@ -26,26 +26,26 @@ PROCESS = {
     "ff": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs"),
 }
 
-# needed i_base in uA, the first measurement that the sizes were fitted to;
-# the re-measured needs are in Needed base current
+# needed i_base in uA, as re-measured with each corner's own grid on commit
+# d7ec1a7 (Needed base current); the sizes are fitted to these
 NEEDS = [
-    ("tt",      "tt", 1.20,  27,  93),
-    ("ss_cold", "ss", 1.08, -40,  20),
-    ("ss_hot",  "ss", 1.08,  85, 108),
-    ("ff_cold", "ff", 1.32, -40,  18),
-    ("ff_hot",  "ff", 1.32,  85, 115),
-    ("tt_m40",  "tt", 1.20, -40,  17),
-    ("tt_85",   "tt", 1.20,  85, 111),
-    ("tt_lo",   "tt", 1.08,  27,  96),
-    ("tt_hi",   "tt", 1.32,  27,  67),
-    ("tt_lo_m40", "tt", 1.08, -40, 26),
-    ("tt_hi_m40", "tt", 1.32, -40, 14),
+    ("tt",        "tt", 1.20,  27,  92.0),
+    ("ss_cold",   "ss", 1.08, -40,  24.4),
+    ("ss_hot",    "ss", 1.08,  85, 102.3),
+    ("ff_cold",   "ff", 1.32, -40,  19.6),
+    ("ff_hot",    "ff", 1.32,  85, 117.8),
+    ("tt_lo_m40", "tt", 1.08, -40,  32.2),
+    ("tt_hi_m40", "tt", 1.32, -40,  15.6),
+    ("tt_lo_85",  "tt", 1.08,  85, 114.0),
+    ("tt_hi_85",  "tt", 1.32,  85, 107.9),
 ]
 
-# not in the need table, reported only
+# points of the first measurement that were not measured again, reported only
 EXTRA = [
-    ("tt_lo_85", "tt", 1.08, 85, None),
-    ("tt_hi_85", "tt", 1.32, 85, None),
+    ("tt_m40", "tt", 1.20, -40, 17),
+    ("tt_85",  "tt", 1.20,  85, 111),
+    ("tt_lo",  "tt", 1.08,  27, 96),
+    ("tt_hi",  "tt", 1.32,  27, 67),
 ]
 
 GROUPS = {
@@ -298,7 +298,7 @@ def main():
             if need:
                 worst_low, worst_high = min(worst_low, ratio), max(worst_high, ratio)
             print(f"{name:10s} {process} {vdd:4.2f} {temp:4.0f}  {current:7.2f} uA"
-                  f"  need {need or 0:4d}  ratio {ratio:5.3f}  pair {gap:7.1f} mV"
+                  f"  need {need or 0:5.1f}  ratio {ratio:5.3f}  pair {gap:7.1f} mV"
                   f"  x {figures.get('pair_x', float('nan')):6.2f}"
                   f"  mirror {figures.get('mirror_gain', float('nan')):6.3f}")
         print(f"worst ratio {worst_low:.3f} to {worst_high:.3f}")
