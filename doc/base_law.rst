@@ -63,12 +63,23 @@ law --corner CORNER --schematic --samples 10 --at temp=-40`), is given below.
 3. Delivered against needed current
 -----------------------------------
 
-The sizes were fitted on the bias_law bench (i_base at code 100 into a
-two-emitter npn13G2 diode, as QR) at eleven points of the first
-needed-current measurement, with a simplex search of 23 steps
-(scripts/bias_law_fit.py). The delivered current is given below against the
-need as re-measured on the extracted transconductor (Needed base current),
-and against the first measurement where no new one was made (marked \*).
+The sizes were first fitted on the bias_law bench (i_base at code 100 into
+a two-emitter npn13G2 diode, as QR) at eleven points of the first
+needed-current measurement. The need was then measured again on the present
+circuit with a grid of its own at each corner (Needed base current, commit
+d7ec1a7). It rose at -40 C, most at 1.08 V (24.4 against 20.4 uA at
+ss_cold, 32.2 against 28.9 uA at typical process), so the law gave 0.67 to
+0.85 of it at -40 C. XRA, XRBt, XMT and XMSU were refitted to the nine
+re-measured points with a simplex search of 30 steps
+(`python3 scripts/bias_law_fit.py fit --knob XRA.l=162.18 --knob XMSU.w=0.6
+--knob XMT.w=136.3 --knob XRBt.l=119.9 --steps 30 -j 8`): XRA from 162.18
+to 169.32 um, XRBt from 119.9 to 116.72 um, XMT from 136.3 to 128.48 um and
+XMSU from 0.6 to 0.62 um, rounded to the drawn segments. The longer XRA
+lifts the pair's input, and the narrower tail takes back the level at
+85 C, where the pair is fully steered. The delivered current of the refitted
+law is given below (`python3 scripts/bias_law_fit.py points --extra`, bias
+block schematic), against the re-measured need and, for the four points
+that were not measured again, against the first measurement (marked \*).
 The pair's current ratio gives x directly.
 
 .. table:: Delivered i_base at code 100 (bias block schematic, DC)
@@ -76,27 +87,28 @@ The pair's current ratio gives x directly.
    ===================  ===========  ========  =====  =====
    Point                Delivered    Need      Ratio  x
    ===================  ===========  ========  =====  =====
-   tt                   81.7         93.8      0.87   0.90
-   ss_cold              18.6         20.4      0.91   -1.24
-   ss_hot               107.5        107.2     1.00   2.80
-   ff_cold              16.6         18.4      0.90   -1.73
-   ff_hot               139.2        116.4     1.20   2.29
-   tt, 1.2 V, -40 C     17.6         17 *      1.03   -1.50
-   tt, 1.2 V, 85 C      124.9        111 *     1.13   2.53
-   tt, 1.08 V, 27 C     83.3         96 *      0.87   1.10
-   tt, 1.32 V, 27 C     78.3         67 *      1.17   0.68
-   tt, 1.08 V, -40 C    21.5         28.9      0.74   -1.18
-   tt, 1.32 V, -40 C    13.3         14.7      0.90   -1.88
-   tt, 1.08 V, 85 C     121.7        110.9     1.10   2.75
-   tt, 1.32 V, 85 C     125.1        106.3     1.18   2.31
+   tt                   86.3         92.0      0.94   1.36
+   ss_cold              24.1         24.4      0.99   -0.78
+   ss_hot               105.2        102.3     1.03   3.48
+   ff_cold              22.6         19.6      1.15   -1.27
+   ff_hot               137.8        117.8     1.17   2.93
+   tt, 1.08 V, -40 C    27.6         32.2      0.86   -0.74
+   tt, 1.32 V, -40 C    18.6         15.6      1.19   -1.40
+   tt, 1.08 V, 85 C     119.0        114.0     1.04   3.43
+   tt, 1.32 V, 85 C     123.6        107.9     1.15   2.95
+   tt, 1.2 V, -40 C     23.3         17 *      1.37   -1.04
+   tt, 1.2 V, 85 C      122.5        111 *     1.10   3.20
+   tt, 1.08 V, 27 C     87.0         96 *      0.91   1.60
+   tt, 1.32 V, 27 C     83.7         67 *      1.25   1.12
    ===================  ===========  ========  =====  =====
 
-Every point but one lies within 0.8 to 1.25 of its need. At tt, 1.08 V and
--40 C the law gives 0.74 of the re-measured need (review case B3), about
-1.6 dB under that point's best IIP3. The supply term holds at -40 C only in
-part (21.5 to 13.3 uA from 1.08 to 1.32 V against a need of 28.9 to
-14.7 uA) and is weak at 27 C, where the need falls from 96 to 67 uA and the
-law from 83.3 to 78.3 uA.
+Every re-measured point lies within 0.86 to 1.19 of its need. The supply
+term is still weaker than the need at -40 C: from 1.08 to 1.32 V the law
+falls 1.49 times and the need 2.06 times, so the fit splits the error
+between the two supply ends (0.86 and 1.19). The four points marked \* come
+from the first measurement, made before the circuit changes that raised the
+cold need, and were not used in the refit; the one at 1.2 V and -40 C gets
+1.37 of that older need.
 
 4. Start-up
 -----------
@@ -142,41 +154,41 @@ no_law_startup) the core stays at zero and the law_start row fails.
 5. On the amplifier
 -------------------
 
-With the bias block drawn and extracted, the spread of i_base at code 100
-and -40 C over 10 fixed-seed samples is 4.23% at tt (signoff run of the bias
-block). The T1 current at code 100 over the T1 current that gives the best
-two-tone (Needed base current) is held to 0.8 to 1.25 at every corner by the
-own row law_held in the amplifier's sign-off. The table below comes from
-`signoff sim signoff/brolix.toml iip3 --samples 0` with both blocks drawn
-and extracted, on 2026-12-24.
+With the refitted bias block drawn and extracted, the spread of i_base at
+code 100 and -40 C over 10 fixed-seed samples is 4.41% at 1.2 V and 5.13%
+at 1.32 V (`signoff run signoff/brolix_bias.toml`, row
+base_current_spread). The T1 current at code 100 over the T1 current that
+gives the best two-tone (Needed base current) is held to 0.8 to 1.25 at
+every corner by the own row law_held in the amplifier's sign-off. The table
+below gives the held code's runs of the trim sweep on commit ba4d989 (Trim
+sweep), with both blocks drawn and extracted.
 
-.. table:: Two-tone at the held code with the drawn law (extracted core)
+.. table:: Two-tone at the held code with the refitted law (extracted core)
 
    ========  ==========  =========  ========  ============
    Corner    IIP3 dBm    T1 uA      Ratio     Before, dBm
    ========  ==========  =========  ========  ============
-   tt        7.32        194.7      0.87      7.03
-   ss_cold   9.61        55.1       0.91      8.78
-   ss_hot    6.82        267.0      1.00      6.56
-   ff_cold   10.64       41.4       0.90      6.78
-   ff_hot    5.70        291.5      1.18      5.44
+   tt        7.04        205.0      0.93      7.02
+   ss_cold   9.49        72.1       0.98      8.50
+   ss_hot    6.43        262.6      1.02      6.42
+   ff_cold   12.34       55.5       1.13      9.89
+   ff_hot    5.89        287.4      1.15      5.89
    ========  ==========  =========  ========  ============
 
-The before column is the constant-gm law of the previous landing (CI run of
-the previous landing). The cold corners gain 0.8 and 3.9 dB.
+The before column is the law before the refit, from the CI run of commit
+f885f97. The held code is within 0.03 dB of the best code at four corners.
+At ss_cold it is 0.90 dB under code 111, and IIP3 still rises there at the
+top of the trim range, although the need bench places that corner's peak at
+73.5 uA (Design failures, item 12).
 
 6. Open points
 --------------
 
-- The trim sweep has not been re-run on the drawn law, so the held code is
-  not yet shown within 1 dB of each corner's best.
-- The crossed corners and the model sweeps have not been re-run with the
-  law. The review of the law as built found the law at 0.49 of its need at
-  ff_cold_wcs and 0.79 at ss_cold_bcs, because the supply term is a current
-  into an absolute resistance (case B4).
-- The output mirror's gain runs from 1.025 to 1.205 (case B5), and the tail
+- At ss_cold the need bench and the trim sweep disagree on the best current
+  by at least three code steps, and the cause is not found.
+- The supply term at -40 C is weaker than the need (1.49 against 2.06 times
+  from 1.08 to 1.32 V). The review of the law as built found it at 0.49 of
+  its need at ff_cold_wcs and 0.79 at ss_cold_bcs, because the supply term
+  is a current into an absolute resistance (case B4).
+- The output mirror's gain runs from 1.026 to 1.156 (case B5), and the tail
   leaves saturation at ss_hot (case B6).
-- Every whole-amplifier transient is two to three times slower with the
-  288 core units in the netlist (an iip3 run at tt and one at ff_cold took
-  7 minutes side by side, against about 2.5 minutes for one before), which
-  puts CI above 30 minutes.

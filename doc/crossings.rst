@@ -72,6 +72,31 @@ cancellation still holds. The case is listed in the pending list as
 bias_law_crossings and is not made a row, because the crossings are not
 corners of the sign-off.
 
+After the law was refitted to the re-measured need (Base current law,
+section 3), the law and iip3 benches alone were run again at the six
+crossings by `signoff sim scripts/crossings.toml law iip3 --samples 0 -j 3`
+on commit ba4d989. The other benches were not run again. The table below
+gives that run.
+
+.. table:: Law and two-tone at the crossed corners after the refit (extracted core)
+
+   ============  ========  ========  ========
+   Corner        i_base    T1        IIP3
+                 uA        uA        dBm
+   ============  ========  ========  ========
+   ss_cold_bcs   34.8      87.8      6.88
+   ss_hot_bcs    124.6     265.2     3.43
+   ff_cold_wcs   11.7      34.0      9.52
+   ff_hot_wcs    112.3     277.0     6.70
+   ff_hot_low    133.9     280.8     3.08
+   ss_cold_high  15.2      45.0      11.96
+   ============  ========  ========  ========
+
+The refit lifts the cold crossings, and i_base now misses the window only
+at ff_cold_wcs (11.7 against 12 uA). IIP3 holds the -4 dBm limit at every
+crossing, and is lowest at ff_hot_low and ss_hot_bcs, which were 3.13 and
+4.09 dBm before.
+
 Two other figures are close to their edge and are kept in view rather than
 made rows. The gain at ss_cold_bcs is 14.19 dB against the 14 dB limit,
 because the bcs cap_cmim moves the output tank up while the ss devices give

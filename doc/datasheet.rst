@@ -276,8 +276,8 @@ at -25 dBm.
 pair runs in weak inversion, so the current follows n phi_t ln(K)/R and M1's
 gm holds at the slow corners. T1's current needs a steeper law. The current
 that gives the best two-tone, measured on the extracted core with an ideal
-base source (Needed base current), rises from 46 uA of T1 current at
-ff_cold to 268 uA at ss_hot, about five times from -40 to 27 C and only 1.2
+base source (Needed base current), rises from 49 uA of T1 current at
+ff_cold to 258 uA at ss_hot, about four times from -40 to 27 C and only 1.2
 times from 27 to 85 C, and at a fixed process it falls with the supply.
 The base law (Base current law) is a PTAT tail from a bipolar Delta-Vbe
 core, steered by a pMOS pair whose input crosses zero between -40 and
@@ -289,26 +289,27 @@ delivered T1 current at code 100.
 
 .. table:: Needed and delivered T1 current at code 100
 
-   ========  ===========  ============  =========
-   Corner    Needed uA    Delivered uA  Ratio
-   ========  ===========  ============  =========
-   tt        222.9        194.7         0.87
-   ss_cold   60.5         56.1          0.93
-   ss_hot    268.0        268.2         1.00
-   ff_cold   46.0         41.3          0.90
-   ff_hot    246.5        291.4         1.18
-   ========  ===========  ============  =========
+   ========  ===========  ============  =========  =========
+   Corner    Needed uA    Delivered uA  Ratio      IIP3 dBm
+   ========  ===========  ============  =========  =========
+   tt        219.6        205.0         0.93       7.04
+   ss_cold   73.5         72.1          0.98       9.49
+   ss_hot    257.9        262.6         1.02       6.43
+   ff_cold   48.9         55.5          1.13       12.34
+   ff_hot    249.0        287.4         1.15       5.89
+   ========  ===========  ============  =========  =========
 
-The needed current comes from `make need-current` on 2026-12-24, and the
-delivered current from the iip3 bench in the CI run of commit cd87f13
-(2026-12-25) on the extracted core. The held code gives 7.02 dBm at tt,
-8.50 at ss_cold, 6.42 at ss_hot, 9.89 at ff_cold and 5.89 dBm at ff_hot in
-that run. At typical process the law gives 0.74 of the need at
-1.08 V and -40 C, and it runs low at the crossed corners with slow
-transistors and fast resistors or the reverse (review cases B3 and B4), so
-the supply term is not yet held everywhere. After a 1 us supply ramp the
-base current settles within 5% in 0.52 us (tt) to 1.72 us (ss_hot) on the
-extracted bias block.
+The needed current comes from `make need-current` on commit d7ec1a7, and
+the delivered current and IIP3 from the held code's runs of `make
+trim-sweep` on commit ba4d989, both on the extracted core. The law's sizes
+were refitted to that need (Base current law, section 3). The held code is
+within 0.03 dB of the best code at four corners and 0.90 dB under code 111
+at ss_cold, where IIP3 still rises at the top of the trim range (Trim
+sweep). The law's supply term at -40 C is weaker than the need's, and it
+runs low at the crossed corners with slow transistors and fast resistors or
+the reverse (review case B4). After a 1 us supply ramp the base current
+settles within 5% in 0.51 us (tt) to 1.67 us (ss_hot) on the extracted bias
+block.
 
 **IIP3 over the bipolar-off core.** T1 cancels M1's cubic, but the nMOS
 cascode node x swings about as much as the gate (about 25 mV a tone at
@@ -325,9 +326,9 @@ on state reached 11.09 dBm, and with an ideal cascode 16.1 dBm. The row is
 printed as unmet.
 
 **Trim code.** Code 100 was chosen at tt as the two-tone optimum of the first
-cut and is held at every corner. On the extracted core codes 100 to 111 lie
-within 0.12 dB of each other at tt (7.03 to 7.15 dBm), so the code was kept,
-as the lowest T1 current among them.
+cut and is held at every corner. With the refitted law it is the best code
+at tt on the extracted core (7.04 dBm), and codes 010 to 111 lie within
+0.22 dB of it (Trim sweep, commit ba4d989).
 
 6. Power-down and gain step
 ---------------------------
@@ -455,9 +456,8 @@ The pending list held the items below at the time of writing.
    ==============================  ===========================================================
    IIP3 over bipolar-off core      3.03 dB against 6 dB at tt, out of reach after four
                                    attempts and the probes at the cascode node
-   Bias ratio (review case R6)     held code 1.36 and 1.56 dB under the best at the cold
-                                   corners (Trim sweep)
-   Base law at two crossings       7.7 and 10.7 uA against the bias block's own 12 uA floor
+   Base law at one crossing        11.7 uA at ff_cold_wcs against the bias block's own
+                                   12 uA floor
    Model sweep point               the model's two-tone at 85 C and 1.32 V stopped with
                                    'timestep too small'
    Row wording (tool)              signoff calls every row of the amplifier "schematic"

@@ -26,8 +26,10 @@ severity, the fix taken, and the bench or row that covers it now.
                                                                    the transistor two-tone optimum.
    R5    M1's current swing exceeds its bias at          medium    Input Q near 1 through CGS (300 fF). The        own row m1_swing at every corner
          ss_cold                                                   swing is printed at every corner.
-   R6    The held trim code drifts with the rppd         medium    Not fixed yet. The iip3 row at every corner     iip3 at every corner
-         corner                                                    shows the drift.
+   R6    The held trim code drifts with the rppd         medium    The base law sets i_base over temperature,      iip3 and own row law_held at every corner;
+         corner                                                    supply and corner (Base current law). The       Trim sweep
+                                                                   held code is within 0.90 dB of each corner's
+                                                                   best.
    R7    Start-up rows passed without proving            medium    Start from the zero state, 1 us ramp for        startup_time, startup_current, fault
          start-up                                                  settle_us, no figure unless the start-up leg    no_startup
                                                                    is off, 20 us ramp as a second case.
@@ -98,9 +100,9 @@ case, its severity, the fix and what covers it now.
                                                                    the value the extracted core needs.             extracted core (item 8)
    F3    Gain, NF and function missed at the slow        high      Weak-inversion constant-gm core, M2 180 um,     gain, nf, function at every corner
          corners (11.7 dB, 5.10 dB)                                M1 80 um, Rl 1.1 kohm, Ct re-centred.           (item 9)
-   F4    The held code was not shown to hold the         medium    Trim sweep at five corners (make trim-sweep).   Trim sweep; pending row 
-         cancellation across corners                               The held code misses at the cold and hot        bias_ratio_r6
-                                                                   corners, so the i_base law stays open.
+   F4    The held code was not shown to hold the         medium    Trim sweep at five corners (make trim-sweep).   Trim sweep, commit ba4d989; own row
+         cancellation across corners                               With the base law refitted, the held code is    law_held
+                                                                   within 0.90 dB of each corner's best.
    ====  ==============================================  ========  ==============================================  ==========================================
 
 Review of the changed bias law and supply isolation
@@ -120,10 +122,10 @@ after the change had been simulated, not before. Its cases are below.
    N1    IIP3 over the bipolar-off core is 5.0 dB at     high      Open. Four attempts are recorded (design        iip3_over_bipolar_off, pending with its
          tt on the schematic (8.68 against 3.66 dBm),              failures, item 10). The extracted core gives    best figure
          under the 6 dB row                                        3.29 dB after the stability fix.
-   N2    The held code loses the cancellation away from  medium    Open. T1's current moves 1.6 times from -40 to  Trim sweep; pending row 
-         tt. At ff_cold code 100 gives 4.14 dBm against            85 C where about 4.4 times is needed. The       bias_ratio_r6
-         4.61 dBm with the bipolar branch off                      iip3 row still holds by over 9 dB at every
-                                                                   corner.
+   N2    The held code loses the cancellation away from  medium    Fixed by the base law (Base current law). The   Trim sweep, commit ba4d989; own row
+         tt. At ff_cold code 100 gives 4.14 dBm against            refitted law gives 12.34 dBm at ff_cold, and    law_held
+         4.61 dBm with the bipolar branch off                      the held code is within 0.90 dB of each
+                                                                   corner's best.
    N3    The damping resistor is 5 ohm and Rl 1.1 kohm,  low       Fixed. Comments and the failure notes give the  netlist comments
          not 3 ohm and 1.04 kohm, and six netlist                  drawn values.
          comments were stale
@@ -207,10 +209,10 @@ core at the cascode node (case G1) were recorded with them.
    P1    `make` on a fresh clone measured nothing and    high      make builds the layouts and the model, runs     .ci/run runs make with the ac and power
          exited 0: every bench stopped on the missing              the benches at tt in one signoff sim call and   benches on the clean checkout before
          GDS and the loop returned grep's status                   fails when a bench gives no figure              make test
-   P2    The held code does not hold the cancellation.   high      Base law built and drawn (Base current law).    own row law_held at every corner; Trim
-         Delivered over needed T1 current at code 100
-         is 0.65 to 3.3, and the held code is 2.43 dB              T1 current over need 0.8 to 1.25 in CI. The     sweep not re-run yet (pending
-         short of the best at ss_cold                              trim sweep is not re-run yet.                   bias_ratio_r6)
+   P2    The held code does not hold the cancellation.   high      Base law built, drawn, and refitted to the      own row law_held at every corner; Trim
+         Delivered over needed T1 current at code 100              re-measured need (Base current law). T1         sweep, held code within 0.90 dB of each
+         is 0.65 to 3.3, and the held code is 2.43 dB              current over need 0.8 to 1.25 in CI.            corner's best
+         short of the best at ss_cold
    P3    Thin margins at the crossed corners: gain       medium    Open. The crossings are not re-run with the     make crossings (Crossed corners), not
                                                                    drawn law. The review of the law found it low   re-run
                                                                    at the crossed cold corners (case B4), which
@@ -224,11 +226,9 @@ core at the cascode node (case G1) were recorded with them.
          to 0.994 near 8.3 GHz at ff_cold and ff_hot               return to vdd with CGS at 300 fF. Worst mu      corner
                                                                    1.0050 (ff_hot), thin.
    P5    The need falls with the supply at -40 C (28.9   medium    The law's tap takes a supply and MOS-corner     Needed base current record; bias_law bench
-                                                                   term (XMSU). It falls 21.5 to 13.3 uA at
-                                                                   -40 C, 0.74 of the need at 1.08 V (case B3).
-         to 14.7 uA from 1.08 to 1.32 V at tt), which
-         a law of temperature and resistor corner
-         alone does not follow
+         to 14.7 uA from 1.08 to 1.32 V at tt), which              term (XMSU). After the refit it falls from
+         a law of temperature and resistor corner                  27.6 to 18.6 uA at -40 C, 0.86 and 1.19 of
+         alone does not follow                                     the re-measured need (case B3).
    G1    The benefit over the bipolar-off core           high      None within the nMOS cascode. The row stays     iip3_over_bipolar_off, out of reach, with
          plateaus near 7 to 8 dBm on state: the                    unmet with its best figure, 3.29 dB.            the records of its attempts
          cascode node swings as much as the gate
@@ -257,8 +257,9 @@ detector that answers case B1 was added after the review.
    B2    The settled law (16.6 to 138.4 uA) lies         high      The window is set for the new law, 12 to        base_current in the bias block sign-off
          outside the old base_current window of 38                 160 uA, as a check that the law runs. The
          to 119 uA                                                 per-corner check is law_held.
-   B3    tt, 1.08 V, -40 C gets 0.745 of its need        medium    Open. The fit used the first needs, and the     Base current law, section 3
-                                                                   refit on the re-measured needs is not done.
+   B3    tt, 1.08 V, -40 C gets 0.745 of its need        medium    XRA, XRBt, XMT and XMSU refitted to the nine    Base current law, section 3; law_held;
+                                                                   re-measured needs: 0.86 to 1.19 of the need     Trim sweep
+                                                                   on the DC bench.
    B4    At ff_cold_wcs the law gives 0.49 of its need   medium    Open. A supply term referred to a resistor      crossings, not re-run
          and at ss_cold_bcs 0.79, because XMSU's lift              ratio is the proposed fix.
          is a current into an absolute resistance

@@ -304,6 +304,34 @@ because the slow process comes with the low supply.
   as repeated units in common centroid and a refit on the review's other
   cases.
 
+The trim sweep on the drawn law (2026-12-25) then put the held code 1.36 dB
+under the best at ss_cold and 1.56 dB at ff_cold, where code 110 was best,
+and the need table of 2026-12-24 still passed law_held there (0.91 and
+0.90), because it had been measured before the cascode gate capacitors
+moved to vdd and CGS fell to 300 fF.
+
+- Attempt 3, a refit on the re-measured need. The need bench was given a
+  grid of eight currents in steps of 1.1 times around each corner's old
+  need, at the 2 ps step of the iip3 bench (Needed base current, commit
+  d7ec1a7). The need rose at -40 C, to 24.4 uA of i_base at ss_cold
+  (73.5 uA of T1 current) against 20.4 uA, and to 32.2 uA at typical
+  process, 1.08 V and -40 C against 28.9 uA. Against that table the T1
+  current of the CI run at code 100 (55.1 uA at ss_cold) is 0.75 of the
+  need, under law_held's 0.8. XRA, XRBt, XMT and
+  XMSU were refitted to the nine re-measured points (Base current law,
+  section 3), which now lie within 0.86 to 1.19 of their need on the DC
+  bench. The trim sweep on the refitted, drawn law (Trim sweep, commit
+  ba4d989) puts the held code within 0.03 dB of the best at tt, ss_hot,
+  ff_cold and ff_hot, and 0.90 dB under it at ss_cold, where IIP3 still
+  rises at code 111 (10.39 dBm at 99 uA against 9.49 dBm at 72 uA). There
+  the need bench places the peak at 73.5 uA with 11.71 dBm, so the two
+  benches disagree by at least three code steps at ss_cold, and at tt the
+  need bench reads 0.6 dB above the iip3 bench at the same T1 current. The
+  cause is not found. The DAC output sits at 0.82 V with 0.26 V across the
+  DAC's pMOS at ss_cold, against the 0.85 V at which the need bench parks
+  it. One run of the 40 gave no figure (ff_hot, code 101, operating point
+  failed).
+
 13. Block bench settling with its diodes off
 --------------------------------------------
 
