@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# brolix_bias.tcl  Bias block layout, kit devices and strap wiring
+# brolix_bias.tcl  Bias block layout, folded rows beside the PTAT array
 # ------------------------------------------------------------------------------
 
 set top      brolix_bias
@@ -15,6 +15,15 @@ set track_width  0.3
 set strap_width  0.2
 set device_gap   1.0
 set tap_height   1.0
+set riser_slots  46
+set right_x0     2.0
+
+# Metal4 risers stand in a channel left of x = 0. Rows right of it reach their
+# risers on Metal3; the array and rows left of it cross on Metal5 from a stack
+# at edge_x, so that tracks from both sides never meet.
+set channel_x0  [expr {-0.65 - ($riser_slots - 1) * $track_pitch}]
+set edge_x      [expr {$channel_x0 - 1.0}]
+set left_x1     [expr {$channel_x0 - 3.0}]
 
 proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -29,10 +38,6 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# ------------------------------------------------------------------------------
-# EXTBlock cells for the rppd bodies
-# ------------------------------------------------------------------------------
-
 source layout/extblock.tcl
 
 # ------------------------------------------------------------------------------
@@ -44,8 +49,7 @@ source layout/extblock.tcl
 
 proc label_point {name} {
     findlabel $name
-    set values [box values]
-    return [list [lindex $values 0] [lindex $values 1]]
+    return [lrange [box values] 0 1]
 }
 
 proc finish_cell {name pins} {
@@ -56,8 +60,9 @@ proc finish_cell {name pins} {
     dict set cells $name [dict create bbox $bbox pins $pins]
 }
 
-proc mos_cell {name type w l fingers} {
-    load $name
+proc mos_cell {name w l fingers} {
+    load brolix_bias_$name
+    set type [expr {[string index $name 0] eq "n" ? "nmos" : "pmos"}]
     set params [sg13g2::sg13_lv_${type}_defaults]
     dict set params w $w
     dict set params l $l
@@ -77,25 +82,23 @@ proc mos_cell {name type w l fingers} {
         select area
         move n 0.25um
         select clear
-        set half [expr {$l / 2.0}]
-        rect poly [expr {-$half}] [expr {$gy - 0.12}] $half [expr {$gy + 0.13}]
+        rect poly [expr {-$l / 2.0}] [expr {$gy - 0.12}] [expr {$l / 2.0}] [expr {$gy + 0.13}]
         foreach pin {D S} {
             lassign [label_point $pin] px py
             rect metal1 [expr {$px - 0.15}] [expr {$py - 0.35}] [expr {$px + 0.15}] [expr {$py + 0.1}]
         }
     }
 
+    set drains  {}
+    set sources {}
     if {$fingers == 1} {
-        set drains  [list [label_point D]]
-        set sources [list [label_point S]]
+        lappend drains [label_point D]
+        lappend sources [label_point S]
     } else {
         lassign [label_point D0] x0 y0
-        lassign [label_point S1] x1 y1
-        set pitch [expr {$x1 - $x0}]
-        set drains {}
-        set sources {}
+        lassign [label_point S1] x1
         for {set column 0} {$column <= $fingers} {incr column} {
-            set point [list [expr {$x0 + $column * $pitch}] $y0]
+            set point [list [expr {$x0 + $column * ($x1 - $x0)}] $y0]
             if {$column % 2} {lappend sources $point} else {lappend drains $point}
         }
     }
@@ -103,7 +106,7 @@ proc mos_cell {name type w l fingers} {
 }
 
 proc rppd_cell {name w l} {
-    load $name
+    load brolix_bias_$name
     set params [sg13g2::rppd_defaults]
     dict set params w $w
     dict set params l $l
@@ -115,59 +118,63 @@ proc rppd_cell {name w l} {
 
 set cells [dict create]
 
-# core and start-up
-mos_cell brolix_bias_n_core   nmos 10   1    4
-mos_cell brolix_bias_n_single nmos 10   1    1
-mos_cell brolix_bias_n_kick   nmos 1    0.5  1
-mos_cell brolix_bias_n_hold   nmos 0.15 2    1
-mos_cell brolix_bias_n_logic  nmos 0.5  0.13 1
-mos_cell brolix_bias_n_switch nmos 1    0.13 1
-mos_cell brolix_bias_n_enable nmos 5    0.13 4
-mos_cell brolix_bias_n_enable1 nmos 2   0.13 1
-mos_cell brolix_bias_n_replica nmos 10  0.13 20
-mos_cell brolix_bias_n_slow   nmos 0.5  1    1
-rppd_cell brolix_bias_r_core  1   16.7
-rppd_cell brolix_bias_r_start 0.5 20
+# The ptat_p mirrors use 12 um fingers, half as many as the schematic's ng;
+# LVS merges the fingers, and each is simulated as its own device.
+foreach {name w l fingers} {
+    n_core      10     1     4
+    n_single    10     1     1
+    n_kick      1      0.5   1
+    n_hold      0.15   2     1
+    n_logic     0.5    0.13  1
+    n_switch    1      0.13  1
+    n_enable    5      0.13  4
+    n_enable1   2      0.13  1
+    n_replica   10     0.13  20
+    n_slow      0.5    1     1
+    n_inverter  0.5    0.5   1
+    n_ptatkick  2      1     1
+    n_out       10     8     2
+    n_out1      10     8     1
+    n_cascode   10     1     2
+    p_mirror12  8      2.5   12
+    p_mirror18  8      2.5   18
+    p_mirror1   8      2.5   1
+    p_unit      6      2.5   4
+    p_unit1     6      2.5   1
+    p_pullup    0.15   20    1
+    p_switch    1      0.13  1
+    p_logic     0.5    0.13  1
+    p_gate      5      0.13  4
+    p_ramp      0.5    2.5   1
+    p_slow      0.5    1     1
+    p_ptat8     12     10    8
+    p_ptat4     12     10    4
+    p_ptat1     12     10    1
+    p_lift      7.87   10    2
+    p_tail      8.03   10    16
+    p_pair      10     2     4
+    p_pair1     10     2     1
+    p_keep      2.4    5     1
+    p_supply    0.62   7.8   1
+    p_detect    6      2.5   2
+    p_kick      2      1     1
+    p_inverter  0.5    0.5   1
+} {
+    mos_cell $name $w $l $fingers
+}
 
-# mirrors and DAC
-mos_cell brolix_bias_p_mirror12 pmos 8    2.5  12
-mos_cell brolix_bias_p_mirror18 pmos 8    2.5  18
-mos_cell brolix_bias_p_mirror1  pmos 8    2.5  1
-mos_cell brolix_bias_p_unit     pmos 6    2.5  4
-mos_cell brolix_bias_p_unit1    pmos 6    2.5  1
-mos_cell brolix_bias_p_pullup   pmos 0.15 20   1
-mos_cell brolix_bias_p_switch   pmos 1    0.13 1
-mos_cell brolix_bias_p_logic    pmos 0.5  0.13 1
-mos_cell brolix_bias_p_gate     pmos 5    0.13 4
-mos_cell brolix_bias_p_ramp     pmos 0.5  2.5  1
-mos_cell brolix_bias_p_slow     pmos 0.5  1    1
-
-# base current law
-mos_cell brolix_bias_p_ptat32   pmos 6    10   32
-mos_cell brolix_bias_p_ptat16   pmos 6    10   16
-mos_cell brolix_bias_p_ptat8    pmos 6    10   8
-mos_cell brolix_bias_p_ptat1    pmos 6    10   1
-mos_cell brolix_bias_p_lift     pmos 7.87 10   2
-mos_cell brolix_bias_p_tail     pmos 8.03 10   16
-mos_cell brolix_bias_p_pair     pmos 10   2    4
-mos_cell brolix_bias_p_pair1    pmos 10   2    1
-mos_cell brolix_bias_p_keep     pmos 2.4  5    1
-mos_cell brolix_bias_p_supply   pmos 0.62 7.8  1
-mos_cell brolix_bias_n_out      nmos 10   8    2
-mos_cell brolix_bias_n_out1     nmos 10   8    1
-mos_cell brolix_bias_n_cascode  nmos 10   1    2
-mos_cell brolix_bias_n_cascode1 nmos 10   1    1
-mos_cell brolix_bias_p_detect   pmos 6    2.5  2
-mos_cell brolix_bias_p_kick     pmos 2    1    1
-mos_cell brolix_bias_p_inverter pmos 0.5  0.5  1
-mos_cell brolix_bias_n_inverter nmos 0.5  0.5  1
-mos_cell brolix_bias_n_ptatkick nmos 2    1    1
-rppd_cell brolix_bias_r_ptat    2   34.3
-rppd_cell brolix_bias_r_kick    0.5 20
-rppd_cell brolix_bias_r_top     1   39.52
-rppd_cell brolix_bias_r_bottom  1   29.18
-rppd_cell brolix_bias_r_gate    1   28.22
-rppd_cell brolix_bias_r_replica 16  34.05
+foreach {name w l} {
+    r_core      1      16.7
+    r_start     0.5    20
+    r_ptat      2      34.3
+    r_kick      0.5    20
+    r_top       1      39.52
+    r_bottom    1      29.18
+    r_gate      1      28.22
+    r_replica   16     34.05
+} {
+    rppd_cell $name $w $l
+}
 
 # ------------------------------------------------------------------------------
 # Rows
@@ -175,206 +182,186 @@ rppd_cell brolix_bias_r_replica 16  34.05
 
 # MOS entries are cell, drain, gate, source. Resistor entries are cell, upper
 # end, lower end. Dummies have every terminal on their rail and are dropped by
-# LVS.
+# LVS. Nets named joint_* join two neighbouring resistor heads on Metal2.
 
-set row_core {
-    brolix_bias_n_single  vss         vss         vss
-    brolix_bias_n_core    bias_p      bias_n      core_source
-    brolix_bias_n_core    bias_p      bias_n      core_source
-    brolix_bias_n_core    bias_p      bias_n      core_source
-    brolix_bias_n_core    bias_p      bias_n      core_source
-    brolix_bias_n_core    bias_n      bias_n      vss
-    brolix_bias_n_core    bias_p      bias_n      core_source
-    brolix_bias_n_core    bias_p      bias_n      core_source
-    brolix_bias_n_core    bias_p      bias_n      core_source
-    brolix_bias_n_core    bias_p      bias_n      core_source
-    brolix_bias_n_single  vss         vss         vss
-    brolix_bias_n_single  start_gate  bias_n      vss
-    brolix_bias_n_kick    start_drain start_gate  start_source
-    brolix_bias_n_hold    bias_n      start_gate  vss
-    brolix_bias_n_logic   trim0_n     trim0       vss
-    brolix_bias_n_logic   trim1_n     trim1       vss
-    brolix_bias_n_logic   trim2_n     trim2       vss
-    brolix_bias_n_switch  gate0       trim0       law_p
-    brolix_bias_n_switch  gate1       trim1       law_p
-    brolix_bias_n_switch  gate2       trim2       law_p
-    brolix_bias_n_switch  gate_base   trim0       law_p
-    brolix_bias_n_switch  gate_base   trim1       law_p
-    brolix_bias_n_switch  gate_base   trim2       law_p
-    brolix_bias_n_single  law_det     bias_n      vss
-    brolix_bias_n_inverter kick_on   law_det     vss
-    brolix_bias_n_ptatkick ptat_kick kick_on     vss
-    brolix_bias_n_ptatkick law_p_kick kick_on    vss
-    brolix_bias_n_logic   en_n        en          vss
-    brolix_bias_n_enable  core_return en          vss
-    brolix_bias_n_enable1 start_source en         vss
-    brolix_bias_n_switch  bias_n      en_n        vss
-    brolix_bias_n_switch  i_gate      en_n        vss
-    brolix_bias_n_switch  i_base      en_n        vss
-    brolix_bias_n_enable  replica_p   window      ptat_p
-    brolix_bias_n_replica replica_tail en         vss
-    brolix_bias_n_logic   ramp1       en_n        vss
-    brolix_bias_n_logic   ramp2       ramp1_n     vss
-    brolix_bias_n_slow    ramp1_n     ramp1       vss
-    brolix_bias_n_slow    ramp2_n     ramp2       vss
-    brolix_bias_n_logic   window_n    en          window_mid
-    brolix_bias_n_logic   window_mid  ramp2_n     vss
-    brolix_bias_n_logic   window      window_n    vss
-    brolix_bias_r_core    core_source core_return
-    brolix_bias_r_kick    law_kick    nA
-    brolix_bias_r_kick    ptat_p      ptat_kick
-    brolix_bias_r_kick    law_p       law_p_kick
-    brolix_bias_r_start   bias_p      start_drain
+# K = 8 core around its diode
+set row_core {n_single vss vss vss}
+foreach unit {2 2 2 2 1 2 2 2 2} {
+    if {$unit == 1} {
+        lappend row_core n_core bias_n bias_n vss
+    } else {
+        lappend row_core n_core bias_p bias_n core_source
+    }
+}
+lappend row_core {*}{
+    n_single    vss           vss         vss
+    n_single    start_gate    bias_n      vss
+    n_single    law_det       bias_n      vss
+    n_enable    core_return   en          vss
+    n_replica   replica_tail  en          vss
+    n_enable    replica_p     window      ptat_p
+    n_enable1   start_source  en          vss
+    n_kick      start_drain   start_gate  start_source
+    n_hold      bias_n        start_gate  vss
+    n_inverter  kick_on       law_det     vss
+    n_ptatkick  ptat_kick     kick_on     vss
+    n_ptatkick  law_p_kick    kick_on     vss
+    n_logic     en_n          en          vss
+    n_switch    bias_n        en_n        vss
+    n_switch    i_gate        en_n        vss
+    n_switch    i_base        en_n        vss
+    n_logic     ramp1         en_n        vss
+    n_logic     ramp2         ramp1_n     vss
+    n_slow      ramp1_n       ramp1       vss
+    n_slow      ramp2_n       ramp2       vss
+    n_logic     window_n      en          window_mid
+    n_logic     window_mid    ramp2_n     vss
+    n_logic     window        window_n    vss
+}
+foreach bit {0 1 2} {
+    lappend row_core n_logic trim${bit}_n trim$bit vss n_switch gate$bit trim$bit law_p \
+        n_switch gate_base trim$bit law_p
 }
 
-set row_mirror_a {
-    brolix_bias_p_mirror1  vdd     vdd     vdd
-    brolix_bias_p_mirror18 i_gate  bias_p  vdd
-    brolix_bias_p_mirror12 bias_n  bias_p  vdd
-    brolix_bias_p_mirror18 i_gate  bias_p  vdd
-    brolix_bias_p_mirror1  vdd     vdd     vdd
+# output mirror and its cascodes, halves in ABBA order
+set row_output {n_out1 vss vss vss}
+foreach half {no_low law_low law_low no_low} {
+    lappend row_output n_out $half no vss
 }
-
-set row_mirror_b {
-    brolix_bias_p_mirror1  vdd     vdd     vdd
-    brolix_bias_p_mirror18 i_gate  bias_p  vdd
-    brolix_bias_p_mirror12 bias_p  bias_p  vdd
-    brolix_bias_p_mirror18 i_gate  bias_p  vdd
-    brolix_bias_p_mirror1  vdd     vdd     vdd
+lappend row_output n_out1 vss vss vss n_single vss vss vss
+foreach {drain source} {no no_low law_p law_low law_p law_low no no_low} {
+    lappend row_output n_cascode $drain no $source
 }
-
-set row_mirror_c {
-    brolix_bias_p_mirror1  vdd        vdd       vdd
-    brolix_bias_p_mirror18 i_gate     bias_p    vdd
-    brolix_bias_p_mirror1  vdd        vdd       vdd
-    brolix_bias_p_pullup   start_gate bias_n    vdd
-    brolix_bias_p_switch   trim0_n    trim0     vdd
-    brolix_bias_p_switch   trim1_n    trim1     vdd
-    brolix_bias_p_switch   trim2_n    trim2     vdd
-    brolix_bias_p_switch   gate0      trim0_n   law_p
-    brolix_bias_p_switch   gate1      trim1_n   law_p
-    brolix_bias_p_switch   gate2      trim2_n   law_p
-    brolix_bias_p_switch   gate_base  trim0_n   law_p
-    brolix_bias_p_switch   gate_base  trim1_n   law_p
-    brolix_bias_p_switch   gate_base  trim2_n   law_p
-    brolix_bias_p_logic    gate0      trim0     vdd
-    brolix_bias_p_logic    gate1      trim1     vdd
-    brolix_bias_p_logic    gate2      trim2     vdd
-    brolix_bias_p_logic    pullup_0   trim0     vdd
-    brolix_bias_p_logic    pullup_1   trim1     pullup_0
-    brolix_bias_p_logic    gate_base  trim2     pullup_1
-}
+lappend row_output n_single vss vss vss
 
 # DAC units interleaved by bit over two rows
-proc dac_row {bits} {
-    set gates [dict create b gate_base 0 gate0 1 gate1 2 gate2]
-    set entries [list brolix_bias_p_unit1 vdd vdd vdd]
+proc dac_units {bits} {
+    set gates {b gate_base 0 gate0 1 gate1 2 gate2}
+    set entries {p_unit1 vdd vdd vdd}
     foreach bit $bits {
-        lappend entries brolix_bias_p_unit i_base [dict get $gates $bit] vdd
+        lappend entries p_unit i_base [dict get $gates $bit] vdd
     }
-    lappend entries brolix_bias_p_unit1 vdd vdd vdd
-    return $entries
+    return [concat $entries {p_unit1 vdd vdd vdd}]
 }
-set row_dac_a [dac_row {2 b 1 2 b 0 b 2 1 b 2}]
-set row_dac_b [dac_row {2 b 1 2 b 0 2 1 b 2}]
+
+# pair halves in ABBA order beside the first DAC half
+set row_pair {p_pair1 vdd vdd vdd}
+foreach {drain gate} {vss gA no gB no gB vss gA} {
+    lappend row_pair p_pair $drain $gate tl
+}
+lappend row_pair p_pair1 vdd vdd vdd {*}[dac_units {2 b 1 2 b 0 b 2 1 b 2}]
+
+set row_dac [concat [dac_units {2 b 1 2 b 0 2 1 b 2}] {
+    p_pullup    start_gate    bias_n      vdd
+    p_supply    gB            en_n        vdd
+    p_kick      law_kick      law_det     vdd
+    p_inverter  kick_on       law_det     vdd
+    p_switch    en_n          en          vdd
+    p_switch    bias_p        en          vdd
+    p_switch    ptat_p        en          vdd
+    p_inverter  law_det       en          vdd
+    p_switch    law_p         en          vdd
+    p_gate      replica_p     window_n    ptat_p
+    p_ramp      ramp1         bias_p      vdd
+    p_ramp      ramp2         bias_p      vdd
+    p_slow      ramp1_n       ramp1       vdd
+    p_slow      ramp2_n       ramp2       vdd
+    p_logic     window_n      en          vdd
+    p_logic     window_n      ramp2_n     vdd
+    p_switch    window        window_n    vdd
+}]
+
+# gate mirror with the core's pMOS between its units
+set row_mirror {
+    p_mirror1   vdd           vdd         vdd
+    p_mirror18  i_gate        bias_p      vdd
+    p_mirror12  bias_n        bias_p      vdd
+    p_mirror18  i_gate        bias_p      vdd
+    p_mirror12  bias_p        bias_p      vdd
+    p_mirror18  i_gate        bias_p      vdd
+    p_mirror1   vdd           vdd         vdd
+}
+
+# DAC reference between the last gate units, then the trim logic
+set row_law {
+    p_mirror1   vdd           vdd         vdd
+    p_mirror18  i_gate        bias_p      vdd
+    p_mirror12  law_p         law_p       vdd
+    p_mirror18  i_gate        bias_p      vdd
+    p_mirror1   vdd           vdd         vdd
+    p_lift      gB            ptat_p      vdd
+    p_detect    law_det       ptat_p      vdd
+    p_keep      nA            bias_p      vdd
+}
+foreach bit {0 1 2} {
+    set pull_drain  [expr {$bit == 2 ? "gate_base" : "pullup_$bit"}]
+    set pull_source [expr {$bit == 0 ? "vdd" : "pullup_[expr {$bit - 1}]"}]
+    lappend row_law p_switch trim${bit}_n trim$bit vdd p_switch gate$bit trim${bit}_n law_p \
+        p_switch gate_base trim${bit}_n law_p p_logic gate$bit trim$bit vdd \
+        p_logic $pull_drain trim$bit $pull_source
+}
+
+# ptat_p mirrors, 10 um long
+set row_ptat_a {
+    p_ptat1     vdd           vdd         vdd
+    p_ptat8     nA            ptat_p      vdd
+    p_ptat4     ptat_p        ptat_p      vdd
+    p_ptat8     nD            ptat_p      vdd
+    p_ptat1     vdd           vdd         vdd
+}
+set row_ptat_b {
+    p_ptat1     vdd           vdd         vdd
+    p_ptat8     nA            ptat_p      vdd
+    p_ptat4     gA            ptat_p      vdd
+    p_ptat4     replica_p     replica_p   vdd
+    p_ptat4     replica_p     replica_p   vdd
+    p_ptat1     vdd           vdd         vdd
+}
+set row_ptat_c {
+    p_ptat1     vdd           vdd         vdd
+    p_tail      tl            ptat_p      vdd
+    p_ptat4     replica_p     replica_p   vdd
+    p_ptat1     vdd           vdd         vdd
+}
 
 # Long rppd are drawn as series segments whose lengths add up to the
-# schematic's, turned at every joint so that each inner node sits on one
-# track. The extra heads add 70 ohm um over w per joint, under 1% of each
-# resistor.
-proc resistor_chain {cell first last count name} {
+# schematic's, turned at every joint. The extra heads add 70 ohm um over w
+# per joint, under 1% of each resistor.
+proc resistor_chain {cell first last count} {
     set entries {}
     for {set segment 1} {$segment <= $count} {incr segment} {
-        set from [expr {$segment == 1 ? $first : "${name}_[expr {$segment - 1}]"}]
-        set to   [expr {$segment == $count ? $last : "${name}_$segment"}]
-        if {$segment % 2} {
-            lappend entries $cell $from $to
-        } else {
-            lappend entries $cell $to $from
-        }
+        set from [expr {$segment == 1 ? $first : "joint_${first}_[expr {$segment - 1}]"}]
+        set to   [expr {$segment == $count ? $last : "joint_${first}_$segment"}]
+        lappend entries $cell {*}[expr {$segment % 2 ? [list $from $to] : [list $to $from]}]
     }
     return $entries
 }
 
 set row_resistors [concat \
-    [resistor_chain brolix_bias_r_ptat   nE vss 2 r1] \
-    [resistor_chain brolix_bias_r_top    nD gB  5 rt] \
-    [resistor_chain brolix_bias_r_bottom gB vss 4 rbt] \
-    [resistor_chain brolix_bias_r_gate   gA vss 6 ra] \
-    [resistor_chain brolix_bias_r_replica replica_e replica_tail 2 rw]]
+    [resistor_chain r_ptat    nE        vss          2] \
+    [resistor_chain r_top     nD        gB           5] \
+    [resistor_chain r_bottom  gB        vss          4] \
+    [resistor_chain r_gate    gA        vss          6] \
+    [resistor_chain r_replica replica_e replica_tail 2] {
+    r_core      core_source   core_return
+    r_kick      law_kick      nA
+    r_kick      ptat_p        ptat_kick
+    r_kick      law_p         law_p_kick
+    r_start     bias_p        start_drain
+}]
 
-# pair halves in ABBA order
-set row_pair {
-    brolix_bias_p_pair1   vdd     vdd     vdd
-    brolix_bias_p_pair    vss     gA      tl
-    brolix_bias_p_pair    no      gB      tl
-    brolix_bias_p_pair    no      gB      tl
-    brolix_bias_p_pair    vss     gA      tl
-    brolix_bias_p_pair1   vdd     vdd     vdd
-    brolix_bias_p_keep    nA      bias_p  vdd
-    brolix_bias_p_supply  gB      en_n    vdd
-    brolix_bias_p_detect  law_det  ptat_p  vdd
-    brolix_bias_p_kick    law_kick law_det vdd
-    brolix_bias_p_inverter kick_on law_det vdd
-    brolix_bias_p_switch  en_n     en      vdd
-    brolix_bias_p_switch  bias_p   en      vdd
-    brolix_bias_p_switch  ptat_p   en      vdd
-    brolix_bias_p_inverter law_det en      vdd
-    brolix_bias_p_switch  law_p    en      vdd
-    brolix_bias_p_gate    replica_p window_n ptat_p
-    brolix_bias_p_ramp    ramp1    bias_p  vdd
-    brolix_bias_p_ramp    ramp2    bias_p  vdd
-    brolix_bias_p_slow    ramp1_n  ramp1   vdd
-    brolix_bias_p_slow    ramp2_n  ramp2   vdd
-    brolix_bias_p_logic   window_n en      vdd
-    brolix_bias_p_logic   window_n ramp2_n vdd
-    brolix_bias_p_switch  window   window_n vdd
-}
-
-# output mirror and its cascodes, halves in ABBA order
-set row_output {
-    brolix_bias_n_out1      vss      vss  vss
-    brolix_bias_n_out       no_low   no   vss
-    brolix_bias_n_out       law_low  no   vss
-    brolix_bias_n_out       law_low  no   vss
-    brolix_bias_n_out       no_low   no   vss
-    brolix_bias_n_out1      vss      vss  vss
-    brolix_bias_n_cascode1  vss      vss  vss
-    brolix_bias_n_cascode   no       no   no_low
-    brolix_bias_n_cascode   law_p    no   law_low
-    brolix_bias_n_cascode   law_p    no   law_low
-    brolix_bias_n_cascode   no       no   no_low
-    brolix_bias_n_cascode1  vss      vss  vss
-}
-
-set row_ptat {
-    brolix_bias_p_ptat1     vdd     vdd     vdd
-    brolix_bias_p_lift      gB      ptat_p  vdd
-    brolix_bias_p_ptat8     gA      ptat_p  vdd
-    brolix_bias_p_ptat32    nA      ptat_p  vdd
-    brolix_bias_p_ptat8     ptat_p  ptat_p  vdd
-    brolix_bias_p_ptat16    nD      ptat_p  vdd
-    brolix_bias_p_tail      tl      ptat_p  vdd
-    brolix_bias_p_ptat8     replica_p replica_p vdd
-    brolix_bias_p_ptat8     replica_p replica_p vdd
-    brolix_bias_p_ptat8     replica_p replica_p vdd
-    brolix_bias_p_ptat1     vdd     vdd     vdd
-    brolix_bias_p_mirror1   vdd     vdd     vdd
-    brolix_bias_p_mirror12  law_p   law_p   vdd
-    brolix_bias_p_mirror1   vdd     vdd     vdd
-}
-
+# name, side of the channel, kind, entries; each side stacks upwards
 set rows [list \
-    [list nmos $row_core] \
-    [list pmos $row_mirror_c] \
-    [list pmos $row_mirror_a] \
-    [list pmos $row_mirror_b] \
-    [list pmos $row_dac_a] \
-    [list pmos $row_dac_b] \
-    [list nmos $row_resistors] \
-    [list nmos $row_output] \
-    [list pmos $row_pair] \
-    [list pmos $row_ptat]]
+    core      right nmos $row_core \
+    output    right nmos $row_output \
+    pair      right pmos $row_pair \
+    dac       right pmos $row_dac \
+    mirror    right pmos $row_mirror \
+    law       right pmos $row_law \
+    ptat_a    right pmos $row_ptat_a \
+    ptat_b    right pmos $row_ptat_b \
+    ptat_c    right pmos $row_ptat_c \
+    resistors left  nmos $row_resistors]
 
 set ports {i_gate i_base trim2 trim1 trim0 en vdd vss}
 
@@ -384,36 +371,32 @@ set ports {i_gate i_base trim2 trim1 trim0 en vdd vss}
 
 load $top
 gds readonly true
-set row_x0 2.0
 
-# pins: net side x y, side up for gates and upper resistor ends
-set row_data {}
-set row_base 0.0
-foreach row $rows {
-    lassign $row kind entries
+# pins: net side x y gate, side up for gates and upper resistor ends
+set row_data  [dict create]
+set stack_top {left 0.0 right 0.0}
+set blocks    0
+foreach {name side kind entries} $rows {
     set rail [expr {$kind eq "nmos" ? "vss" : "vdd"}]
 
     # instances along x
     set placed {}
-    set x $row_x0
+    set x 0.0
     set height 0.0
     set index 0
     while {$index < [llength $entries]} {
         set cell [lindex $entries $index]
-        set pins [dict get $cells $cell pins]
+        set count [expr {[string match r_* $cell] ? 2 : 3}]
+        set nets [lrange $entries [expr {$index + 1}] [expr {$index + $count}]]
+        incr index [expr {$count + 1}]
         lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
-        if {[dict exists $pins G]} {
-            set nets [lrange $entries [expr {$index + 1}] [expr {$index + 3}]]
-            incr index 4
-        } else {
-            set nets [lrange $entries [expr {$index + 1}] [expr {$index + 2}]]
-            incr index 3
-        }
         lappend placed [list $cell [expr {$x - $bx1}] $nets]
-        set x [expr {$x + ($bx2 - $bx1) + $device_gap}]
+        set x [expr {$x + $bx2 - $bx1 + $device_gap}]
         set height [expr {max($height, $by2 - $by1)}]
     }
-    set row_x1 [expr {$x - $device_gap}]
+    set length [expr {$x - $device_gap}]
+    set row_x0 [expr {$side eq "right" ? $right_x0 : $left_x1 - $length}]
+    set row_base [dict get $stack_top $side]
 
     # pins by side
     set pin_list {}
@@ -421,20 +404,20 @@ foreach row $rows {
     set down_nets [list $rail]
     foreach item $placed {
         lassign $item cell origin nets
-        set pins [dict get $cells $cell pins]
-        if {[dict exists $pins G]} {
-            lassign $nets drain gate source
-            set plan [list D $drain down G $gate up S $source down]
-        } else {
+        if {[string match r_* $cell]} {
             lassign $nets upper lower
             set plan [list R1 $upper up R2 $lower down]
+        } else {
+            lassign $nets drain gate source
+            set plan [list D $drain down G $gate up S $source down]
         }
-        foreach {pin net side} $plan {
-            foreach point [dict get $pins $pin] {
+        foreach {pin net pin_side} $plan {
+            foreach point [dict get $cells $cell pins $pin] {
                 lassign $point px py
-                lappend pin_list [list $net $side [expr {$origin + $px}] $py $cell [expr {$pin eq "G"}]]
+                lappend pin_list [list $net $pin_side [expr {$row_x0 + $origin + $px}] $py $cell [expr {$pin eq "G"}]]
             }
-            if {$side eq "up"} {
+            if {[string match joint_* $net]} continue
+            if {$pin_side eq "up"} {
                 if {$net ni $up_nets} {lappend up_nets $net}
             } elseif {$net ni $down_nets} {
                 lappend down_nets $net
@@ -459,36 +442,34 @@ foreach row $rows {
     }
     set row_top [expr {$y + 0.5}]
 
-    # instances, bottom-aligned
-    set instance 0
+    # instances, bottom-aligned, each rppd with its EXTBlock cell
     foreach item $placed {
         lassign $item cell origin nets
-        set by1 [lindex [dict get $cells $cell bbox] 1]
+        lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
+        set origin [expr {$row_x0 + $origin}]
         set origin_y [expr {$device_y0 - $by1}]
         box values [snap $origin]um [snap $origin_y]um [snap $origin]um [snap $origin_y]um
-        getcell $cell child 0 0
-        if {[string match brolix_bias_r_* $cell]} {
-            lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
-            set block ${cell}_extblock_$instance
+        getcell brolix_bias_$cell child 0 0
+        if {[string match r_* $cell]} {
+            set block brolix_bias_extblock_[incr blocks]
             extblock_gds $out_dir/$block.gds $block [expr {$bx1 - 0.18}] [expr {$by1 - 0.18}] [expr {$bx2 + 0.18}] [expr {$by2 + 0.18}]
             gds read $out_dir/$block.gds
             load $top
             box values [snap $origin]um [snap $origin_y]um [snap $origin]um [snap $origin_y]um
             getcell $block child 0 0
         }
-        incr instance
     }
     set fixed {}
     foreach pin $pin_list {
-        lassign $pin net side px py cell gate
-        set by1 [lindex [dict get $cells $cell bbox] 1]
-        lappend fixed [list $net $side $px [expr {$py + $device_y0 - $by1}] $gate]
+        lassign $pin net pin_side px py cell gate
+        lappend fixed [list $net $pin_side $px [expr {$py + $device_y0 - [lindex [dict get $cells $cell bbox] 1]}] $gate]
     }
 
-    lappend row_data [dict create kind $kind rail $rail pins $fixed up $up_y down $down_y \
-        x0 $row_x0 x1 $row_x1 tap_y0 $tap_y0 device_y0 $device_y0 height $height \
-        bottom $row_base top $row_top]
-    set row_base $row_top
+    dict set row_data $name [dict create side $side kind $kind rail $rail pins $fixed up $up_y \
+        down $down_y x0 $row_x0 x1 [expr {$row_x0 + $length}] tap_y0 $tap_y0 device_y0 $device_y0 \
+        height $height]
+    dict set stack_top $side $row_top
+    puts "row $name: $side, [format %.1f $length] by [format %.1f [expr {$row_top - $row_base}]] um"
 }
 
 # ------------------------------------------------------------------------------
@@ -498,10 +479,10 @@ foreach row $rows {
 # Collector, base and emitter of each unit kind. Dummy sites (X) keep the
 # array's pitch around its edge.
 set unit_nets {
-    A  {nA      nA  vss}
-    B  {ptat_p  nA  nE}
-    D  {nD      nD  vss}
-    R  {replica_p nA replica_e}
+    A  {nA         nA  vss}
+    B  {ptat_p     nA  nE}
+    D  {nD         nD  vss}
+    R  {replica_p  nA  replica_e}
 }
 set emitter_offset {vss 0.4 nE -0.4 replica_e -0.4}
 set channel_order  {nA ptat_p nD replica_p}
@@ -524,8 +505,7 @@ for {set row 0} {$row < $npn_rows} {incr row} {
     lset units [expr {$npn_columns - 1 - $column_a}] A
     lappend npn_grid [concat X $units X]
 }
-lappend npn_grid $dummy_row
-lappend npn_grid {X D D D D X}
+lappend npn_grid $dummy_row {X D D D D X}
 
 # wake-up replica, 88 units in five rows above the reference
 foreach count {18 18 18 18 16} {
@@ -546,10 +526,12 @@ foreach units $npn_grid {
     incr row
 }
 
-set ring_x0 [expr {$row_x0 - 1.5}]
-set ring_y0 [expr {$row_base + 1.5}]
-set npn_x0  [expr {$ring_x0 + $ring_width + 1.0 + 3.35}]
-set npn_y0  [expr {$ring_y0 + $ring_width + 1.0 + 3.33}]
+# on top of the left stack, its ring against the channel side
+set ring_x1  [expr {$left_x1 - $ring_width}]
+set npn_x0   [expr {$ring_x1 - 4.35 - ($npn_columns + 1) * $npn_pitch_x}]
+set ring_x0  [expr {$npn_x0 - 4.35 - $ring_width}]
+set ring_y0  [expr {[dict get $stack_top left] + 1.5}]
+set npn_y0   [expr {$ring_y0 + $ring_width + 4.33}]
 
 proc channel_y {row net} {
     global channel_nets channel_order npn_y0 npn_pitch_y
@@ -561,12 +543,12 @@ proc channel_y {row net} {
     return [expr {$npn_y0 + ($row + 0.5) * $npn_pitch_y + ($index - ([llength $nets] - 1) / 2.0)}]
 }
 
-# Metal3 tracks of the array, net and y to the rightmost via
+# Metal3 tracks of the array, net and y to the leftmost via
 set array_tracks [dict create]
 proc array_track {net y x} {
     global array_tracks
     set key [list $net $y]
-    if {![dict exists $array_tracks $key] || [dict get $array_tracks $key] < $x} {
+    if {![dict exists $array_tracks $key] || [dict get $array_tracks $key] > $x} {
         dict set array_tracks $key $x
     }
 }
@@ -581,7 +563,6 @@ proc npn_stub {net x y_bar y_track} {
     array_track $net $y_track $x
 }
 
-load $top
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load $top
 
@@ -591,13 +572,11 @@ foreach units $npn_grid {
     set column 0
     foreach kind $units {
         set x [expr {$npn_x0 + $column * $npn_pitch_x}]
+        incr column
 
         # Dummy sites stay empty. A drawn npn13G2 with no current stalls the
         # self-heating model in every transient of the amplifier.
-        if {$kind eq "X"} {
-            incr column
-            continue
-        }
+        if {$kind eq "X"} continue
         box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
         getcell npn13G2 child 0 0
         lassign [dict get $unit_nets $kind] collector base emitter
@@ -606,13 +585,11 @@ foreach units $npn_grid {
         set track_y [expr {$y + [dict get $emitter_offset $emitter]}]
         via via2 $x $track_y
         array_track $emitter $track_y $x
-        incr column
     }
     incr row
 }
 
-# substrate ring, tied to every vss emitter track on its left side
-set ring_x1 [expr {$npn_x0 + ($npn_columns + 1) * $npn_pitch_x + 3.35 + 1.0}]
+# substrate ring, tied to every vss emitter track on its channel side
 set top_units [lsearch -all -inline -not [lindex $npn_grid end] X]
 set top_collector [lindex [dict get $unit_nets [lindex $top_units 0]] 0]
 set ring_y1 [expr {[channel_y [expr {[llength $npn_grid] - 1}] $top_collector] + 1.0}]
@@ -627,7 +604,7 @@ foreach {x1 y1 x2 y2} [list \
     rect metal1 $x1 $y1 $x2 $y2
     rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
 }
-set ring_tie_x [expr {$ring_x0 + $ring_width / 2.0}]
+set ring_tie_x [expr {$ring_x1 + $ring_width / 2.0}]
 dict for {key x} $array_tracks {
     lassign $key net y
     if {$net ne "vss"} continue
@@ -637,12 +614,12 @@ dict for {key x} $array_tracks {
 }
 
 # ------------------------------------------------------------------------------
-# Channel of Metal4 risers
+# Risers
 # ------------------------------------------------------------------------------
 
 # nets on more than one track, and ports
 set track_count [dict create]
-foreach data $row_data {
+dict for {name data} $row_data {
     foreach net [concat [dict keys [dict get $data up]] [dict keys [dict get $data down]]] {
         dict incr track_count $net
     }
@@ -650,42 +627,57 @@ foreach data $row_data {
 dict for {key x} $array_tracks {
     dict incr track_count [lindex $key 0] 2
 }
-set risers {}
-foreach net [dict keys $track_count] {
-    if {[dict get $track_count $net] > 1 || $net in $ports} {
-        lappend risers $net
-    }
-}
 set riser_x [dict create]
 set x -0.5
-foreach net $risers {
-    dict set riser_x $net $x
-    set x [expr {$x - $track_pitch}]
+dict for {net count} $track_count {
+    if {$count > 1 || $net in $ports} {
+        dict set riser_x $net $x
+        set x [expr {$x - $track_pitch}]
+    }
+}
+if {[dict size $riser_x] > $riser_slots} {
+    error "brolix_bias: [dict size $riser_x] risers for $riser_slots slots"
 }
 set riser_span [dict create]
 
-proc riser_reach {net y} {
-    global riser_span
-    if {[dict exists $riser_span $net]} {
-        lassign [dict get $riser_span $net] low high
-        dict set riser_span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set riser_span $net [list $y $y]
+# Metal3 track from low to high, carried to its riser where there is one
+proc track {net side y low high width} {
+    global riser_x riser_span edge_x
+    set half [expr {$width / 2.0}]
+    if {[dict exists $riser_x $net]} {
+        set rx [dict get $riser_x $net]
+        if {[dict exists $riser_span $net]} {
+            lassign [dict get $riser_span $net] bottom top
+            dict set riser_span $net [list [expr {min($bottom, $y)}] [expr {max($top, $y)}]]
+        } else {
+            dict set riser_span $net [list $y $y]
+        }
+        if {$side eq "right"} {
+            set low [expr {min($low, $rx)}]
+            via via3 $rx $y
+        } else {
+            set high [expr {max($high, $edge_x)}]
+            via via3 $edge_x $y
+            rect metal4 [expr {$edge_x - 0.4}] [expr {$y - $half}] [expr {$edge_x + 0.4}] [expr {$y + $half}]
+            via via4 $edge_x $y
+            rect metal5 [expr {$edge_x - 0.15}] [expr {$y - $half}] [expr {$rx + 0.15}] [expr {$y + $half}]
+            via via4 $rx $y
+        }
     }
+    rect metal3 [expr {$low - 0.15}] [expr {$y - $half}] [expr {$high + 0.15}] [expr {$y + $half}]
 }
 
 # ------------------------------------------------------------------------------
 # Capacitors
 # ------------------------------------------------------------------------------
 
-# Each capacitor stands right of its row, clear of every row it overlaps. Both
-# plates drop below its bottom edge to the row's own tracks, which run on under
-# it.
+# Each capacitor lies over its row, from the row's devices upwards; the rows
+# use no metal above Metal4. Both plates drop below its bottom edge to the
+# row's own tracks.
 
 set cap_cells [dict create]
-proc cap_cell {name size} {
-    global cap_cells
-    load $name
+foreach {name size} {c_mim 37 c_ramp 10} {
+    load brolix_bias_$name
     set params [sg13g2::cap_cmim_defaults]
     dict set params w $size
     dict set params l $size
@@ -694,8 +686,6 @@ proc cap_cell {name size} {
     dict set cap_cells $name [box values]
     erase labels
 }
-cap_cell brolix_bias_c_mim   37
-cap_cell brolix_bias_c_ramp  10
 load $top
 
 proc stack {x y top_layer} {
@@ -709,31 +699,15 @@ proc stack {x y top_layer} {
 }
 
 set cap_pins [dict create]
-set cap_boxes {}
-
-proc place_cap {cell row_index top_net bottom_net} {
-    global row_data cap_pins cap_boxes cap_cells
-    lassign [dict get $cap_cells $cell] cx1 cy1 cx2 cy2
-    set data [lindex $row_data $row_index]
+proc place_cap {cell row offset top_net bottom_net} {
+    global row_data cap_pins cap_cells
+    lassign [dict get $cap_cells $cell] cx1 cy1
+    set data [dict get $row_data $row]
+    set cap_left [expr {[dict get $data x0] + $offset}]
     set cap_bottom [dict get $data device_y0]
-    set cap_top [expr {$cap_bottom + $cy2 - $cy1}]
-    set cap_left 0.0
-    foreach other $row_data {
-        if {[dict get $other top] > $cap_bottom && [dict get $other bottom] < $cap_top} {
-            set cap_left [expr {max($cap_left, [dict get $other x1] + 3.0)}]
-        }
-    }
-    foreach other $cap_boxes {
-        lassign $other x1 y1 x2 y2
-        if {$y2 > $cap_bottom && $y1 < $cap_top} {
-            set cap_left [expr {max($cap_left, $x2 + 3.0)}]
-        }
-    }
-    set cap_x [expr {$cap_left - $cx1}]
-    set cap_y [expr {$cap_bottom - $cy1}]
-    box values [snap $cap_x]um [snap $cap_y]um [snap $cap_x]um [snap $cap_y]um
-    getcell $cell child 0 0
-    lappend cap_boxes [list $cap_left $cap_bottom [expr {$cap_left + $cx2 - $cx1}] $cap_top]
+    box values [snap [expr {$cap_left - $cx1}]]um [snap [expr {$cap_bottom - $cy1}]]um \
+        [snap [expr {$cap_left - $cx1}]]um [snap [expr {$cap_bottom - $cy1}]]um
+    getcell brolix_bias_$cell child 0 0
 
     # bottom plate
     set bottom_x [expr {$cap_left + 2.0}]
@@ -747,16 +721,15 @@ proc place_cap {cell row_index top_net bottom_net} {
     rect metal6 [expr {$top_x - 1.0}] [expr {$top_y - 1.0}] [expr {$top_x + 1.0}] [expr {$cap_bottom + 4.0}]
     stack $top_x $top_y metal6
 
-    dict lappend cap_pins $row_index [list $bottom_net down $bottom_x] [list $top_net down $top_x]
+    dict lappend cap_pins $row [list $bottom_net $bottom_x] [list $top_net $top_x]
 }
 
-# bias_n filter and the timer ramps, then ptat_p and law_p to vdd
-set ptat_row [expr {[llength $row_data] - 1}]
-place_cap brolix_bias_c_mim  0         bias_n  vss
-place_cap brolix_bias_c_ramp 0         ramp1   vss
-place_cap brolix_bias_c_ramp 0         ramp2   vss
-place_cap brolix_bias_c_mim  $ptat_row ptat_p  vdd
-place_cap brolix_bias_c_mim  $ptat_row law_p   vdd
+# bias_n filter and timer ramps over the core, ptat_p and law_p to vdd
+place_cap c_mim   core    10   bias_n  vss
+place_cap c_ramp  core    60   ramp1   vss
+place_cap c_ramp  core    80   ramp2   vss
+place_cap c_mim   law     60   law_p   vdd
+place_cap c_mim   ptat_a  120  ptat_p  vdd
 
 # ------------------------------------------------------------------------------
 # Straps, tracks and taps
@@ -765,13 +738,8 @@ place_cap brolix_bias_c_mim  $ptat_row law_p   vdd
 set half_track [expr {$track_width / 2.0}]
 set half_strap [expr {$strap_width / 2.0}]
 
-set row_index 0
-foreach data $row_data {
-    set kind [dict get $data kind]
-    set rail [dict get $data rail]
-    set x0 [dict get $data x0]
-    set x1 [dict get $data x1]
-    set tap_y0 [dict get $data tap_y0]
+dict for {name data} $row_data {
+    dict with data {}
     set tap_y1 [expr {$tap_y0 + $tap_height}]
     set tap_yc [expr {($tap_y0 + $tap_y1) / 2.0}]
 
@@ -783,18 +751,22 @@ foreach data $row_data {
     } else {
         rect nsubdiff $tap_x0 $tap_y0 $x1 $tap_y1
         rect nsubdiffcont [expr {$tap_x0 + 0.2}] [expr {$tap_yc - 0.08}] [expr {$x1 - 0.2}] [expr {$tap_yc + 0.08}]
-        set top_y [expr {[dict get $data device_y0] + [dict get $data height] + 0.3}]
-        rect nwell [expr {$tap_x0 - 0.5}] [expr {$tap_y0 - 0.5}] [expr {$x1 + 0.5}] $top_y
+        rect nwell [expr {$tap_x0 - 0.5}] [expr {$tap_y0 - 0.5}] [expr {$x1 + 0.5}] [expr {$device_y0 + $height + 0.3}]
     }
     rect metal1 [expr {$tap_x0 + 0.1}] [expr {$tap_yc - 0.15}] [expr {$x1 - 0.1}] [expr {$tap_yc + 0.15}]
     set tap_x [expr {$x0 - 1.0}]
     via via1 $tap_x $tap_yc
-    set pins [concat [dict get $data pins] [list [list $rail down $tap_x [expr {$tap_yc + 0.15}] 0]]]
+    lappend pins [list $rail down $tap_x [expr {$tap_yc + 0.15}] 0]
 
     # straps from pins to tracks
     set extent [dict create]
+    set joints [dict create]
     foreach pin $pins {
-        lassign $pin net side px py gate
+        lassign $pin net pin_side px py gate
+        if {[string match joint_* $net]} {
+            dict lappend joints $net $px $py
+            continue
+        }
 
         # gate pads carry no via, so a Metal1 stub lifts the via clear of the
         # drain and source Metal2
@@ -803,55 +775,34 @@ foreach data $row_data {
             via via1 $px [expr {$py + 0.5}]
             set py [expr {$py + 0.35}]
         }
-        if {$side eq "up"} {
-            set ty [dict get $data up $net]
+        set ty [dict get $data $pin_side $net]
+        if {$pin_side eq "up"} {
             rect metal2 [expr {$px - $half_strap}] $py [expr {$px + $half_strap}] [expr {$ty + $half_track}]
         } else {
-            set ty [dict get $data down $net]
             rect metal2 [expr {$px - $half_strap}] [expr {$ty - $half_track}] [expr {$px + $half_strap}] $py
         }
         via via2 $px $ty
-        set key [list $side $net]
-        if {[dict exists $extent $key]} {
-            lassign [dict get $extent $key] low high
-            dict set extent $key [list [expr {min($low, $px)}] [expr {max($high, $px)}]]
-        } else {
-            dict set extent $key [list $px $px]
+        dict lappend extent [list $pin_side $net] $px
+    }
+    dict for {net points} $joints {
+        lassign $points xa y xb
+        rect metal2 [expr {min($xa, $xb)}] [expr {$y - $half_track}] [expr {max($xa, $xb)}] [expr {$y + $half_track}]
+    }
+    if {[dict exists $cap_pins $name]} {
+        foreach pin [dict get $cap_pins $name] {
+            dict lappend extent [list down [lindex $pin 0]] [lindex $pin 1]
         }
     }
-
-    # capacitor drops join the row's tracks
-    if {[dict exists $cap_pins $row_index]} {
-        foreach pin [dict get $cap_pins $row_index] {
-            lassign $pin net side px
-            lassign [dict get $extent [list $side $net]] low high
-            dict set extent [list $side $net] [list [expr {min($low, $px)}] [expr {max($high, $px)}]]
-        }
+    dict for {key xs} $extent {
+        lassign $key pin_side net
+        track $net $side [dict get $data $pin_side $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $track_width
     }
-
-    # Metal3 tracks, carried to the riser where there is one
-    dict for {key span} $extent {
-        lassign $key side net
-        lassign $span low high
-        set ty [dict get $data $side $net]
-        if {[dict exists $riser_x $net]} {
-            set rx [dict get $riser_x $net]
-            set low [expr {min($low, $rx)}]
-            via via3 $rx $ty
-            riser_reach $net $ty
-        }
-        rect metal3 [expr {$low - $half_track}] [expr {$ty - $half_track}] [expr {$high + $half_track}] [expr {$ty + $half_track}]
-    }
-    incr row_index
 }
 
-# array tracks to their risers
+# array tracks, from the leftmost via
 dict for {key x} $array_tracks {
     lassign $key net y
-    set rx [dict get $riser_x $net]
-    via via3 $rx $y
-    riser_reach $net $y
-    rect metal3 [expr {$rx - $half_track}] [expr {$y - 0.18}] [expr {$x + 0.25}] [expr {$y + 0.18}]
+    track $net left $y [expr {$x - 0.1}] $x 0.36
 }
 
 # ------------------------------------------------------------------------------
@@ -866,7 +817,7 @@ dict for {net span} $riser_span {
 
 set port_index 0
 foreach net $ports {
-    lassign [dict get $riser_span $net] low high
+    set high [lindex [dict get $riser_span $net] 1]
     set rx [dict get $riser_x $net]
     box values [snap [expr {$rx - $half_track}]]um [snap [expr {$high - $half_track}]]um \
         [snap [expr {$rx + $half_track}]]um [snap [expr {$high + $half_track}]]um
