@@ -63,14 +63,8 @@ proc finish_cell {name pins} {
 proc mos_cell {name w l fingers} {
     load brolix_bias_$name
     set type [expr {[string index $name 0] eq "n" ? "nmos" : "pmos"}]
-    set params [sg13g2::sg13_lv_${type}_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params nf $fingers
-    dict set params conn_gates 1
-    dict set params botc 0
-    dict set params viagate 0
-    sg13g2::sg13_lv_${type}_draw $params
+    sg13g2::sg13_lv_${type}_draw [dict merge [sg13g2::sg13_lv_${type}_defaults] \
+        [dict create w $w l $l nf $fingers conn_gates 1 botc 0 viagate 0]]
 
     # At w 0.15 the generator puts the gate pad 0.095 um from the drain and
     # source Metal1, so the pad is lifted and the contacts get more Metal1.
@@ -107,12 +101,7 @@ proc mos_cell {name w l fingers} {
 
 proc rppd_cell {name w l} {
     load brolix_bias_$name
-    set params [sg13g2::rppd_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params bar 0
-    dict set params guard 0
-    sg13g2::rppd_draw $params
+    sg13g2::rppd_draw [dict merge [sg13g2::rppd_defaults] [dict create w $w l $l bar 0 guard 0]]
     finish_cell $name [dict create R1 [list [label_point R1]] R2 [list [label_point R2]]]
 }
 
@@ -121,57 +110,34 @@ set cells [dict create]
 # The ptat_p mirrors use 12 um fingers, half as many as the schematic's ng;
 # LVS merges the fingers, and each is simulated as its own device.
 foreach {name w l fingers} {
-    n_core      10     1     4
-    n_single    10     1     1
-    n_kick      1      0.5   1
-    n_hold      0.15   2     1
-    n_logic     0.5    0.13  1
-    n_switch    1      0.13  1
-    n_enable    5      0.13  4
-    n_enable1   2      0.13  1
-    n_replica   10     0.13  20
-    n_slow      0.5    1     1
-    n_inverter  0.5    0.5   1
-    n_ptatkick  2      1     1
-    n_out       10     8     2
-    n_out1      10     8     1
-    n_cascode   10     1     2
-    p_mirror12  8      2.5   12
-    p_mirror18  8      2.5   18
-    p_mirror1   8      2.5   1
-    p_unit      6      2.5   4
-    p_unit1     6      2.5   1
-    p_pullup    0.15   20    1
-    p_switch    1      0.13  1
-    p_logic     0.5    0.13  1
-    p_gate      5      0.13  4
-    p_ramp      0.5    2.5   1
-    p_slow      0.5    1     1
-    p_ptat8     12     10    8
-    p_ptat4     12     10    4
-    p_ptat1     12     10    1
-    p_lift      7.87   10    2
-    p_tail      8.03   10    16
-    p_pair      10     2     4
-    p_pair1     10     2     1
-    p_keep      2.4    5     1
-    p_supply    0.62   7.8   1
-    p_detect    6      2.5   2
-    p_kick      2      1     1
-    p_inverter  0.5    0.5   1
+    n_core      10     1      4         n_single    10     1      1
+    n_kick      1      0.5    1         n_hold      0.15   2      1
+    n_logic     0.5    0.13   1         n_switch    1      0.13   1
+    n_enable    5      0.13   4         n_enable1   2      0.13   1
+    n_replica   10     0.13   20        n_slow      0.5    1      1
+    n_inverter  0.5    0.5    1         n_ptatkick  2      1      1
+    n_out       10     8      2         n_out1      10     8      1
+    n_cascode   10     1      2         p_mirror12  8      2.5    12
+    p_mirror18  8      2.5    18        p_mirror1   8      2.5    1
+    p_unit      6      2.5    4         p_unit1     6      2.5    1
+    p_pullup    0.15   20     1         p_switch    1      0.13   1
+    p_logic     0.5    0.13   1         p_gate      5      0.13   4
+    p_ramp      0.5    2.5    1         p_slow      0.5    1      1
+    p_ptat8     12     10     8         p_ptat4     12     10     4
+    p_ptat1     12     10     1         p_lift      7.87   10     2
+    p_tail      8.03   10     16        p_pair      10     2      4
+    p_pair1     10     2      1         p_keep      2.4    5      1
+    p_supply    0.62   7.8    1         p_detect    6      2.5    2
+    p_kick      2      1      1         p_inverter  0.5    0.5    1
 } {
     mos_cell $name $w $l $fingers
 }
 
 foreach {name w l} {
-    r_core      1      16.7
-    r_start     0.5    20
-    r_ptat      2      34.3
-    r_kick      0.5    20
-    r_top       1      39.52
-    r_bottom    1      29.18
-    r_gate      1      28.22
-    r_replica   16     34.05
+    r_core      1      16.7      r_start     0.5    20
+    r_ptat      2      34.3      r_kick      0.5    20
+    r_top       1      39.52     r_bottom    1      29.18
+    r_gate      1      28.22     r_replica   16     34.05
 } {
     rppd_cell $name $w $l
 }
@@ -184,38 +150,23 @@ foreach {name w l} {
 # end, lower end. Dummies have every terminal on their rail and are dropped by
 # LVS. Nets named joint_* join two neighbouring resistor heads on Metal2.
 
-# K = 8 core around its diode
+# K = 8 core around its diode, then start-up, enables, timer and trim switches
 set row_core {n_single vss vss vss}
-foreach unit {2 2 2 2 1 2 2 2 2} {
-    if {$unit == 1} {
-        lappend row_core n_core bias_n bias_n vss
-    } else {
-        lappend row_core n_core bias_p bias_n core_source
-    }
+foreach source {core_source core_source core_source core_source vss core_source core_source core_source core_source} {
+    lappend row_core n_core [expr {$source eq "vss" ? "bias_n" : "bias_p"}] bias_n $source
 }
 lappend row_core {*}{
-    n_single    vss           vss         vss
-    n_single    start_gate    bias_n      vss
-    n_single    law_det       bias_n      vss
-    n_enable    core_return   en          vss
-    n_replica   replica_tail  en          vss
-    n_enable    replica_p     window      ptat_p
-    n_enable1   start_source  en          vss
-    n_kick      start_drain   start_gate  start_source
-    n_hold      bias_n        start_gate  vss
-    n_inverter  kick_on       law_det     vss
-    n_ptatkick  ptat_kick     kick_on     vss
-    n_ptatkick  law_p_kick    kick_on     vss
-    n_logic     en_n          en          vss
-    n_switch    bias_n        en_n        vss
-    n_switch    i_gate        en_n        vss
-    n_switch    i_base        en_n        vss
-    n_logic     ramp1         en_n        vss
-    n_logic     ramp2         ramp1_n     vss
-    n_slow      ramp1_n       ramp1       vss
-    n_slow      ramp2_n       ramp2       vss
-    n_logic     window_n      en          window_mid
-    n_logic     window_mid    ramp2_n     vss
+    n_single    vss           vss         vss            n_single    start_gate    bias_n      vss
+    n_single    law_det       bias_n      vss            n_enable    core_return   en          vss
+    n_replica   replica_tail  en          vss            n_enable    replica_p     window      ptat_p
+    n_enable1   start_source  en          vss            n_kick      start_drain   start_gate  start_source
+    n_hold      bias_n        start_gate  vss            n_inverter  kick_on       law_det     vss
+    n_ptatkick  ptat_kick     kick_on     vss            n_ptatkick  law_p_kick    kick_on     vss
+    n_logic     en_n          en          vss            n_switch    bias_n        en_n        vss
+    n_switch    i_gate        en_n        vss            n_switch    i_base        en_n        vss
+    n_logic     ramp1         en_n        vss            n_logic     ramp2         ramp1_n     vss
+    n_slow      ramp1_n       ramp1       vss            n_slow      ramp2_n       ramp2       vss
+    n_logic     window_n      en          window_mid     n_logic     window_mid    ramp2_n     vss
     n_logic     window        window_n    vss
 }
 foreach bit {0 1 2} {
@@ -236,10 +187,9 @@ lappend row_output n_single vss vss vss
 
 # DAC units interleaved by bit over two rows
 proc dac_units {bits} {
-    set gates {b gate_base 0 gate0 1 gate1 2 gate2}
     set entries {p_unit1 vdd vdd vdd}
     foreach bit $bits {
-        lappend entries p_unit i_base [dict get $gates $bit] vdd
+        lappend entries p_unit i_base [dict get {b gate_base 0 gate0 1 gate1 2 gate2} $bit] vdd
     }
     return [concat $entries {p_unit1 vdd vdd vdd}]
 }
@@ -252,46 +202,31 @@ foreach {drain gate} {vss gA no gB no gB vss gA} {
 lappend row_pair p_pair1 vdd vdd vdd {*}[dac_units {2 b 1 2 b 0 b 2 1 b 2}]
 
 set row_dac [concat [dac_units {2 b 1 2 b 0 2 1 b 2}] {
-    p_pullup    start_gate    bias_n      vdd
-    p_supply    gB            en_n        vdd
-    p_kick      law_kick      law_det     vdd
-    p_inverter  kick_on       law_det     vdd
-    p_switch    en_n          en          vdd
-    p_switch    bias_p        en          vdd
-    p_switch    ptat_p        en          vdd
-    p_inverter  law_det       en          vdd
-    p_switch    law_p         en          vdd
-    p_gate      replica_p     window_n    ptat_p
-    p_ramp      ramp1         bias_p      vdd
-    p_ramp      ramp2         bias_p      vdd
-    p_slow      ramp1_n       ramp1       vdd
-    p_slow      ramp2_n       ramp2       vdd
-    p_logic     window_n      en          vdd
-    p_logic     window_n      ramp2_n     vdd
+    p_pullup    start_gate    bias_n      vdd            p_supply    gB            en_n        vdd
+    p_kick      law_kick      law_det     vdd            p_inverter  kick_on       law_det     vdd
+    p_switch    en_n          en          vdd            p_switch    bias_p        en          vdd
+    p_switch    ptat_p        en          vdd            p_inverter  law_det       en          vdd
+    p_switch    law_p         en          vdd            p_gate      replica_p     window_n    ptat_p
+    p_ramp      ramp1         bias_p      vdd            p_ramp      ramp2         bias_p      vdd
+    p_slow      ramp1_n       ramp1       vdd            p_slow      ramp2_n       ramp2       vdd
+    p_logic     window_n      en          vdd            p_logic     window_n      ramp2_n     vdd
     p_switch    window        window_n    vdd
 }]
 
 # gate mirror with the core's pMOS between its units
 set row_mirror {
-    p_mirror1   vdd           vdd         vdd
-    p_mirror18  i_gate        bias_p      vdd
-    p_mirror12  bias_n        bias_p      vdd
-    p_mirror18  i_gate        bias_p      vdd
-    p_mirror12  bias_p        bias_p      vdd
-    p_mirror18  i_gate        bias_p      vdd
+    p_mirror1   vdd           vdd         vdd            p_mirror18  i_gate        bias_p      vdd
+    p_mirror12  bias_n        bias_p      vdd            p_mirror18  i_gate        bias_p      vdd
+    p_mirror12  bias_p        bias_p      vdd            p_mirror18  i_gate        bias_p      vdd
     p_mirror1   vdd           vdd         vdd
 }
 
 # DAC reference between the last gate units, then the trim logic
 set row_law {
-    p_mirror1   vdd           vdd         vdd
-    p_mirror18  i_gate        bias_p      vdd
-    p_mirror12  law_p         law_p       vdd
-    p_mirror18  i_gate        bias_p      vdd
-    p_mirror1   vdd           vdd         vdd
-    p_lift      gB            ptat_p      vdd
-    p_detect    law_det       ptat_p      vdd
-    p_keep      nA            bias_p      vdd
+    p_mirror1   vdd           vdd         vdd            p_mirror18  i_gate        bias_p      vdd
+    p_mirror12  law_p         law_p       vdd            p_mirror18  i_gate        bias_p      vdd
+    p_mirror1   vdd           vdd         vdd            p_lift      gB            ptat_p      vdd
+    p_detect    law_det       ptat_p      vdd            p_keep      nA            bias_p      vdd
 }
 foreach bit {0 1 2} {
     set pull_drain  [expr {$bit == 2 ? "gate_base" : "pullup_$bit"}]
@@ -301,28 +236,14 @@ foreach bit {0 1 2} {
         p_logic $pull_drain trim$bit $pull_source
 }
 
-# ptat_p mirrors, 10 um long
-set row_ptat_a {
-    p_ptat1     vdd           vdd         vdd
-    p_ptat8     nA            ptat_p      vdd
-    p_ptat4     ptat_p        ptat_p      vdd
-    p_ptat8     nD            ptat_p      vdd
-    p_ptat1     vdd           vdd         vdd
+# ptat_p mirrors, 10 um long, dummies at both ends
+proc ptat_row {units} {
+    return [concat {p_ptat1 vdd vdd vdd} $units {p_ptat1 vdd vdd vdd}]
 }
-set row_ptat_b {
-    p_ptat1     vdd           vdd         vdd
-    p_ptat8     nA            ptat_p      vdd
-    p_ptat4     gA            ptat_p      vdd
-    p_ptat4     replica_p     replica_p   vdd
-    p_ptat4     replica_p     replica_p   vdd
-    p_ptat1     vdd           vdd         vdd
-}
-set row_ptat_c {
-    p_ptat1     vdd           vdd         vdd
-    p_tail      tl            ptat_p      vdd
-    p_ptat4     replica_p     replica_p   vdd
-    p_ptat1     vdd           vdd         vdd
-}
+set row_ptat_a [ptat_row {p_ptat8 nA ptat_p vdd  p_ptat4 ptat_p ptat_p vdd  p_ptat8 nD ptat_p vdd}]
+set row_ptat_b [ptat_row {p_ptat8 nA ptat_p vdd  p_ptat4 gA ptat_p vdd  p_ptat4 replica_p replica_p vdd \
+    p_ptat4 replica_p replica_p vdd}]
+set row_ptat_c [ptat_row {p_tail tl ptat_p vdd  p_ptat4 replica_p replica_p vdd}]
 
 # Long rppd are drawn as series segments whose lengths add up to the
 # schematic's, turned at every joint. The extra heads add 70 ohm um over w
@@ -343,10 +264,8 @@ set row_resistors [concat \
     [resistor_chain r_bottom  gB        vss          4] \
     [resistor_chain r_gate    gA        vss          6] \
     [resistor_chain r_replica replica_e replica_tail 2] {
-    r_core      core_source   core_return
-    r_kick      law_kick      nA
-    r_kick      ptat_p        ptat_kick
-    r_kick      law_p         law_p_kick
+    r_core      core_source   core_return    r_kick      law_kick      nA
+    r_kick      ptat_p        ptat_kick      r_kick      law_p         law_p_kick
     r_start     bias_p        start_drain
 }]
 
@@ -379,51 +298,38 @@ set blocks    0
 foreach {name side kind entries} $rows {
     set rail [expr {$kind eq "nmos" ? "vss" : "vdd"}]
 
-    # instances along x
+    # instances along x, pins as net, side, x and height over the row's devices
     set placed {}
+    set pins {}
+    set up_nets {}
+    set down_nets [list $rail]
     set x 0.0
     set height 0.0
-    set index 0
-    while {$index < [llength $entries]} {
+    for {set index 0} {$index < [llength $entries]} {incr index [expr {[llength $nets] + 1}]} {
         set cell [lindex $entries $index]
-        set count [expr {[string match r_* $cell] ? 2 : 3}]
-        set nets [lrange $entries [expr {$index + 1}] [expr {$index + $count}]]
-        incr index [expr {$count + 1}]
+        set nets [lrange $entries $index+1 [expr {$index + ([string match r_* $cell] ? 2 : 3)}]]
         lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
-        lappend placed [list $cell [expr {$x - $bx1}] $nets]
+        lappend placed [list $cell [expr {$x - $bx1}]]
+        if {[string match r_* $cell]} {
+            set plan [list R1 [lindex $nets 0] up R2 [lindex $nets 1] down]
+        } else {
+            set plan [list D [lindex $nets 0] down G [lindex $nets 1] up S [lindex $nets 2] down]
+        }
+        foreach {pin net side_of_pin} $plan {
+            foreach point [dict get $cells $cell pins $pin] {
+                lassign $point px py
+                lappend pins [list $net $side_of_pin [expr {$x - $bx1 + $px}] [expr {$py - $by1}] [expr {$pin eq "G"}]]
+            }
+            if {[string match joint_* $net]} continue
+            set list_name [expr {$side_of_pin eq "up" ? "up_nets" : "down_nets"}]
+            if {$net ni [set $list_name]} {lappend $list_name $net}
+        }
         set x [expr {$x + $bx2 - $bx1 + $device_gap}]
         set height [expr {max($height, $by2 - $by1)}]
     }
     set length [expr {$x - $device_gap}]
     set row_x0 [expr {$side eq "right" ? $right_x0 : $left_x1 - $length}]
     set row_base [dict get $stack_top $side]
-
-    # pins by side
-    set pin_list {}
-    set up_nets {}
-    set down_nets [list $rail]
-    foreach item $placed {
-        lassign $item cell origin nets
-        if {[string match r_* $cell]} {
-            lassign $nets upper lower
-            set plan [list R1 $upper up R2 $lower down]
-        } else {
-            lassign $nets drain gate source
-            set plan [list D $drain down G $gate up S $source down]
-        }
-        foreach {pin net pin_side} $plan {
-            foreach point [dict get $cells $cell pins $pin] {
-                lassign $point px py
-                lappend pin_list [list $net $pin_side [expr {$row_x0 + $origin + $px}] $py $cell [expr {$pin eq "G"}]]
-            }
-            if {[string match joint_* $net]} continue
-            if {$pin_side eq "up"} {
-                if {$net ni $up_nets} {lappend up_nets $net}
-            } elseif {$net ni $down_nets} {
-                lappend down_nets $net
-            }
-        }
-    }
 
     # vertical plan: drain and source tracks, tap, devices, gate tracks
     set down_y {}
@@ -444,25 +350,25 @@ foreach {name side kind entries} $rows {
 
     # instances, bottom-aligned, each rppd with its EXTBlock cell
     foreach item $placed {
-        lassign $item cell origin nets
+        lassign $item cell origin
         lassign [dict get $cells $cell bbox] bx1 by1 bx2 by2
-        set origin [expr {$row_x0 + $origin}]
-        set origin_y [expr {$device_y0 - $by1}]
-        box values [snap $origin]um [snap $origin_y]um [snap $origin]um [snap $origin_y]um
+        set origin [snap [expr {$row_x0 + $origin}]]um
+        set origin_y [snap [expr {$device_y0 - $by1}]]um
+        box values $origin $origin_y $origin $origin_y
         getcell brolix_bias_$cell child 0 0
         if {[string match r_* $cell]} {
             set block brolix_bias_extblock_[incr blocks]
             extblock_gds $out_dir/$block.gds $block [expr {$bx1 - 0.18}] [expr {$by1 - 0.18}] [expr {$bx2 + 0.18}] [expr {$by2 + 0.18}]
             gds read $out_dir/$block.gds
             load $top
-            box values [snap $origin]um [snap $origin_y]um [snap $origin]um [snap $origin_y]um
+            box values $origin $origin_y $origin $origin_y
             getcell $block child 0 0
         }
     }
     set fixed {}
-    foreach pin $pin_list {
-        lassign $pin net pin_side px py cell gate
-        lappend fixed [list $net $pin_side $px [expr {$py + $device_y0 - [lindex [dict get $cells $cell bbox] 1]}] $gate]
+    foreach pin $pins {
+        lassign $pin net side_of_pin px py gate
+        lappend fixed [list $net $side_of_pin [expr {$row_x0 + $px}] [expr {$device_y0 + $py}] $gate]
     }
 
     dict set row_data $name [dict create side $side kind $kind rail $rail pins $fixed up $up_y \
@@ -640,7 +546,8 @@ if {[dict size $riser_x] > $riser_slots} {
 }
 set riser_span [dict create]
 
-# Metal3 track from low to high, carried to its riser where there is one
+# Metal3 track from low to high, carried to its riser where there is one. The
+# ends reach 0.3 um past the outer vias, so that a lone pin meets M3.d.
 proc track {net side y low high width} {
     global riser_x riser_span edge_x
     set half [expr {$width / 2.0}]
@@ -664,7 +571,7 @@ proc track {net side y low high width} {
             via via4 $rx $y
         }
     }
-    rect metal3 [expr {$low - 0.15}] [expr {$y - $half}] [expr {$high + 0.15}] [expr {$y + $half}]
+    rect metal3 [expr {$low - 0.3}] [expr {$y - $half}] [expr {$high + 0.3}] [expr {$y + $half}]
 }
 
 # ------------------------------------------------------------------------------
@@ -678,10 +585,7 @@ proc track {net side y low high width} {
 set cap_cells [dict create]
 foreach {name size} {c_mim 37 c_ramp 10} {
     load brolix_bias_$name
-    set params [sg13g2::cap_cmim_defaults]
-    dict set params w $size
-    dict set params l $size
-    sg13g2::cap_cmim_draw $params
+    sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [dict create w $size l $size]]
     select top cell
     dict set cap_cells $name [box values]
     erase labels
