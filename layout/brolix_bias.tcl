@@ -107,8 +107,8 @@ proc rppd_cell {name w l} {
 
 set cells [dict create]
 
-# The ptat_p mirrors use 12 um fingers, half as many as the schematic's ng;
-# LVS merges the fingers, and each is simulated as its own device.
+# The ptat_p mirrors' 6 um fingers are drawn 12 um wide, half as many as the
+# schematic's ng. LVS merges the fingers, and each is simulated on its own.
 foreach {name w l fingers} {
     n_core      10     1      4         n_single    10     1      1
     n_kick      1      0.5    1         n_hold      0.15   2      1
@@ -125,10 +125,11 @@ foreach {name w l fingers} {
     p_ramp      0.5    2.5    1         p_slow      0.5    1      1
     p_ptat8     12     10     8         p_ptat4     12     10     4
     p_ptat1     12     10     1         p_lift      7.87   10     2
-    p_tail      8.03   10     16        p_pair      10     2      4
-    p_pair1     10     2      1         p_keep      2.4    5      1
-    p_supply    0.62   7.8    1         p_detect    6      2.5    2
-    p_kick      2      1      1         p_inverter  0.5    0.5    1
+    p_tail      8.03   10     16        p_tail1     8.03   10     1
+    p_pair      10     2      4         p_pair1     10     2      1
+    p_keep      2.4    5      1         p_supply    0.62   7.8    1
+    p_detect    6      2.5    2         p_kick      2      1      1
+    p_inverter  0.5    0.5    1
 } {
     mos_cell $name $w $l $fingers
 }
@@ -213,20 +214,19 @@ set row_dac [concat [dac_units {2 b 1 2 b 0 2 1 b 2}] {
     p_switch    window        window_n    vdd
 }]
 
-# gate mirror with the core's pMOS between its units
+# gate mirror units around the core's pMOS
 set row_mirror {
     p_mirror1   vdd           vdd         vdd            p_mirror18  i_gate        bias_p      vdd
     p_mirror12  bias_n        bias_p      vdd            p_mirror18  i_gate        bias_p      vdd
-    p_mirror12  bias_p        bias_p      vdd            p_mirror18  i_gate        bias_p      vdd
-    p_mirror1   vdd           vdd         vdd
+    p_mirror12  bias_p        bias_p      vdd            p_mirror1   vdd           vdd         vdd
 }
 
 # DAC reference between the last gate units, then the trim logic
 set row_law {
     p_mirror1   vdd           vdd         vdd            p_mirror18  i_gate        bias_p      vdd
     p_mirror12  law_p         law_p       vdd            p_mirror18  i_gate        bias_p      vdd
-    p_mirror1   vdd           vdd         vdd            p_lift      gB            ptat_p      vdd
-    p_detect    law_det       ptat_p      vdd            p_keep      nA            bias_p      vdd
+    p_mirror1   vdd           vdd         vdd            p_detect    law_det       ptat_p      vdd
+    p_keep      nA            bias_p      vdd
 }
 foreach bit {0 1 2} {
     set pull_drain  [expr {$bit == 2 ? "gate_base" : "pullup_$bit"}]
@@ -236,14 +236,26 @@ foreach bit {0 1 2} {
         p_logic $pull_drain trim$bit $pull_source
 }
 
-# ptat_p mirrors, 10 um long, dummies at both ends
-proc ptat_row {units} {
-    return [concat {p_ptat1 vdd vdd vdd} $units {p_ptat1 vdd vdd vdd}]
+# ptat_p mirrors, 10 um long, with the last gate mirror unit
+set row_ptat_a {
+    p_ptat1     vdd           vdd         vdd            p_ptat8     nA            ptat_p      vdd
+    p_ptat8     nD            ptat_p      vdd            p_ptat1     vdd           vdd         vdd
 }
-set row_ptat_a [ptat_row {p_ptat8 nA ptat_p vdd  p_ptat4 ptat_p ptat_p vdd  p_ptat8 nD ptat_p vdd}]
-set row_ptat_b [ptat_row {p_ptat8 nA ptat_p vdd  p_ptat4 gA ptat_p vdd  p_ptat4 replica_p replica_p vdd \
-    p_ptat4 replica_p replica_p vdd}]
-set row_ptat_c [ptat_row {p_tail tl ptat_p vdd  p_ptat4 replica_p replica_p vdd}]
+set row_ptat_b {
+    p_ptat1     vdd           vdd         vdd            p_ptat8     nA            ptat_p      vdd
+    p_ptat4     gA            ptat_p      vdd            p_ptat4     replica_p     replica_p   vdd
+    p_ptat1     vdd           vdd         vdd
+}
+set row_ptat_c {
+    p_tail1     vdd           vdd         vdd            p_tail      tl            ptat_p      vdd
+    p_lift      gB            ptat_p      vdd            p_tail1     vdd           vdd         vdd
+}
+set row_ptat_d {
+    p_ptat1     vdd           vdd         vdd            p_ptat4     ptat_p        ptat_p      vdd
+    p_ptat4     replica_p     replica_p   vdd            p_ptat4     replica_p     replica_p   vdd
+    p_ptat1     vdd           vdd         vdd            p_mirror1   vdd           vdd         vdd
+    p_mirror18  i_gate        bias_p      vdd            p_mirror1   vdd           vdd         vdd
+}
 
 # Long rppd are drawn as series segments whose lengths add up to the
 # schematic's, turned at every joint. The extra heads add 70 ohm um over w
@@ -277,6 +289,7 @@ set rows [list \
     dac       right pmos $row_dac \
     mirror    right pmos $row_mirror \
     law       right pmos $row_law \
+    ptat_d    right pmos $row_ptat_d \
     ptat_a    right pmos $row_ptat_a \
     ptat_b    right pmos $row_ptat_b \
     ptat_c    right pmos $row_ptat_c \
@@ -633,7 +646,7 @@ place_cap c_mim   core    10   bias_n  vss
 place_cap c_ramp  core    60   ramp1   vss
 place_cap c_ramp  core    80   ramp2   vss
 place_cap c_mim   law     60   law_p   vdd
-place_cap c_mim   ptat_a  120  ptat_p  vdd
+place_cap c_mim   ptat_d  120  ptat_p  vdd
 
 # ------------------------------------------------------------------------------
 # Straps, tracks and taps
