@@ -338,3 +338,36 @@ below.
          at 0.32 to 0.44 V, the source of XMST floats              drives a gate, and the total is 0.80 uA at
          at 0.86 to 0.90 V                                         ff_hot
    ====  ==============================================  ========  ==============================================  ==========================================
+
+Review of the landed base law and modes
+---------------------------------------
+
+The landed base law and modes were run again as a new user would run them,
+on a clean clone with an empty home folder and with checks that do not use
+the project's benches. The findings below concern the bias block's size and
+wake-up, the records and CI time.
+
+.. table:: Findings on the landed base law and modes
+
+   ====  ==============================================  ========  ==============================================  ==========================================
+   Id    Failing case                                    Severity  Fix or status                                   Covered by
+   ====  ==============================================  ========  ==============================================  ==========================================
+   W1    brolix_bias was 1036 by 411 um (0.426 mm2),     high      Redrawn: the PTAT array left of a riser         area goal in the bias block's sign-off
+         18 times brolix_gm, with one 880 um row of                channel, ten rows of about 220 um right of it,  (at most 120 000 um2)
+         ptat_p mirrors and the MIM capacitors past                the capacitors over the rows whose node they
+         its end                                                   decouple. 401.8 by 245.5 um, 98 640 um2. The
+                                                                   script is 752 lines, over the 400 aimed for.
+   W2    wake_up 4.70 us at ss_cold, 3.69 at ff_cold     high      Fixed before this review was taken up: faster   wake_up and bias_wake at every corner
+         and 2.62 at ss_hot against 2 us                           detector, timed replica of the ratio side and
+                                                                   law_p kick (design failures, items 20 and
+                                                                   25). The mirrors on ptat_p were not resized.
+   W3    Design failures item 20 described an attempt    medium    The attempt is built on main and item 20        design failures item 20; pending list
+         on a branch that never landed, and the                    gives its changes and figures. wake_up is met
+         pending line of wake_up disagreed                         and has no pending line.
+   W5    signoff calls every row of the amplifier        low       Open in the tool. The README and datasheet      pending list, row_wording
+         "schematic" although the drawn blocks run                 take each figure's source from the run's
+         extracted                                                 netlists.
+   W7    CI took 39 min 21 s on a clean clone            low       Two-tone benches at the one level the rows      clean-clone .ci/run, 23 min 33 s on commit
+                                                                   read, stability decks on KLU, rule check        897eba2 (design failures, item 23)
+                                                                   beside the sign-off.
+   ====  ==============================================  ========  ==============================================  ==========================================

@@ -815,3 +815,17 @@ Re-run on the saved ss_hot deck, all 17 sweeps finish, and `signoff sim
 signoff/brolix.toml model --corner ss_hot,tt` gives 0.20 dB at ss_hot and
 an unchanged 0.18 dB at tt. The CI run of commit df233e7 gives the same at
 all five corners.
+
+27. A one-pin track in the redrawn bias block
+---------------------------------------------
+
+The bias block was redrawn into 401.8 by 245.5 um (98 640 um2, against
+607 430 um2 before). The patched copy of the planted fault no_law_startup
+then failed DRC rule M3.d (minimum area), because the fault leaves law_kick
+with one pin and its Metal3 track shrank to a 0.3 by 0.3 um square under
+its single via. Every track now runs 0.3 um past its outer vias, so a track
+with one pin still meets the area rule, and both fault copies pass DRC and
+LVS. The redraw moved i_base at code 100 by 0.8 to 2.0% (137.6 to
+140.4 uA at ff_hot), the spread of i_base at -40 C and 1.32 V from 5.1 to
+3.9%, and bias_wake at ff_cold from 1.55 to 1.57 us, and IIP3 at tt fell
+from 7.04 to 6.94 dBm (`signoff sim signoff/brolix.toml iip3 --corner tt`).
