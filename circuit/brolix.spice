@@ -14,7 +14,6 @@
 xmatch  rf_in   g       s      vss     brolix_match
 xgm     g       s       e      rf_out  i_gate  i_base  gain_low  vdd  vss  brolix_gm
 xtank   e       s       vss    brolix_tank
-* en held high until the top cell has its own pin
 xbias   i_gate  i_base  trim2  trim1   trim0   en      vdd     vss  brolix_bias
 xload   rf_out  vdd     vss    brolix_load
 

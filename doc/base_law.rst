@@ -185,7 +185,11 @@ top of the trim range, although the need bench places that corner's peak at
 --------------
 
 - At ss_cold the need bench and the trim sweep disagree on the best current
-  by at least three code steps, and the cause is not found.
+  by at least three code steps. An ideal source in place of the DAC output
+  in the iip3 bench's own deck gives the need bench's figure (11.60 against
+  9.49 dBm at the same T1 current), so the DAC's output at i_base makes the
+  difference (Design failures, item 12). The need bench does not model it
+  yet.
 - The supply term at -40 C is weaker than the need (1.49 against 2.06 times
   from 1.08 to 1.32 V). The review of the law as built found it at 0.49 of
   its need at ff_cold_wcs and 0.79 at ss_cold_bcs, because the supply term

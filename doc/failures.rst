@@ -326,11 +326,17 @@ moved to vdd and CGS fell to 300 fF.
   rises at code 111 (10.39 dBm at 99 uA against 9.49 dBm at 72 uA). There
   the need bench places the peak at 73.5 uA with 11.71 dBm, so the two
   benches disagree by at least three code steps at ss_cold, and at tt the
-  need bench reads 0.6 dB above the iip3 bench at the same T1 current. The
-  cause is not found. The DAC output sits at 0.82 V with 0.26 V across the
-  DAC's pMOS at ss_cold, against the 0.85 V at which the need bench parks
-  it. One run of the 40 gave no figure (ff_hot, code 101, operating point
-  failed).
+  need bench reads 0.6 dB above the iip3 bench at the same T1 current. One
+  run of the 40 gave no figure (ff_hot, code 101, operating point failed).
+  The cause was narrowed with the iip3 bench's own deck at ss_cold and code
+  100, run by ngspice alone. With the DAC output parked at 0.85 V and an
+  ideal 24.1 uA source into T1's reference in its place, IIP3 is 11.60 dBm
+  at 72.6 uA of T1 current, the need bench's figure, against 9.49 dBm at
+  72.1 uA with the DAC. With the bias block on an ideal 1.08 V supply
+  instead of the bonded one, and the DAC kept, it is 9.44 dBm at 71.4 uA.
+  So the DAC's output at i_base, not the supply ripple into the bias block
+  or the time step, separates the two benches. Its operating point there
+  is 0.82 V at i_base, 0.26 V across the DAC's pMOS.
 
 13. Block bench settling with its diodes off
 --------------------------------------------
