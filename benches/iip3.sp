@@ -38,8 +38,9 @@ Xdut   rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 * (iip3_off), and the chosen state's slope is in the level sweep (make curves).
 .control
 set num_threads=1
-* KLU: the same figures as Sparse 1.3 to four digits at tt.
-option klu
+* Sparse 1.3, not KLU: with the redrawn bias block KLU's operating point
+* failed at ss_hot with a singular matrix at law_low, and Sparse converged
+* in 194 s to 6.37 dBm.
 set nfreqs=40
 set fourgridsize=1024
 * A 2 ps step: at tt the -25 dBm IIP3 moved 0.001 dB against 1 ps, in half

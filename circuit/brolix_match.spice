@@ -11,10 +11,11 @@ XCDC  rf_in  n1   cap_cmim   w=58u   l=58u
 XLG   n1     g    coil       l=5.5n
 XLS   s      vss  coil       l=0.8n
 
-* 200 ohm across Ls damps the source return near 8 GHz, where Ls in series
+* 160 ohm across Ls damps the source return near 8 GHz, where Ls in series
 * with a vss bond wire left mu under 1 at the ff corners. At 2.44 GHz it adds
-* about 0.75 ohm in series with the source.
-XRLS  s      vss  vss  rppd  w=2.6u  l=2u  b=0
+* about 0.9 ohm in series with the source. 200 ohm left mu at 0.9997 at
+* ff_hot with the compact bias block.
+XRLS  s      vss  vss  rppd  w=3.25u l=2u  b=0
 
 * wire loads
 XWIN  rf_in  vss  cparasitic c=30f

@@ -835,3 +835,29 @@ LVS. The redraw moved i_base at code 100 by 0.8 to 2.0% (137.6 to
 140.4 uA at ff_hot), the spread of i_base at -40 C and 1.32 V from 5.1 to
 3.9%, and bias_wake at ff_cold from 1.55 to 1.57 us, and IIP3 at tt fell
 from 7.04 to 6.94 dBm (`signoff sim signoff/brolix.toml iip3 --corner tt`).
+
+28. Package stability and an ss_hot operating point after the redraw
+--------------------------------------------------------------------
+
+The first clean-clone CI run with the compact bias block (commit 2fb4b3d)
+failed on two rows and one fault. mu over the package range fell from
+1.0023 to 0.9997 at ff_hot (0.5 nH supply bond, 0.3 nH ground bond,
+8.05 GHz). Putting back the old layout's port capacitances of the bias block
+in the extracted netlist (i_gate and i_base to vss and vdd) gave 0.9986,
+and 60 fF more from vdd to vss gave 0.9995, so neither is the cause, and
+the parasitic that moved it was not found. The damping resistor across Ls
+was lowered from 200 to 160 ohm (XRLS 3.25 um wide). With it mu is 1.0019
+at ff_hot and 1.0039 at ff_cold, gain at ff_cold 14.68 dB against 14.70 dB,
+and NF at ss_hot 4.18 dB against 4.17 dB (`signoff sim signoff/brolix.toml
+ac noise stability_package --corner tt,ss_hot,ff_cold,ff_hot`). The margin
+stays thin.
+
+The iip3 bench gave no figure at ss_hot, because KLU's operating point
+failed with a singular matrix at law_low, and gmin and source stepping and
+the transient fallback failed too. Higher iteration counts did not help.
+The same deck with Sparse 1.3 converged and gave 6.37 dBm in 194 s, so the
+iip3 bench no longer selects KLU. The planted fault no_startup also stopped
+applying, because its layout hunk named a row of the old bias layout, and
+it was moved to the new row list, where it still makes startup_current fail
+(0.30 uA at tt).
+
