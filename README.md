@@ -147,10 +147,34 @@ row reads, `make crossings` runs the shortest benches at the crossed
 corners of doc/crossings.rst, and `make plots` redraws the layout pictures in
 doc/ with KLayout (scripts/layout_png.py).
 
+### xschem
+
+`xschem/brolix.sym` is the top cell's symbol for schematics drawn with the
+kit's xschem libraries. Its netlist line calls the subcircuit `brolix` and
+includes `circuit/brolix.spice`, so a schematic that places it needs only the
+kit's model lines. `xschem/brolix_tb.sch` places it with the bond-wire supply,
+a 50 ohm source of two -25 dBm tones at 2.40 and 2.48 GHz, the 200 fF mixer
+load and the static pins at trim code 100 through 1 kohm, and runs the AC
+sweep and the two-tone at tt with the kit's corner files.
+
+    cd xschem && xschem brolix_tb.sch
+
+`xschem/xschemrc` adds the kit's libraries and the symbol. Netlist and
+Simulate run the schematic blocks in `xschem/simulations/`, which needs the
+kit's OSDI models as its own tests do (its `.spiceinit` in that folder or in
+the home folder). The bench `xschem_tb` netlists the testbench with xschem in
+batch and simulates it on the extracted blocks at the run's corner:
+
+    signoff sim signoff/brolix.toml xschem_tb --corner tt --samples 0 -j 1 --out build/xschem
+
+It prints the lowest gain from 2.40 to 2.48 GHz and the two-tone IIP3, and the
+row gain_xschem holds that gain to 14 dB at tt, so that a broken symbol fails
+CI.
+
 ## Tools
 
 The project needs ngspice (45, with the OSDI models of the kit), tclsh 8.6,
-GNU make, patch, Magic, KLayout with its Python module (`PYTHON_EXE`), OpenVAF,
+GNU make, patch, xschem, Magic, KLayout with its Python module (`PYTHON_EXE`), OpenVAF,
 Python 3 with NumPy for the model fit, matplotlib for the curves
 (`python3 -m pip install matplotlib`), the
 IHP SG13G2 kit under `PDK_ROOT`, and the sign-off tool `signoff`. `.ci/run` installs the Debian packages. `signoff` judges the
