@@ -127,6 +127,7 @@ proc xschem_tb::deck {path header cells top_file} {
 
     set lines     [list "brolix xschem testbench"]
     set corner    0
+    set models    0
     set includes  0
     set instances 0
     foreach line [split [measure::read_text $path] \n] {
@@ -135,6 +136,7 @@ proc xschem_tb::deck {path header cells top_file} {
                 lappend lines ".include $header"
             }
             incr corner
+            incr models [regexp -nocase {^\.lib\s} $line]
             continue
         }
         if {[regexp -nocase "^\\.include\\s+\"?\\S*/$top\"?\\s*\$" $line]} {
@@ -151,7 +153,7 @@ proc xschem_tb::deck {path header cells top_file} {
         lappend lines $line
     }
 
-    if {!$corner} {
+    if {!$models} {
         error "[file tail $path]: no model lines, the schematic lost its MODELS block"
     }
     if {$includes != 1} {
@@ -188,6 +190,11 @@ proc xschem_tb::simulate {folder deck} {
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
+
+# sourced by the tests for its procedures alone
+if {[file normalize $::argv0] ne [file normalize [info script]]} {
+    return
+}
 
 measure::main {
     set header [xschem_tb::setting SIGNOFF_HEADER]
