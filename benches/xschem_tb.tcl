@@ -96,8 +96,6 @@ proc xschem_tb::netlist {folder} {
     set output [file join $folder $netlist]
     file delete $output
 
-    # the kit's rc picks its models folder from PDK
-    set ::env(PDK) ihp-sg13g2
     set command [list xschem -n -s -q -x -r --rcfile [file join $root $rcfile] \
                      --netlist_path $folder --netlist_filename $netlist [file join $root $schematic]]
     if {[catch {exec {*}$command < /dev/null >& $log} message]} {
