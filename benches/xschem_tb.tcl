@@ -92,6 +92,9 @@ proc xschem_tb::netlist {folder} {
     if {[auto_execok xschem] eq ""} {
         error "xschem is not on PATH; .ci/run installs it"
     }
+    if {![file isfile [file join $root $schematic]]} {
+        error "$schematic: file not found"
+    }
     set log [file join $folder xschem.log]
     set output [file join $folder $netlist]
     file delete $output

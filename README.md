@@ -155,7 +155,8 @@ includes `circuit/brolix.spice`, so a schematic that places it needs only the
 kit's model lines. `xschem/brolix_tb.sch` places it with the bond-wire supply,
 a 50 ohm source of two -25 dBm tones at 2.40 and 2.48 GHz, the 200 fF mixer
 load and the static pins at trim code 100 through 1 kohm, and runs the AC
-sweep and the two-tone at tt with the kit's corner files.
+sweep and the two-tone at tt with the kit's corner files. With every block
+from its schematic, as xschem runs it, it gives 16.92 dB and 8.30 dBm.
 
     cd xschem && xschem brolix_tb.sch
 
@@ -167,9 +168,10 @@ batch and simulates it on the extracted blocks at the run's corner:
 
     signoff sim signoff/brolix.toml xschem_tb --corner tt --samples 0 -j 1 --out build/xschem
 
-It prints the lowest gain from 2.40 to 2.48 GHz and the two-tone IIP3, and the
-row gain_xschem holds that gain to 14 dB at tt, so that a broken symbol fails
-CI.
+It prints the lowest gain from 2.40 to 2.48 GHz and the two-tone IIP3, in
+about 2.5 minutes on one core, and the row gain_xschem holds that gain to
+14 dB at tt, so that a broken symbol fails CI. At tt it gives 17.06 dB and
+6.94 dBm, the figures of the ac and iip3 benches within 0.01 dB.
 
 ## Tools
 
