@@ -42,6 +42,9 @@ Xtk   tk  0   0  brolix_tank
 * 40 mV either side of its vgs.
 .control
 set num_threads=1
+* KLU: with the compact bias block Sparse 1.3 needed gmin stepping at every
+* sweep point at ss_cold (505 s), KLU 15 s with the same figures.
+option klu
 op
 let vgs0 = v(xdut.g) - v(xdut.s)
 let vds0 = v(xdut.xgm.x) - v(xdut.s)

@@ -221,10 +221,11 @@ core at the cascode node (case G1) were recorded with them.
          mA/V3 at ff_cold_wcs, close to the sign
          change, where a base law with a MOS-corner
          term moves T1's current
-   P4    With a vdd bond up to 2 nH and a vss bond up    high      200 ohm rppd across Ls damps the shared source  own row mu_package (stability_package, 3
-         to 0.3 nH, ports on the board side, mu fell               return, and the cascode gate capacitors         by 3 bond grid, 0.1 to 20 GHz) at every
-         to 0.994 near 8.3 GHz at ff_cold and ff_hot               return to vdd with CGS at 300 fF. Worst mu      corner
-                                                                   1.0050 (ff_hot), thin.
+   P4    With a vdd bond up to 2 nH and a vss bond up    high      An rppd across Ls damps the shared source       own row mu_package (stability_package, 3
+         to 0.3 nH, ports on the board side, mu fell               return (160 ohm since the bias block was        by 3 bond grid, 0.1 to 20 GHz) at every
+         to 0.994 near 8.3 GHz at ff_cold and ff_hot               redrawn, design failures item 28), and the      corner
+                                                                   cascode gate capacitors return to vdd with
+                                                                   CGS at 300 fF. Worst mu 1.0019 (ff_hot), thin.
    P5    The need falls with the supply at -40 C (28.9   medium    The law's tap takes a supply and MOS-corner     Needed base current record; bias_law bench
          to 14.7 uA from 1.08 to 1.32 V at tt), which              term (XMSU). After the refit it falls from
          a law of temperature and resistor corner                  27.6 to 18.6 uA at -40 C, 0.86 and 1.19 of
