@@ -2,22 +2,15 @@
 * brolix_match.spice  Inductively degenerated input match
 * ------------------------------------------------------------------------------
 
+.include brolix_match_caps.spice
+
 .subckt brolix_match rf_in g s vss
 
-* dc block, 13 ohm at 2.44 GHz, absorbed in the Lg tuning
-XCDC  rf_in  n1   cap_cmim   w=58u   l=58u
-
 * Lg tunes the gate loop with Cgs, CGS and the divider, Ls sets Re(Zin) with R_Lg
-XLG   n1     g    coil       l=5.5n
-XLS   s      vss  coil       l=0.8n
+XLG    n1     g    coil  l=5.5n
+XLS    s      vss  coil  l=0.8n
 
-* 200 ohm across Ls damps the source return near 8 GHz, where Ls in series
-* with a vss bond wire left mu under 1 at the ff corners. At 2.44 GHz it adds
-* about 0.75 ohm in series with the source.
-XRLS  s      vss  vss  rppd  w=2.6u  l=2u  b=0
-
-* wire loads
-XWIN  rf_in  vss  cparasitic c=30f
-XWN1  n1     vss  cparasitic c=10f
+* dc block and the damping resistor across Ls
+XCAPS  rf_in  n1   s     vss    brolix_match_caps
 
 .ends brolix_match
