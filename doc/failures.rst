@@ -829,3 +829,23 @@ LVS. The redraw moved i_base at code 100 by 0.8 to 2.0% (137.6 to
 140.4 uA at ff_hot), the spread of i_base at -40 C and 1.32 V from 5.1 to
 3.9%, and bias_wake at ff_cold from 1.55 to 1.57 us, and IIP3 at tt fell
 from 7.04 to 6.94 dBm (`signoff sim signoff/brolix.toml iip3 --corner tt`).
+
+28. The first drawn load leaf failed EXTB.c
+-------------------------------------------
+
+The first layout of brolix_load_caps failed the kit's DRC at four places
+(EXTB.c, EXTBlock at least 0.31 um from pSD). Magic's rsil generator draws its
+own EXTBlock 0.18 um past the body, and with the default spacings its guard
+ring's pSD came within about 0.2 um of that marker, across the heads and along
+the sides. RDEC is now drawn with res_diff_spacing and end_spacing of 0.8 um,
+which leaves 0.52 um, and the leaf passes DRC and LVS.
+
+29. Leaf ports and the rppd marker
+----------------------------------
+
+Two mistakes in the first match leaf made LVS fail at once. The vss label
+sat on the Metal1 ring of the resistor's own cell, so Magic moved it to space
+in the top cell and the port had no label; it now sits on a Metal1 bridge
+drawn in the top cell. And the EXTBlock cell of RLS was read before
+`gds readonly true`, so Magic dropped its layer and the rppd was no device;
+layout/passives.tcl now sets it before any marker cell is read.
