@@ -118,6 +118,13 @@ commit 897eba2 took 23 min 33 s on 8 cores, under the 30 minutes aimed
 for, with every figure in values.csv equal to that of the run above
 (design failures, item 23).
 
+The tank, match and load leaves were drawn after that run. Each leaf's own
+configuration ends SIGNOFF PASS, with DRC, LVS, its row and, for the match,
+its fault. With the three leaves extracted, `signoff sim signoff/brolix.toml`
+at tt gives a gain of 16.91 dB, S11 of -19.2 dB and IIP3 of 6.85 dBm,
+against 17.10 dB, -18.8 dB and 6.94 dBm with their schematics and wire loads.
+The other corners have not been run on the leaves yet.
+
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the base current law,
 the needed base current, the trim sweep at five corners, the crossed
