@@ -326,11 +326,17 @@ moved to vdd and CGS fell to 300 fF.
   rises at code 111 (10.39 dBm at 99 uA against 9.49 dBm at 72 uA). There
   the need bench places the peak at 73.5 uA with 11.71 dBm, so the two
   benches disagree by at least three code steps at ss_cold, and at tt the
-  need bench reads 0.6 dB above the iip3 bench at the same T1 current. The
-  cause is not found. The DAC output sits at 0.82 V with 0.26 V across the
-  DAC's pMOS at ss_cold, against the 0.85 V at which the need bench parks
-  it. One run of the 40 gave no figure (ff_hot, code 101, operating point
-  failed).
+  need bench reads 0.6 dB above the iip3 bench at the same T1 current. One
+  run of the 40 gave no figure (ff_hot, code 101, operating point failed).
+  The cause was narrowed with the iip3 bench's own deck at ss_cold and code
+  100, run by ngspice alone. With the DAC output parked at 0.85 V and an
+  ideal 24.1 uA source into T1's reference in its place, IIP3 is 11.60 dBm
+  at 72.6 uA of T1 current, the need bench's figure, against 9.49 dBm at
+  72.1 uA with the DAC. With the bias block on an ideal 1.08 V supply
+  instead of the bonded one, and the DAC kept, it is 9.44 dBm at 71.4 uA.
+  So the DAC's output at i_base, not the supply ripple into the bias block
+  or the time step, separates the two benches. Its operating point there
+  is 0.82 V at i_base, 0.26 V across the DAC's pMOS.
 
 13. Block bench settling with its diodes off
 --------------------------------------------
@@ -830,7 +836,32 @@ LVS. The redraw moved i_base at code 100 by 0.8 to 2.0% (137.6 to
 3.9%, and bias_wake at ff_cold from 1.55 to 1.57 us, and IIP3 at tt fell
 from 7.04 to 6.94 dBm (`signoff sim signoff/brolix.toml iip3 --corner tt`).
 
-28. The first drawn load leaf failed EXTB.c
+28. Package stability and an ss_hot operating point after the redraw
+--------------------------------------------------------------------
+
+The first clean-clone CI run with the compact bias block (commit 2fb4b3d)
+failed on two rows and one fault. mu over the package range fell from
+1.0023 to 0.9997 at ff_hot (0.5 nH supply bond, 0.3 nH ground bond,
+8.05 GHz). Putting back the old layout's port capacitances of the bias block
+in the extracted netlist (i_gate and i_base to vss and vdd) gave 0.9986,
+and 60 fF more from vdd to vss gave 0.9995, so neither is the cause, and
+the parasitic that moved it was not found. The damping resistor across Ls
+was lowered from 200 to 160 ohm (XRLS 3.25 um wide). With it mu is 1.0019
+at ff_hot and 1.0039 at ff_cold, gain at ff_cold 14.68 dB against 14.70 dB,
+and NF at ss_hot 4.18 dB against 4.17 dB (`signoff sim signoff/brolix.toml
+ac noise stability_package --corner tt,ss_hot,ff_cold,ff_hot`). The margin
+stays thin.
+
+The iip3 bench gave no figure at ss_hot, because KLU's operating point
+failed with a singular matrix at law_low, and gmin and source stepping and
+the transient fallback failed too. Higher iteration counts did not help.
+The same deck with Sparse 1.3 converged and gave 6.37 dBm in 194 s, so the
+iip3 bench no longer selects KLU. The planted fault no_startup also stopped
+applying, because its layout hunk named a row of the old bias layout, and
+it was moved to the new row list, where it still makes startup_current fail
+(0.30 uA at tt).
+
+29. The first drawn load leaf failed EXTB.c
 -------------------------------------------
 
 The first layout of brolix_load_caps failed the kit's DRC at four places
@@ -840,7 +871,7 @@ ring's pSD came within about 0.2 um of that marker, across the heads and along
 the sides. RDEC is now drawn with res_diff_spacing and end_spacing of 0.8 um,
 which leaves 0.52 um, and the leaf passes DRC and LVS.
 
-29. Leaf ports and the rppd marker
+30. Leaf ports and the rppd marker
 ----------------------------------
 
 Two mistakes in the first match leaf made LVS fail at once. The vss label

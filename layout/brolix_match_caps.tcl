@@ -20,7 +20,7 @@ set pitch    [expr {2 * $plate + 1.0}]
 set strip    4
 
 device brolix_match_caps_unit cap_cmim [list w $side l $side]
-rppd   brolix_match_caps_rls 2.6 2
+rppd   brolix_match_caps_rls 3.25 2
 
 for {set column 0} {$column < $columns} {incr column} {
     place brolix_match_caps_unit [expr {$pitch * $column}] 0
