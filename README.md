@@ -121,9 +121,9 @@ for, with every figure in values.csv equal to that of the run above
 The tank, match and load leaves were drawn after that run. Each leaf's own
 configuration ends SIGNOFF PASS, with DRC, LVS, its row and, for the match,
 its fault. With the three leaves extracted, `signoff sim signoff/brolix.toml`
-at tt gives a gain of 16.91 dB, S11 of -19.2 dB and IIP3 of 6.85 dBm,
-against 17.10 dB, -18.8 dB and 6.94 dBm with their schematics and wire loads.
-The other corners have not been run on the leaves yet.
+at tt gives a gain of 16.93 dB, S11 of -19.6 dB and IIP3 of 6.87 dBm,
+against 17.08 dB, -19.2 dB and 6.95 dBm with their schematics and wire loads
+on the same commit. The other corners have not been run on the leaves yet.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the base current law,
