@@ -765,6 +765,16 @@ values.csv equals that of the run of commit f885f97, and the three
 configurations ended as before (SIGNOFF OPEN on iip3_over_bipolar_off
 alone, and SIGNOFF PASS twice).
 
+The compact bias block brought the time back over 30 minutes. The
+clean-clone run of commit ad85442 took 31 min 44 s, with the amplifier's
+spec group at 1519 s against 1000 s. The cubic bench at ss_cold took 505 s
+against 57 s, because Sparse 1.3 needed gmin stepping at every point of
+its sweep with the new extraction (singular matrices at the output
+mirror's inner nodes no_low and law_low), and the package stability bench at
+ss_cold took 334 s, falling back to a transient operating point. With KLU
+the cubic bench at ss_cold took 15 s with the same figures to five digits,
+so it now selects KLU.
+
 24. The model sweeps stopped at ff_hot and at 10 C
 --------------------------------------------------
 
