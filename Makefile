@@ -5,7 +5,7 @@
 CONFIG   := signoff/brolix.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES  := ac noise stability stability_package iip3 iip3_off iip3_low function startup power power_down wake_up cubic model xschem_tb
-DRAWN    := brolix_gm brolix_bias brolix_tank_caps brolix_match_caps brolix_load_caps
+DRAWN    := brolix_gm brolix_bias
 MODEL    := build/model/brolix_mbds.osdi
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)

@@ -21,7 +21,6 @@ TWO_TONE = ROOT / "benches" / "iip3.sp"
 TRIM = ROOT / "benches" / "trim.spice"
 TOP = ROOT / "circuit" / "brolix.spice"
 CORE = ROOT / "circuit" / "brolix_gm.spice"
-PARENTS = [ROOT / "circuit" / f"brolix_{name}.spice" for name in ("tank", "match", "load")]
 
 PIN_DBM = -25.0
 ORDER = 7
@@ -219,18 +218,6 @@ def top(replacements):
     if seen != set(replacements):
         raise BenchError(f"{TOP}: instance {', '.join(sorted(set(replacements) - seen))} not found")
     return f".subckt brolix {' '.join(ports)}\n" + "\n".join(lines) + "\n.ends brolix\n"
-
-
-def with_parents(work, netlist):
-    """The signoff cells with the tank, match and load that hold the drawn leaves.
-
-    Only the leaves are listed cells, so the parents come from their circuit
-    files, less the includes of the leaves that the cells already define.
-    """
-    parents = [re.sub(r"^\.include\s.*\n", "", read(path), flags=re.M) for path in PARENTS]
-    path = work / "blocks.spice"
-    path.write_text(read(netlist) + "\n" + "\n".join(parents))
-    return path
 
 
 def trim_file(work):
@@ -529,7 +516,6 @@ def run():
     netlist = setting("SIGNOFF_NETLIST")
     work = pathlib.Path(setting("SIGNOFF_DIR")) / "model"
     work.mkdir(parents=True, exist_ok=True)
-    netlist = with_parents(work, netlist)
     trim = trim_file(work)
     timing = {}
 

@@ -106,7 +106,6 @@ def run(mode):
     folder = pathlib.Path(setting("SIGNOFF_DIR"))
     work = folder / "model"
     work.mkdir(parents=True, exist_ok=True)
-    netlist = model.with_parents(work, netlist)
     trim = model.trim_file(work)
     cells = model.fitted_model(work, header, netlist, trim, {})
 

@@ -9,7 +9,6 @@ namespace eval xschem_tb {
     variable schematic  xschem/brolix_tb.sch
     variable rcfile     xschem/xschemrc
     variable top        circuit/brolix.spice
-    variable parents    {circuit/brolix_tank.spice circuit/brolix_match.spice circuit/brolix_load.spice}
     variable netlist    brolix_tb.spice
     variable pins       9
 
@@ -77,22 +76,6 @@ proc xschem_tb::top_cell {} {
         }
     }
     error "$top: no subcircuit brolix"
-}
-
-# The tank, match and load that hold the drawn leaves, less their includes of
-# the leaves, which the run's cells define.
-proc xschem_tb::parent_cells {} {
-    variable root
-    variable parents
-    set text {}
-    foreach path $parents {
-        foreach line [split [measure::read_text [file join $root $path]] \n] {
-            if {![regexp -nocase {^\.include\s} $line]} {
-                append text $line \n
-            }
-        }
-    }
-    return $text
 }
 
 # ------------------------------------------------------------------------------
@@ -225,7 +208,7 @@ measure::main {
     }
 
     set top_file [file join $folder brolix_top.spice]
-    xschem_tb::write_text $top_file "[xschem_tb::parent_cells][xschem_tb::top_cell]"
+    xschem_tb::write_text $top_file [xschem_tb::top_cell]
     set netlist [xschem_tb::netlist $folder]
     xschem_tb::simulate $folder [xschem_tb::deck $netlist $header $cells $top_file]
 

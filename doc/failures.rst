@@ -871,22 +871,3 @@ applying, because its layout hunk named a row of the old bias layout, and
 it was moved to the new row list, where it still makes startup_current fail
 (0.30 uA at tt).
 
-29. The first drawn load leaf failed EXTB.c
--------------------------------------------
-
-The first layout of brolix_load_caps failed the kit's DRC at four places
-(EXTB.c, EXTBlock at least 0.31 um from pSD). Magic's rsil generator draws its
-own EXTBlock 0.18 um past the body, and with the default spacings its guard
-ring's pSD came within about 0.2 um of that marker, across the heads and along
-the sides. RDEC is now drawn with res_diff_spacing and end_spacing of 0.8 um,
-which leaves 0.52 um, and the leaf passes DRC and LVS.
-
-30. Leaf ports and the rppd marker
-----------------------------------
-
-Two mistakes in the first match leaf made LVS fail at once. The vss label
-sat on the Metal1 ring of the resistor's own cell, so Magic moved it to space
-in the top cell and the port had no label; it now sits on a Metal1 bridge
-drawn in the top cell. And the EXTBlock cell of RLS was read before
-`gds readonly true`, so Magic dropped its layer and the rppd was no device;
-layout/passives.tcl now sets it before any marker cell is read.

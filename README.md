@@ -23,20 +23,15 @@ same current. A 3-bit static trim sets the bias current of T1.
 Each block is one hand-written SPICE subcircuit in `circuit/`. The
 transconductor and the bias generator are also drawn, each by one Magic Tcl
 script in `layout/` from the kit's device generators, and are simulated after
-extraction. The tank, the match and the load each hold their coils and one
-drawn leaf of kit devices (capacitor units and resistors); the coils stay
-schematic.
+extraction. The coils, the tank, the match and the load stay schematic.
 
 | Block | File | Ports | Drawn |
 |---|---|---|---|
 | MBDS transconductor and split cascode | brolix_gm.spice | g s e out i_gate i_base gain_low vdd vss | layout/brolix_gm.tcl |
 | Bias generator, base current law with its wake-up replica, trim DAC | brolix_bias.spice | i_gate i_base trim2 trim1 trim0 en vdd vss | layout/brolix_bias.tcl |
 | Emitter tank | brolix_tank.spice | e s vss | no |
-| Tank capacitor CE | brolix_tank_caps.spice | e s vss | layout/brolix_tank_caps.tcl |
 | Input match | brolix_match.spice | rf_in g s vss | no |
-| Dc block CDC and Ls damping | brolix_match_caps.spice | rf_in n1 s vss | layout/brolix_match_caps.tcl |
 | Tuned load and supply decoupling | brolix_load.spice | out vdd vss | no |
-| Rl, CT, CDEC and RDEC | brolix_load_caps.spice | out vdd vss | layout/brolix_load_caps.tcl |
 | Coil model, Q of 10 at 2.44 GHz | coil.spice | a b | no |
 | Top cell | brolix.spice | rf_in rf_out trim2 trim1 trim0 en gain_low vdd vss | no |
 
@@ -117,13 +112,6 @@ on KLU and the rule check beside the sign-off, the clean-clone CI run of
 commit 897eba2 took 23 min 33 s on 8 cores, under the 30 minutes aimed
 for, with every figure in values.csv equal to that of the run above
 (design failures, item 23).
-
-The tank, match and load leaves were drawn after that run. Each leaf's own
-configuration ends SIGNOFF PASS, with DRC, LVS, its row and, for the match,
-its fault. With the three leaves extracted, `signoff sim signoff/brolix.toml`
-at tt gives a gain of 16.93 dB, S11 of -19.6 dB and IIP3 of 6.87 dBm,
-against 17.08 dB, -19.2 dB and 6.95 dBm with their schematics and wire loads
-on the same commit. The other corners have not been run on the leaves yet.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the base current law,
