@@ -133,8 +133,6 @@ plots: layout
 	@for cell in $(DRAWN); do \
 		klayout -zz -r scripts/layout_png.py -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; \
 	done
-	klayout -zz -r scripts/floorplan_png.py -rd cells="brolix_match_caps brolix_gm brolix_tank_caps brolix_load_caps brolix_bias" \
-		-rd gds_dir=build/layout -rd out=build/layout/brolix_floorplan.gds -rd png=doc/brolix_floorplan.png
 
 clean:
 	rm -rf build

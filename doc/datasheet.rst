@@ -249,12 +249,6 @@ runs the model's two-tone alone.
    Layout of the bias generator and trim DAC (brolix_bias), drawn by
    layout/brolix_bias.tcl. It measures 401.8 by 245.5 um (98 640 um2).
 
-.. figure:: brolix_floorplan.png
-
-   The five drawn blocks side by side, from the built GDS (make plots): the
-   match leaf, the transconductor, the tank leaf, the load leaf and the bias
-   generator. The coils are outside the drawn core.
-
 5. What changed in SG13G2
 -------------------------
 

@@ -871,3 +871,19 @@ applying, because its layout hunk named a row of the old bias layout, and
 it was moved to the new row list, where it still makes startup_current fail
 (0.30 uA at tt).
 
+29. A mismatch sample stalled with the passive leaves drawn
+-----------------------------------------------------------
+
+The tank, match and load were split into their coils and drawn leaves of
+kit devices (brolix_tank_caps, brolix_match_caps, brolix_load_caps), each
+with its own configuration that ended SIGNOFF PASS with DRC, LVS, its row
+and, for the match, a planted layout fault. At tt with the leaves extracted
+the gain was 16.93 dB, S11 -19.6 dB and IIP3 6.87 dBm, against 17.08 dB,
+-19.2 dB and 6.95 dBm with their schematics. In the first clean-clone CI
+run with the leaves (commit 79d6a23) the iip3 bench of mismatch sample 1 at
+tt was still running after 15 minutes on Sparse 1.3, against about 4
+minutes for every sample before, so the run could not end inside the
+30 minutes that a run may take. The run was stopped and the leaves were
+taken back out of main (commit 58f9056) until the stall is found. Their
+work is in the history at commit e3e26c5.
+
