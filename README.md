@@ -113,6 +113,19 @@ commit 897eba2 took 23 min 33 s on 8 cores, under the 30 minutes aimed
 for, with every figure in values.csv equal to that of the run above
 (design failures, item 23).
 
+The base law was then refitted, the bias block redrawn into 401.8 by
+245.5 um, and the damping across Ls lowered to 160 ohm (design failures,
+items 12, 27 and 28). The clean-clone CI run of commit ad85442 on that
+circuit, extracted core, gives at tt and the worst corner: gain 17.08 /
+14.68 dB (ff_cold), NF 3.36 / 4.18 dB (ss_hot), S11 -19.2 / -16.5 dB
+(ss_hot), IIP3 6.95 / 5.89 dBm (ff_hot), IIP3 over bipolar off 2.95 dB,
+power 9.05 mW, mu over the package range 1.015 / 1.0019 (ff_hot), T1
+current over the need 0.94 to 1.18, wake-up 1.00 / 1.58 us (ff_cold),
+supply current with en low 0.093 / 1.12 uA (ff_hot), and gain 17.08 dB in
+the xschem testbench. It ended SIGNOFF OPEN on iip3_over_bipolar_off
+alone, with the four faults caught and both drawn blocks' configurations
+SIGNOFF PASS, but took 31 min 44 s, over the 30 minutes aimed for.
+
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the base current law,
 the needed base current, the trim sweep at five corners, the crossed
