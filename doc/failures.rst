@@ -774,6 +774,9 @@ mirror's inner nodes no_low and law_low), and the package stability bench at
 ss_cold took 334 s, falling back to a transient operating point. With KLU
 the cubic bench at ss_cold took 15 s with the same figures to five digits,
 so it now selects KLU.
+The clean-clone run of commit 2d75de6 with that change took 27 min 45 s,
+with the spec group at 1257 s and the faults at 366 s, and ended as the run
+of commit ad85442 did.
 
 24. The model sweeps stopped at ff_hot and at 10 C
 --------------------------------------------------

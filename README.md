@@ -124,7 +124,8 @@ current over the need 0.94 to 1.18, wake-up 1.00 / 1.58 us (ff_cold),
 supply current with en low 0.093 / 1.12 uA (ff_hot), and gain 17.08 dB in
 the xschem testbench. It ended SIGNOFF OPEN on iip3_over_bipolar_off
 alone, with the four faults caught and both drawn blocks' configurations
-SIGNOFF PASS, but took 31 min 44 s, over the 30 minutes aimed for.
+SIGNOFF PASS, but took 31 min 44 s. With the cubic bench on KLU the run of
+commit 2d75de6 took 27 min 45 s, under the 30 minutes aimed for.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the base current law,
