@@ -154,10 +154,10 @@ no_law_startup) the core stays at zero and the law_start row fails.
 5. On the amplifier
 -------------------
 
-With the refitted bias block drawn and extracted, the spread of i_base at
-code 100 and -40 C over 10 fixed-seed samples is 4.41% at 1.2 V and 5.13%
-at 1.32 V (`signoff run signoff/brolix_bias.toml`, row
-base_current_spread). The T1 current at code 100 over the T1 current that
+With the refitted bias block drawn compact and extracted, the spread of
+i_base at code 100 and -40 C over 10 fixed-seed samples is 3.37% at 1.2 V
+and 3.86% at 1.32 V (row base_current_spread in the clean-clone CI run of
+commit 2d75de6). The T1 current at code 100 over the T1 current that
 gives the best two-tone (Needed base current) is held to 0.8 to 1.25 at
 every corner by the own row law_held in the amplifier's sign-off. The table
 below gives the held code's runs of the trim sweep on commit ba4d989 (Trim

@@ -308,8 +308,8 @@ at ss_cold, where IIP3 still rises at the top of the trim range (Trim
 sweep). The law's supply term at -40 C is weaker than the need's, and it
 runs low at the crossed corners with slow transistors and fast resistors or
 the reverse (review case B4). After a 1 us supply ramp the base current
-settles within 5% in 0.51 us (tt) to 1.67 us (ss_hot) on the extracted bias
-block.
+settles within 5% in 0.44 us (tt) to 1.75 us (ss_hot) on the extracted,
+compact bias block (CI run of commit 2d75de6).
 
 **IIP3 over the bipolar-off core.** T1 cancels M1's cubic, but the nMOS
 cascode node x swings about as much as the gate (about 25 mV a tone at
