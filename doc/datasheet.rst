@@ -83,6 +83,8 @@ ff_hot (1.32 V, fast MOS, best-case passives and HBT).
    Quantity                     Range             Note
    ===========================  ================  ========================================
    Supply vdd                   1.08 to 1.32 V    fed through a 1 nH, 0.2 ohm bond wire
+   Ground vss                   0 to 0.3 nH       to the board ground, which the source,
+                                                  load and supply share
    Temperature                  -40 to 85 C
    Band                         2.40 to 2.48 GHz
    Source impedance             50 ohm
@@ -151,7 +153,11 @@ the extracted core in the same run. Its sigma is 0.49 dB, the lowest IIP3
 of the ten is 6.30 dBm and the lowest gain 16.98 dB.
 
 The project holds the design to the further rows below at every corner, on
-the extracted core, in the same run.
+the extracted core, in the same run. The package range of the mu rows is a
+vdd bond of 0.5 to 2 nH and a vss bond of 0 to 0.3 nH, with the ports and
+the mixer load returned to the board ground. The stability rows are judged
+with vss returned through at most 0.3 nH, and were not run with a longer
+vss bond.
 
 .. table:: Own rows
 
