@@ -4,14 +4,21 @@
 
 .subckt brolix_load out vdd vss
 
-* Lout with Q = 10 gives 184 ohm, Rl (1.1 kohm) brings it to about 158 ohm.
-* Rl trades some gain for a smaller two-tone swing at out, which limits the
-* IIP3 of the cancelled core.
-XLOUT  vdd  out  coil       l=1.2n
-XRL    vdd  out  vss  rppd  w=1u  l=4u  b=0
+* tank, about 158 ohm in parallel at 2.44 GHz
+* Lout is large so that cap_cmim is under 80% of the tank capacitance and the
+* loaded Q is near 5.7. The +-10% cap_cmim corner then moves the peak by
+* about 4%, and the band edge opposite the peak stays within 2 dB of it at the
+* ss corners with either capacitor corner.
+XLOUT  vdd  out  coil       l=1.8n
+XRL    vdd  out  vss  rppd  w=1u  l=3.04u  b=0
 
 * centred between the wcs and bcs cap_cmim corners on the extracted core
-XCT    vdd  out  cap_cmim   w=44.5u  l=44.5u
+XCT    vdd  ct   cap_cmim   w=34.8u  l=34.8u
+
+* Part of the tank loss sits in series with Ct. 2 ohm is about 650 ohm in
+* parallel at 2.44 GHz, but it damps the output near 8 GHz, where mu over
+* the package range otherwise fell under 1 with the smaller Ct.
+XRCT   ct   out  vss  rsil  w=10u  l=1.6u  b=0
 
 * Supply decoupling, about 34 pF. The 5 ohm rsil in series damps the
 * resonance with a 1 nH bond wire near 0.86 GHz, which otherwise fed the

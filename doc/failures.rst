@@ -890,3 +890,46 @@ minutes for every sample before, so the run could not end inside the
 taken back out of main (commit 58f9056) until the stall is found. Their
 work is in the history at commit e3e26c5.
 
+
+30. Gain under 14 dB with slow transistors and fast capacitors
+--------------------------------------------------------------
+
+At the crossings ss_cold_bcs and ss_hot_bcs the ac bench gave 13.74 and
+13.91 dB at 2.40 GHz on the extracted core (`signoff run
+signoff/brolix_crossings.toml` on commit 02adbb5). The load tank was
+1.2 nH with a 2.97 pF cap_cmim, so cap_cmim was 85% of the tank
+capacitance and its +-10% corner moved the peak from about 2.36 to
+2.59 GHz. The loaded Q near 8.6 then put the far band edge 3.5 dB under the
+peak at the corner where the ss devices give the least gm. Re-centring Ct
+alone would have traded this against ss_cold at 2.48 GHz (14.73 dB) and
+left about 14.2 dB at both.
+
+The fix is a larger coil at the same parallel resistance, so that the loaded
+Q falls and cap_cmim is a smaller share of the tank. The attempts were run
+with `signoff sim` on a working copy of the circuit whose load sizes were
+deck parameters, at the five corners and the six crossings.
+
+- Lout 1.5, 1.8, 2.1 and 2.4 nH with Ct re-centred and Rl set for 158 ohm.
+  The lowest gain over the eleven cases rose from 13.74 dB to 14.68, 15.24,
+  15.55 and 15.85 dB. IIP3 at tt fell from 6.95 to 6.54, 6.49 and 6.38 dBm
+  (1.8 to 2.4 nH) and the IIP3 over the bipolar-off core from 2.95 to 2.88,
+  2.89 and 2.83 dB, so 2.4 nH was left out. mu over the package range fell
+  from 1.004 to 0.990 at ff_cold with 1.8 nH and to 0.986 with 2.1 nH, near
+  8 GHz with the 0.3 nH ground bond, because the smaller Ct leaves a higher
+  output impedance there. The damping across Ls at 118 ohm gave only 0.994.
+- Part of the tank loss moved in series with Ct (1, 2 and 3 ohm, with Rl
+  raised to keep 158 ohm). mu over the package range at ff_cold rose to
+  1.020, 1.050 and 1.080 with 1.8 nH, and the lowest gain over the eleven
+  cases was 15.36 to 15.53 dB.
+
+The load kept is 1.8 nH, Ct 34.8 um with a 2 ohm rsil in series, and Rl
+856 ohm. Its single-corner runs give 15.88 and 15.58 dB at ss_cold_bcs and
+ss_hot_bcs, IIP3 6.68 dBm at tt with 2.94 dB over the bipolar-off core, NF
+4.24 dB at ss_hot against 4.18 dB, and mu over the package range 1.032 at
+ff_cold and 1.056 at ff_hot. The crossing configuration now holds the gain
+row at both crossings in CI.
+
+The package-stability bench then stopped at ff_hot and ss_hot, because
+KLU's operating point met a singular matrix at T1's internal base in high
+gain. With 1 Tohm shunts on every node (option rshunt) it converges, and at
+ss_hot gives mu 1.0969 and 1.0975 in both modes, as Sparse 1.3 does.
