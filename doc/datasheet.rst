@@ -25,7 +25,7 @@ The block diagram is shown below.
 
 .. code-block:: text
 
-    rf_in -[Cdc]-[Lg]- g ---- M1 ---- x ---- M2 ---- rf_out -[Lout | Ct | Rl]- vdd
+    rf_in -[Cdc]-[Lg]- g ---- M1 ---- x ---- M2 ---- rf_out -[Lout | Ct-Rct | Rl]- vdd
                        |      |       |              |
                        |      s -[Ls]- vss           mixer, 200 fF
                        +-[Cb]- b -[Cd]- s
@@ -276,7 +276,13 @@ the extracted core, where M1 and M2 are simulated finger by finger, lost
 input stability near 8.5 GHz at ff_cold. CT1 is 10 fF. T1 is driven through
 Cb (600 fF) and Cd (150 fF) from g to s, which gives about 0.68 of vgs with a
 12 degree lead, because a base at the full gate swing leaves T1's cubic range
-at -25 dBm.
+at -25 dBm. The load tank is Lout (1.8 nH), Ct (1.82 pF with 2 ohm of rsil
+in series) and Rl (856 ohm), about 158 ohm in parallel at 2.44 GHz with a
+loaded Q near 5.7. cap_cmim is under 80% of the tank capacitance, so its
++-10% corner moves the peak by about 4%, and the gain at the band edge away
+from the peak holds with slow transistors and either capacitor corner
+(design failures, item 30). The series resistance damps the output near 8 GHz, which keeps
+mu over the package range above 1.
 
 **Bias over temperature.** M1's current comes from a constant-gm core whose
 pair runs in weak inversion, so the current follows n phi_t ln(K)/R and M1's

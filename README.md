@@ -11,7 +11,7 @@ same current. A 3-bit static trim sets the bias current of T1.
 ## Block diagram
 
 ```
- rf_in -[Cdc]-[Lg]- g -- M1 gate          M1 source s -[Ls]- vss       vdd -[Lout | Ct | Rl]- rf_out -- mixer (200 fF)
+ rf_in -[Cdc]-[Lg]- g -- M1 gate          M1 source s -[Ls]- vss       vdd -[Lout | Ct-Rct | Rl]- rf_out -- mixer (200 fF)
                     |                                                                  |
                     +-[Cb]- b -[Cd]- s    T1 base b, emitter e -[LE | CE]- s           M2 drain
  CM1: g to x    CT1: b to c1    T1 collector c1 -[Cc]- x,  Rc: vdd to c1    M1 drain x = M2 source, M2A gate at vdd, M2B and M2S gates switched by gain_low
