@@ -176,15 +176,14 @@ vss bond.
 4. Typical curves
 -----------------
 
-The curves below were drawn by `make curves` on 2026-12-25 from runs of the
-extracted core (scripts/curves.toml, transconductor and bias generator
-extracted, the other blocks as schematics), at trim code 100 with the
-bond-wire supply. The trim curve is drawn from the runs of `make trim-sweep`
-on the same day, both before the ptat_p kick was added to the base law's
-start-up, which leaves the settled law unchanged within 0.01% (Base current
-law, section 4). They were not redrawn after the package stability fix and
-the wake-up replica, so they show the circuit with CGS at 400 fF. The
-replica moves the settled law by under 0.04%.
+The gain, S11, noise, two-tone and mu curves below were drawn by
+scripts/plot_curves.py from the runs of the first line of `make curves`
+on commit 1464189 (2026-12-26), on the extracted core (scripts/curves.toml,
+transconductor and bias generator extracted, the other blocks as
+schematics), at trim code 100 with the bond-wire supply. The trim curve was
+not redrawn. It comes from the runs of `make trim-sweep` on commit ba4d989,
+before the 1.8 nH load, which lowers IIP3 at tt by about 0.3 dB (design
+failures, item 30).
 
 .. figure:: plots/gain.png
 
@@ -203,7 +202,7 @@ replica moves the settled law by under 0.04%.
 
    Output per tone and the worse IM3 product against input power per tone at
    tt, as the mixer-node voltage expressed in dBm into 50 ohm. The lines are
-   fitted from -40 to -25 dBm and cross at an IIP3 of 7.35 dBm. Above -22 dBm
+   fitted from -40 to -25 dBm and cross at an IIP3 of 6.96 dBm. Above -22 dBm
    the IM3 product rises faster than 3 dB per dB, because fifth-order terms
    take over from the cancelled third-order term.
 
@@ -244,7 +243,7 @@ runs the model's two-tone alone.
 .. figure:: plots/stability_mu.png
 
    Stability factor mu with a 50 ohm output port from 0.1 to 20 GHz at the
-   five corners. The lowest value is 1.045 at ss_hot.
+   five corners. The lowest value is 1.065 at ff_cold.
 
 .. figure:: brolix_gm_layout.png
 
