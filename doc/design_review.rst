@@ -372,3 +372,20 @@ wake-up, the records and CI time.
                                                                    read, stability decks on KLU, rule check        897eba2 (design failures, item 23)
                                                                    beside the sign-off.
    ====  ==============================================  ========  ==============================================  ==========================================
+
+Review of the broadened load
+----------------------------
+
+The 1.8 nH load with part of its loss in series with Ct was reviewed from
+the specification and the changed block alone, with schematic runs at 32
+corner combinations. No fault was shown. The one note is in the table
+below.
+
+.. table:: Note on the broadened load
+
+   ====  ==============================================  ========  ==============================================  ==========================================
+   Id    Case                                            Severity  Fix or status                                   Covered by
+   ====  ==============================================  ========  ==============================================  ==========================================
+   L1    Wiring in the Ct branch adds to its 2 ohm; each low       None. The load is schematic, and the 1 dB of    gain at ss_hot and in brolix_crossings
+         0.5 ohm costs about 0.5 dB of gain                        gain margin at ss_hot covers about 1 ohm.
+   ====  ==============================================  ========  ==============================================  ==========================================
