@@ -386,6 +386,6 @@ below.
    ====  ==============================================  ========  ==============================================  ==========================================
    Id    Case                                            Severity  Fix or status                                   Covered by
    ====  ==============================================  ========  ==============================================  ==========================================
-   L1    Wiring in the Ct branch adds to its 2 ohm; each low       None. The load is schematic, and the 1 dB of    gain at ss_hot and in brolix_crossings
-         0.5 ohm costs about 0.5 dB of gain                        gain margin at ss_hot covers about 1 ohm.
+   L1    Wiring in the Ct branch adds to its 2 ohm. Each low       None. The 1 dB of gain margin at ss_hot covers  gain row
+         0.5 ohm costs about 0.5 dB of gain.                       about 1 ohm.
    ====  ==============================================  ========  ==============================================  ==========================================
