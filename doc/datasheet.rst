@@ -417,16 +417,16 @@ current, fails (design failures, items 20 and 25).
 .. figure:: plots/gain_modes.png
 
    Voltage gain into the 200 fF mixer node in high and low gain at tt,
-   ss_hot and ff_cold (`make modes-curves` on commit cd87f13, 2026-12-25,
+   ss_hot and ff_cold (`make modes-curves` on commit e44a6dd, 2026-12-26,
    extracted core).
 
 .. figure:: plots/wake_up.png
 
    T1 current, which mirrors i_base, over its value 10 us after en rises
    with the supply up, at tt and ss_cold (`make modes-curves` on commit
-   cd87f13). The spikes are the en edge and the short tone windows that read
-   the gain. The current stays within 5% of its final value from 1.0 us
-   at tt and from 1.2 us at ss_cold, and the release of the replica when
+   e44a6dd). The spikes are the en edge and the short tone windows that read
+   the gain. The current stays within 5% of its final value from 0.84 us
+   at tt and from 1.49 us at ss_cold, and the release of the replica when
    the window closes moves it by under 1%.
 
 7. Verification
