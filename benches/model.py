@@ -96,22 +96,27 @@ def fill(template, values):
 def start(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
+    # Printed figures are read from stdout alone. With stderr in the same
+    # file, a note of the solver once landed inside a printed line.
     log = open(folder / "ngspice.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                               stderr=subprocess.STDOUT)
+    notes = open(folder / "ngspice.err", "w")
+    process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=notes)
     RUNNING.append(process)
-    return process, log, time.monotonic()
+    return process, (log, notes), time.monotonic()
 
 
 def finish(folder, started):
-    process, log, begun = started
+    process, files, begun = started
     code = process.wait()
-    log.close()
+    for file in files:
+        file.close()
     text = read(folder / "ngspice.log")
-    found = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
+    messages = text + "\n" + read(folder / "ngspice.err")
+    found = [line.strip() for line in messages.splitlines() if ERRORS.search(line)]
     if code != 0 or found:
         reason = "; ".join(found[:3]) or f"exit code {code}"
-        raise BenchError(f"ngspice failed in {folder.name}: {reason}; see {folder / 'ngspice.log'}")
+        raise BenchError(f"ngspice failed in {folder.name}: {reason}; see {folder / 'ngspice.log'} "
+                         f"and {folder / 'ngspice.err'}")
     return text, time.monotonic() - begun
 
 

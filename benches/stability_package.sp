@@ -36,11 +36,12 @@ Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  vss  brolix
 .control
 set num_threads=1
 * KLU, as in the stability bench; reset drops it, so it follows the reset.
-* The 1 Tohm shunts let KLU's operating point past a singular matrix at T1's
-* internal base, where it failed at ff_hot and ss_hot with the 1.8 nH load.
-* At ss_hot the S-parameters match Sparse 1.3's to the fourth digit of mu.
+* The 10 Gohm node shunts let KLU's operating point past a singular matrix
+* at T1's internal base, which with the 1.8 nH load failed at ff_hot and
+* ss_hot and needed the transient fallback at tt. mu stays within 1e-4 of
+* Sparse 1.3's at tt and ss_hot.
 option klu
-option rshunt=1e12
+option rshunt=1e10
 set wr_singlescale
 set wr_vecnames
 foreach level 0 1
@@ -50,7 +51,7 @@ foreach level 0 1
     alterparam gain_low_level = 1
     reset
     option klu
-    option rshunt=1e12
+    option rshunt=1e10
   end
   foreach supply 0.5 1 2
     foreach ground 0 0.15 0.3

@@ -97,60 +97,59 @@ ff_hot (1.32 V, fast MOS, best-case passives and HBT).
 3. Electrical characteristics
 -----------------------------
 
-The table gives every row of the specification with its limit, the figure at
-tt and at the worst corner on the extracted core, and the schematic figure
-beside it. The extracted column is `signoff run signoff/brolix.toml` in a
-run of `.ci/run` on a clean clone of commit cd87f13 (2026-12-25), with the
-transconductor and the bias generator extracted for capacitance and the
-other blocks as schematics, en high and gain_low low. The schematic column
-is from an earlier bias law and the whole cascode (`signoff sim
-signoff/brolix.toml --schematic --samples 0` at the five corners) and was
-not re-run.
+The table gives every row of the specification with its limit and the
+figure at tt and at the worst corner on the extracted core. It is
+`signoff run signoff/brolix.toml` in a run of `.ci/run` on a clean clone of
+commit 1e92ff4 (2026-12-26), with the transconductor and the bias generator
+extracted for capacitance and the other blocks as schematics, en high and
+gain_low low. The supply power on the schematic, which the specification
+names, is 9.07 mW at tt (`signoff sim signoff/brolix.toml power
+--schematic --corner tt` on the same circuit).
 
 .. table:: Electrical characteristics at trim code 100
 
-   ===================================  ===============  ==========================  ==========================  ======
-   Parameter                            Limit            Extracted, tt / worst       Schematic, tt / worst       Status
-   ===================================  ===============  ==========================  ==========================  ======
-   Voltage gain, 2.40 to 2.48 GHz       at least 14 dB   17.10 / 14.70 dB (ff_cold)  17.39 / 14.93 dB (ff_cold)  met
-   Noise figure, in band                at most 4.5 dB   3.34 / 4.17 dB (ss_hot)     3.33 / 4.21 dB (ss_hot)     met
-   S11, in band                         at most -8 dB    -18.8 / -16.2 dB (ss_hot)   -16.4 / -13.1 dB (ss_cold)  met
-   IIP3, -25 dBm tones                  at least -4 dBm  7.02 / 5.89 dBm (ff_hot)    8.67 / 4.13 dBm (ff_cold)   met
-   IIP3 over bipolar-off core (tt)      at least 6 dB    3.03 dB                     5.15 dB                     open
-   Rollett K, 0.1 to 10 GHz             above 1          1.95 / 1.60 (ff_hot)        3.23 / 3.08 (ff_hot)        met
-   Delta, 0.1 to 10 GHz                 below 1          0.912 / 0.913 (ff_cold)     0.912 / 0.912               met
-   Transient gain after power-up        at least 14 dB   17.36 / 14.47 dB (ss_hot)   17.91 / 15.43 dB (ss_cold)  met
-   Start-up time                        at most 5 us     0.16 / 0.75 us (ss_hot)     0.08 / 0.42 us (ss_hot)     met
-   Bias core current after start-up     at least 5 uA    19.1 / 13.4 uA (ss_cold)    19.1 / 13.4 uA (ss_cold)    met
-   Supply power (tt)                    at most 10 mW    9.05 mW                     8.86 mW                     met
-   IIP3 stretch (tt)                    at least 5 dBm   7.02 dBm                    8.67 dBm                    met
-   Model agreement on IIP3 (tt)         at most 1.5 dB   0.18 dB                     0.49 dB                     met
-   ===================================  ===============  ==========================  ==========================  ======
+   ===================================  ===============  ==========================  ======
+   Parameter                            Limit            Extracted, tt / worst       Status
+   ===================================  ===============  ==========================  ======
+   Voltage gain, 2.40 to 2.48 GHz       at least 14 dB   17.48 / 15.08 dB (ss_hot)   met
+   Noise figure, in band                at most 4.5 dB   3.36 / 4.24 dB (ss_hot)     met
+   S11, in band                         at most -8 dB    -19.3 / -15.7 dB (ss_hot)   met
+   IIP3, -25 dBm tones                  at least -4 dBm  6.68 / 4.58 dBm (ff_hot)    met
+   IIP3 over bipolar-off core (tt)      at least 6 dB    2.94 dB                     open
+   Rollett K, 0.1 to 10 GHz             above 1          2.75 / 2.28 (ff_hot)        met
+   Delta, 0.1 to 10 GHz                 below 1          0.879 / 0.881 (ff_cold)     met
+   Transient gain after power-up        at least 14 dB   17.24 / 14.60 dB (ss_hot)   met
+   Start-up time                        at most 5 us     0.21 / 0.65 us (ss_hot)     met
+   Bias core current after start-up     at least 5 uA    19.1 / 13.4 uA (ss_cold)    met
+   Supply power (tt)                    at most 10 mW    9.05 mW                     met
+   IIP3 stretch (tt)                    at least 5 dBm   6.68 dBm                    met
+   Model agreement on IIP3 (tt)         at most 1.5 dB   0.19 dB                     met
+   ===================================  ===============  ==========================  ======
 
 The Verilog-A model was compared with the transistors by the model bench in
 the same run. Its coefficients were fitted at each corner from block
 simulations of the extracted transconductor and bias generator, and both
-two-tone runs used the same deck and the same IIP3 reading. At ss_hot the
-bench stopped in that run, because the DC sweeps of its block simulation
-failed to converge at T1. The sweeps now run with higher iteration counts,
-and the row below is from the CI run of commit df233e7, which gave the
-same figures as the table at the other corners.
+two-tone runs used the same deck and the same IIP3 reading. At ff_hot the
+bench stopped in that run, because a solver note on stderr landed inside a
+printed line of the log that it parsed. Its runner now reads stdout alone,
+and the ff_hot row below is from `signoff sim signoff/brolix.toml model
+--corner ff_hot` on the same circuit (design failures, item 31).
 
 .. table:: Model against transistors, IIP3 at -25 dBm per tone
 
    ========  ==============  =================  ==========
    Corner    Model dBm       Transistors dBm    Error dB
    ========  ==============  =================  ==========
-   tt        7.20            7.02               0.18
-   ss_cold   8.57            8.50               0.07
-   ss_hot    6.63            6.42               0.20
-   ff_cold   10.55           9.89               0.66
-   ff_hot    6.11            5.89               0.22
+   tt        6.88            6.68               0.19
+   ss_cold   8.39            8.27               0.12
+   ss_hot    5.66            5.47               0.19
+   ff_cold   9.17            8.77               0.40
+   ff_hot    4.65            4.58               0.07
    ========  ==============  =================  ==========
 
 The IIP3 spread under mismatch was taken from 10 fixed-seed samples at tt on
-the extracted core in the same run. Its sigma is 0.49 dB, the lowest IIP3
-of the ten is 6.30 dBm and the lowest gain 16.98 dB.
+the extracted core in the same run. Its sigma is 0.46 dB, the lowest IIP3
+of the ten is 5.95 dBm and the lowest gain 17.38 dB.
 
 The project holds the design to the further rows below at every corner, on
 the extracted core, in the same run. The package range of the mu rows is a
@@ -164,13 +163,13 @@ vss bond.
    ==================================================  ==============  ======================
    Parameter                                           Limit           Worst figure
    ==================================================  ==============  ======================
-   Stability factor mu, 0.1 to 20 GHz                  above 1         1.034 (ff_cold)
-   mu over the package range, 0.1 to 20 GHz            above 1         1.002 (ff_hot)
-   Highest T1 Vce during the -25 dBm two-tone          at most 1.5 V   1.34 V (ff_cold)
+   Stability factor mu, 0.1 to 20 GHz                  above 1         1.065 (ff_cold)
+   mu over the package range, 0.1 to 20 GHz            above 1         1.032 (ff_cold)
+   Highest T1 Vce during the -25 dBm two-tone          at most 1.5 V   1.33 V (ff_cold)
    M1 third-order coefficient at its bias              below 0         -19.8 mA/V3 (ff_cold)
-   M1 branch swing over its mean, -25 dBm two-tone     at most 60%     41% (ss_cold)
+   M1 branch swing over its mean, -25 dBm two-tone     at most 60%     40% (ss_cold)
    T1 gm times emitter tank impedance                  at most 0.2     0.052 (ff_hot)
-   T1 current over the need                            0.8 to 1.25     0.87 (tt), 1.18 (ff_hot)
+   T1 current over the need                            0.8 to 1.25     0.94 (tt), 1.17 (ff_hot)
    ==================================================  ==============  ======================
 
 4. Typical curves
@@ -327,9 +326,9 @@ cascode node x swings about as much as the gate (about 25 mV a tone at
 -25 dBm), because the 0.13 um cascode under the 160 ohm load presents about
 23 ohm at x. That swing adds third-order current through M1's drain and
 through CM1, and one T1 current cannot cancel it on both IM3 products at
-once, so the on state plateaus near 7 to 8 dBm at tt instead of nulling.
-The figure on the extracted core as built is 3.03 dB against the 6 dB of
-the specification (7.02 against 4.00 dBm, CI run of commit cd87f13), and
+once, so the on state plateaus near 7 dBm at tt instead of nulling.
+The figure on the extracted core as built is 2.94 dB against the 6 dB of
+the specification (6.68 against 3.74 dBm, CI run of commit 1e92ff4), and
 it was 3.56 dB before the cascode was split. Four attempts and the probes
 at the cascode node are recorded, and none that keeps the nMOS cascode
 passed 5.75 dB. With ideal elements holding x the
@@ -371,32 +370,32 @@ output swings 13 dB less. The design and its review are in the design note
 Power-down and gain-step modes and in the design review.
 
 The figures below come from `signoff run signoff/brolix.toml` in a run of
-`.ci/run` on a clean clone of commit cd87f13 (2026-12-25), with both drawn
-blocks extracted. Each gives typical and the worst corner. Of the gated
-branches, the largest at ff_hot is the ptat_p kick resistor with 0.023 uA.
+`.ci/run` on a clean clone of commit 1e92ff4 (2026-12-26), with both drawn
+blocks extracted. Each gives typical and the worst corner.
 
 .. table:: Modes, extracted core
 
    ====================================================  ==================  ===========================
    Row                                                   Limit               tt / worst
    ====================================================  ==================  ===========================
-   Supply current with en low                            at most 1 uA (tt),  0.098 / 1.13 uA (ff_hot)
+   Supply current with en low                            at most 1 uA (tt),  0.093 / 1.12 uA (ff_hot)
                                                          5 uA
-   Wake-up, gain within 1 dB and T1 current within 5%    at most 2 us        1.00 / 1.64 us (ff_cold)
-   T1 current 10 us after en over the need               0.8 to 1.25         0.87 / 1.18 (ff_hot)
-   Gain step, 2.40 to 2.48 GHz                           10 to 14 dB         12.00 to 12.43 / 11.04 dB
-                                                                             (ss_hot), 13.22 dB (ff_cold)
-   S11 in low gain                                       at most -8 dB       -30.2 / -18.1 dB (ss_cold)
-   mu to 20 GHz in low gain                              above 1             1.040 / 1.035 (ss_hot)
-   mu over the package range in low gain                 above 1             1.037 / 1.032 (ff_cold)
-   IIP3 in low gain, -25 dBm tones                       at least -4 dBm,    13.69 / 9.44 dBm (ss_hot)
+   Wake-up, gain within 1 dB and T1 current within 5%    at most 2 us        1.00 / 1.58 us (ff_cold)
+   T1 current 10 us after en over the need               0.8 to 1.25         0.94 / 1.17 (ff_hot)
+   Gain step, 2.40 to 2.48 GHz                           10 to 14 dB         12.03 to 12.41 / 11.01 dB
+                                                                             (ss_hot), 13.39 dB (ff_cold)
+   S11 in low gain                                       at most -8 dB       -31.3 / -18.4 dB (ss_cold)
+   mu to 20 GHz in low gain                              above 1             1.087 / 1.077 (ff_cold)
+   mu over the package range in low gain                 above 1             1.088 / 1.078 (ff_cold)
+   IIP3 in low gain, -25 dBm tones                       at least -4 dBm,    13.24 / 8.85 dBm (ss_hot)
                                                          stretch 10 dBm
-   NF in low gain                                        reported            9.19 / 10.42 dB (ss_hot)
+   NF in low gain                                        reported            9.22 / 10.54 dB (ss_hot)
    ====================================================  ==================  ===========================
 
-In high gain the package stability row is 1.015 at tt and 1.002 at ff_hot
-in the same run, with the cascode gate capacitors returned to vdd and CGS
-at about 300 fF (design failures, item 21). The margin at ff_hot is thin.
+In high gain the package stability row is 1.068 at tt and 1.032 at ff_cold
+in the same run, with the cascode gate capacitors returned to vdd, CGS at
+about 300 fF and part of the load's loss in series with Ct (design
+failures, items 21 and 30).
 
 The wake-up is set by the base law's PTAT core, whose ptat_p node carries
 about 50 pF of mirror gate. When en rises, a two-ramp timer opens a window
@@ -465,9 +464,9 @@ The pending list held the items below at the time of writing.
    ==============================  ===========================================================
    Item                            State
    ==============================  ===========================================================
-   IIP3 over bipolar-off core      3.03 dB against 6 dB at tt, out of reach after four
+   IIP3 over bipolar-off core      2.94 dB against 6 dB at tt, out of reach after four
                                    attempts and the probes at the cascode node
-   Base law at one crossing        11.7 uA at ff_cold_wcs against the bias block's own
+   Base law at one crossing        11.8 uA at ff_cold_wcs against the bias block's own
                                    12 uA floor
    Model sweep point               the model's two-tone at 85 C and 1.32 V stopped with
                                    'timestep too small'

@@ -931,5 +931,23 @@ row at both crossings in CI.
 
 The package-stability bench then stopped at ff_hot and ss_hot, because
 KLU's operating point met a singular matrix at T1's internal base in high
-gain. With 1 Tohm shunts on every node (option rshunt) it converges, and at
-ss_hot gives mu 1.0969 and 1.0975 in both modes, as Sparse 1.3 does.
+gain. With 1 Tohm shunts on every node (option rshunt) it converged there,
+and at ss_hot gave mu 1.0969 and 1.0975 in both modes, as Sparse 1.3 does.
+In the CI run of commit 1e92ff4 signoff noted that the high-gain operating
+point at tt still came from ngspice's transient fallback. With 10 Gohm
+shunts it converges directly at tt, ff_hot and ss_hot, and mu is 1.0679 at
+tt against 1.0680 with Sparse 1.3 and 1.0558 at ff_hot against 1.0559 with
+the 1 Tohm shunts.
+
+31. A solver note inside a printed figure
+-----------------------------------------
+
+In the CI run of commit 1e92ff4 the model bench gave no figure at ff_hot,
+with "op: bias_base was not printed". Its runner sent ngspice's stdout and
+stderr into one log, and a "Starting dynamic gmin stepping" note on stderr
+was written between the first letter of the printed line and the rest. The
+runner now keeps stderr in its own file, searches both for errors and reads
+figures from stdout alone. Two tests cover it, a deck whose printed
+figures are read back and a deck whose only error goes to stderr with exit
+code 0. `signoff sim signoff/brolix.toml model --corner ff_hot` then gives
+4.65 dBm for the model against 4.58 dBm for the transistors.

@@ -242,5 +242,31 @@ test sweep-1.4 {missing file refused} -body {
     list $status [string match {*absent.txt*} $output]
 } -result {1 1}
 
+# ------------------------------------------------------------------------------
+# ngspice runs of the model bench
+# ------------------------------------------------------------------------------
+
+# Runs one deck through the bench's simulate and reads two printed figures
+proc run_deck {name text} {
+    set folder [file join $::scratch $name]
+    set script "import sys, pathlib; sys.path.insert(0, '[file dirname $::bench]'); import model\n"
+    append script "text, _ = model.simulate(pathlib.Path('$folder'), '''$text''')\n"
+    append script "print(model.printed(text, \['first', 'second'\], 'deck'))"
+    set status [catch {exec python3 -c $script 2>@1} output]
+    list $status $output
+}
+
+test run-1.1 {printed figures read from stdout} -body {
+    lassign [run_deck printed "divider\nv1 a 0 dc 3\nr1 a b 1k\nr2 b 0 2k\n.control\nop\nlet first = v(b)\nlet second = v(a)\nprint first second\n.endc\n.end\n"] status output
+    list $status [regexp {'first': 2\.0+\d*, 'second': 3\.0} $output] \
+        [file exists [file join $scratch printed ngspice.err]]
+} -result {0 1 1}
+
+# ngspice exits 0 here and writes the error to stderr alone
+test run-1.2 {error on stderr alone refused} -body {
+    lassign [run_deck stderr_only "bad vector\nv1 a 0 dc 1\nr1 a 0 1k\n.control\nop\nlet first = absent_vector + 1\n.endc\n.end\n"] status output
+    list $status [string match {*ngspice failed in stderr_only: Error: RHS*} $output]
+} -result {1 1}
+
 file delete -force $scratch
 cleanupTests

@@ -55,77 +55,64 @@ The pins of the IP are listed below.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit cd87f13
-(2026-12-25), whose `signoff run signoff/brolix.toml` ended SIGNOFF OPEN
-with only the IIP3 over the bipolar-off core unmet. The transconductor and
-the bias generator are drawn and extracted (capacitance only), the coils,
-tank, match and load are schematics, and each corner has vdd fed through a
-1 nH, 0.2 ohm bond wire. Each cell gives the figure at tt and at the worst
-corner, at trim code 100 with en high and gain_low low.
+The figures below come from `.ci/run` on a clean clone of commit 1e92ff4
+(2026-12-26), whose `signoff run signoff/brolix.toml` ended SIGNOFF OPEN
+with only the IIP3 over the bipolar-off core unmet and the four faults
+caught. The transconductor and the bias generator are drawn and extracted
+(capacitance only), the coils, tank, match and load are schematics, and
+each corner has vdd fed through a 1 nH, 0.2 ohm bond wire. Each cell gives
+the figure at tt and at the worst corner, at trim code 100 with en high and
+gain_low low.
 
 | Row | Limit | Extracted, tt / worst | Status |
 |---|---|---|---|
-| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.10 / 14.70 dB (ff_cold) | met |
-| Noise figure | at most 4.5 dB | 3.34 / 4.17 dB (ss_hot) | met |
-| S11 | at most -8 dB | -18.8 / -16.2 dB (ss_hot) | met |
-| IIP3, -25 dBm tones | at least -4 dBm | 7.02 / 5.89 dBm (ff_hot) | met |
-| IIP3 over bipolar off (tt) | at least 6 dB | 3.03 dB | out of reach |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1.95 / 1.60 (ff_hot) | met |
-| Delta, 0.1 to 10 GHz | below 1 | 0.912 / 0.913 (ff_cold) | met |
-| Transient gain after power-up | at least 14 dB | 17.36 / 14.47 dB (ss_hot) | met |
-| Start-up time | at most 5 us | 0.16 / 0.75 us (ss_hot) | met |
+| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.48 / 15.08 dB (ss_hot) | met |
+| Noise figure | at most 4.5 dB | 3.36 / 4.24 dB (ss_hot) | met |
+| S11 | at most -8 dB | -19.3 / -15.7 dB (ss_hot) | met |
+| IIP3, -25 dBm tones | at least -4 dBm | 6.68 / 4.58 dBm (ff_hot) | met |
+| IIP3 over bipolar off (tt) | at least 6 dB | 2.94 dB | out of reach |
+| Rollett K, 0.1 to 10 GHz | above 1 | 2.75 / 2.28 (ff_hot) | met |
+| Delta, 0.1 to 10 GHz | below 1 | 0.879 / 0.881 (ff_cold) | met |
+| Transient gain after power-up | at least 14 dB | 17.24 / 14.60 dB (ss_hot) | met |
+| Start-up time | at most 5 us | 0.21 / 0.65 us (ss_hot) | met |
 | Bias core current after start-up | at least 5 uA | 19.1 / 13.4 uA (ss_cold) | met |
 | Supply power (tt) | at most 10 mW | 9.05 mW | met |
-| Model agreement (tt) | at most 1.5 dB | 0.18 dB | met |
-| IIP3 stretch (tt) | at least 5 dBm | 7.02 dBm | met |
-| IIP3 spread, 10 mismatch samples (tt) | reported | 0.49 dB sigma | reported |
+| Model agreement (tt) | at most 1.5 dB | 0.19 dB | met |
+| IIP3 stretch (tt) | at least 5 dBm | 6.68 dBm | met |
+| IIP3 spread, 10 mismatch samples (tt) | reported | 0.46 dB sigma | reported |
 
 The modes are judged in the same run, also on the extracted core.
 
 | Row | Limit | Extracted, tt / worst | Status |
 |---|---|---|---|
-| Supply current with en low | at most 1 uA at tt, 5 uA | 0.098 / 1.13 uA (ff_hot) | met |
-| Wake-up, en rising with the supply up | at most 2 us | 1.00 / 1.64 us (ff_cold) | met |
-| T1 current after wake-up over the need | 0.8 to 1.25 | 0.87 (tt) to 1.18 (ff_hot) | met |
-| Gain step, 2.40 to 2.48 GHz | 10 to 14 dB | 12.00 to 12.43 / 11.04 (ss_hot) to 13.22 dB (ff_cold) | met |
-| S11 in low gain | at most -8 dB | -30.2 / -18.1 dB (ss_cold) | met |
-| mu to 20 GHz in low gain | above 1 | 1.040 / 1.035 (ss_hot) | met |
-| mu over the package range in low gain | above 1 | 1.037 / 1.032 (ff_cold) | met |
-| IIP3 in low gain, -25 dBm tones | at least -4 dBm, stretch 10 dBm at tt | 13.69 / 9.44 dBm (ss_hot) | met |
-| NF in low gain | reported | 9.19 / 10.42 dB (ss_hot) | reported |
+| Supply current with en low | at most 1 uA at tt, 5 uA | 0.093 / 1.12 uA (ff_hot) | met |
+| Wake-up, en rising with the supply up | at most 2 us | 1.00 / 1.58 us (ff_cold) | met |
+| T1 current after wake-up over the need | 0.8 to 1.25 | 0.94 (tt) to 1.17 (ff_hot) | met |
+| Gain step, 2.40 to 2.48 GHz | 10 to 14 dB | 12.03 to 12.41 / 11.01 (ss_hot) to 13.39 dB (ff_cold) | met |
+| S11 in low gain | at most -8 dB | -31.3 / -18.4 dB (ss_cold) | met |
+| mu to 20 GHz in low gain | above 1 | 1.087 / 1.077 (ff_cold) | met |
+| mu over the package range in low gain | above 1 | 1.088 / 1.078 (ff_cold) | met |
+| IIP3 in low gain, -25 dBm tones | at least -4 dBm, stretch 10 dBm at tt | 13.24 / 8.85 dBm (ss_hot) | met |
+| NF in low gain | reported | 9.22 / 10.54 dB (ss_hot) | reported |
 
 The own rows of the core hold in the same run: mu to 20 GHz at least
-1.034 (ff_cold), mu over the package range at least 1.002 (ff_hot), M1's
+1.065 (ff_cold), mu over the package range at least 1.032 (ff_cold), M1's
 cubic negative (-19.8 mA/V3 at ff_cold), the tank's gm times impedance at
-most 0.052, T1's Vce at most 1.34 V, IIP3 of at least 6.30 dBm and gain of
-at least 16.98 dB in every mismatch sample, and T1's current 0.87 to 1.18
+most 0.052, T1's Vce at most 1.33 V, IIP3 of at least 5.95 dBm and gain of
+at least 17.38 dB in every mismatch sample, and T1's current 0.94 to 1.17
 of the need at the five corners. The model agrees with the transistors
-within 0.66 dB at four corners. At ss_hot its block sweep stopped on a
-convergence failure in that run. With higher iteration counts in the sweep
-deck, the CI run of commit df233e7 gives 0.20 dB there, and every other
-figure of that run equals the one above (design failures, item 26). The bias block's
-own configuration and the transconductor's end SIGNOFF PASS, with DRC,
-LVS, every row and their faults, and the own LU.b and wide-metal spacing
-check (`layout/rule_check.py`) passes on both drawn blocks. With the
-two-tone benches at the one level that the rows read, the stability decks
-on KLU and the rule check beside the sign-off, the clean-clone CI run of
-commit 897eba2 took 23 min 33 s on 8 cores, under the 30 minutes aimed
-for, with every figure in values.csv equal to that of the run above
-(design failures, item 23).
-
-The base law was then refitted, the bias block redrawn into 401.8 by
-245.5 um, and the damping across Ls lowered to 160 ohm (design failures,
-items 12, 27 and 28). The clean-clone CI run of commit ad85442 on that
-circuit, extracted core, gives at tt and the worst corner: gain 17.08 /
-14.68 dB (ff_cold), NF 3.36 / 4.18 dB (ss_hot), S11 -19.2 / -16.5 dB
-(ss_hot), IIP3 6.95 / 5.89 dBm (ff_hot), IIP3 over bipolar off 2.95 dB,
-power 9.05 mW, mu over the package range 1.015 / 1.0019 (ff_hot), T1
-current over the need 0.94 to 1.18, wake-up 1.00 / 1.58 us (ff_cold),
-supply current with en low 0.093 / 1.12 uA (ff_hot), and gain 17.08 dB in
-the xschem testbench. It ended SIGNOFF OPEN on iip3_over_bipolar_off
-alone, with the four faults caught and both drawn blocks' configurations
-SIGNOFF PASS, but took 31 min 44 s. With the cubic bench on KLU the run of
-commit 2d75de6 took 27 min 45 s, under the 30 minutes aimed for.
+within 0.40 dB at four corners. At ff_hot the model bench stopped in that
+run, because a solver note on stderr landed inside a printed line of its
+shared log. Its runner now reads stdout alone (design failures, item 31),
+and `signoff sim signoff/brolix.toml model --corner ff_hot` then gives
+0.07 dB there. The crossing configuration (`signoff/brolix_crossings.toml`)
+holds the gain to 14 dB at ss_cold_bcs and ss_hot_bcs, with 15.88 and
+15.58 dB. It, the bias block's own configuration and the transconductor's
+end SIGNOFF PASS, the last two with DRC, LVS, every row and their faults,
+and the own LU.b and wide-metal spacing check (`layout/rule_check.py`)
+passes on both drawn blocks. The run took 32 min 13 s on 8 cores, against
+the 30 minutes aimed for, with other simulations sharing the cores in its
+last minutes.
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the base current law,
