@@ -27,6 +27,9 @@ Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 
 .control
 set num_threads=1
+* 10 Gohm node shunts, because the low-gain operating point at ff_hot took
+* over two minutes of gmin stepping without them. reset drops the option.
+option rshunt=1e10
 ac lin 17 2.40e9 2.48e9
 set wr_singlescale
 set wr_vecnames
@@ -35,6 +38,7 @@ wrdata ac.txt v(rf_in) v(rf_out) v(src)
 * low gain
 alterparam gain_low_level = 1
 reset
+option rshunt=1e10
 ac lin 17 2.40e9 2.48e9
 wrdata ac_low.txt v(rf_in) v(rf_out) v(src)
 .endc

@@ -29,6 +29,9 @@ Xdut  rf_in  rf_out  trim2  trim1  trim0  en  gain_low  vdd  0  brolix
 
 .control
 set num_threads=1
+* 10 Gohm node shunts, because the low-gain operating point at ff_hot took
+* over two minutes of gmin stepping without them. reset drops the option.
+option rshunt=1e10
 noise v(rf_out) vsrc lin 17 2.40e9 2.48e9
 setplot noise1
 set wr_singlescale
@@ -38,6 +41,7 @@ wrdata noise.txt inoise_spectrum
 * low gain, whose spectrum is the third plot
 alterparam gain_low_level = 1
 reset
+option rshunt=1e10
 noise v(rf_out) vsrc lin 17 2.40e9 2.48e9
 setplot noise3
 wrdata noise_low.txt inoise_spectrum

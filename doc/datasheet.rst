@@ -279,8 +279,8 @@ in series) and Rl (856 ohm), about 158 ohm in parallel at 2.44 GHz with a
 loaded Q near 5.7. cap_cmim is under 80% of the tank capacitance, so its
 +-10% corner moves the peak by about 4%, and the gain at the band edge away
 from the peak holds with slow transistors and either capacitor corner
-(design failures, item 30). The series resistance damps the output near 8 GHz, which keeps
-mu over the package range above 1.
+(design failures, item 30). The series resistance damps the output near
+8 GHz, which keeps mu over the package range above 1.
 
 **Bias over temperature.** M1's current comes from a constant-gm core whose
 pair runs in weak inversion, so the current follows n phi_t ln(K)/R and M1's

@@ -951,3 +951,14 @@ figures from stdout alone. Two tests cover it, a deck whose printed
 figures are read back and a deck whose only error goes to stderr with exit
 code 0. `signoff sim signoff/brolix.toml model --corner ff_hot` then gives
 4.65 dBm for the model against 4.58 dBm for the transistors.
+
+32. CI over its 30 minutes with the 1.8 nH load
+-----------------------------------------------
+
+The clean-clone CI run of commit bce106c took 38 min 42 s. Besides the
+model bench, which now finishes at ff_hot, the ac and noise benches took
+about 7.5 minutes each at ff_hot, almost all of it in gmin stepping for the
+low-gain operating point with Sparse 1.3 (140 s of 146 s in a lone run).
+With 10 Gohm node shunts (option rshunt) that operating point converges in
+3 s, the gain and NF at ff_hot and tt stay within 0.002 dB, and the
+low-gain gain and NF within 0.005 dB.
