@@ -100,7 +100,7 @@ ff_hot (1.32 V, fast MOS, best-case passives and HBT).
 The table gives every row of the specification with its limit and the
 figure at tt and at the worst corner on the extracted core. It is
 `signoff run signoff/brolix.toml` in a run of `.ci/run` on a clean clone of
-commit 1e92ff4 (2026-12-26), with the transconductor and the bias generator
+commit d5d8048 (2026-12-26), with the transconductor and the bias generator
 extracted for capacitance and the other blocks as schematics, en high and
 gain_low low. The supply power on the schematic, which the specification
 names, is 9.07 mW at tt (`signoff sim signoff/brolix.toml power
@@ -111,7 +111,7 @@ names, is 9.07 mW at tt (`signoff sim signoff/brolix.toml power
    ===================================  ===============  ==========================  ======
    Parameter                            Limit            Extracted, tt / worst       Status
    ===================================  ===============  ==========================  ======
-   Voltage gain, 2.40 to 2.48 GHz       at least 14 dB   17.48 / 15.08 dB (ss_hot)   met
+   Voltage gain, 2.40 to 2.48 GHz       at least 14 dB   17.49 / 15.08 dB (ss_hot)   met
    Noise figure, in band                at most 4.5 dB   3.36 / 4.24 dB (ss_hot)     met
    S11, in band                         at most -8 dB    -19.3 / -15.7 dB (ss_hot)   met
    IIP3, -25 dBm tones                  at least -4 dBm  6.68 / 4.58 dBm (ff_hot)    met
@@ -129,11 +129,7 @@ names, is 9.07 mW at tt (`signoff sim signoff/brolix.toml power
 The Verilog-A model was compared with the transistors by the model bench in
 the same run. Its coefficients were fitted at each corner from block
 simulations of the extracted transconductor and bias generator, and both
-two-tone runs used the same deck and the same IIP3 reading. At ff_hot the
-bench stopped in that run, because a solver note on stderr landed inside a
-printed line of the log that it parsed. Its runner now reads stdout alone,
-and the ff_hot row below is from `signoff sim signoff/brolix.toml model
---corner ff_hot` on the same circuit (design failures, item 31).
+two-tone runs used the same deck and the same IIP3 reading.
 
 .. table:: Model against transistors, IIP3 at -25 dBm per tone
 
@@ -328,7 +324,7 @@ cascode node x swings about as much as the gate (about 25 mV a tone at
 through CM1, and one T1 current cannot cancel it on both IM3 products at
 once, so the on state plateaus near 7 dBm at tt instead of nulling.
 The figure on the extracted core as built is 2.94 dB against the 6 dB of
-the specification (6.68 against 3.74 dBm, CI run of commit 1e92ff4), and
+the specification (6.68 against 3.74 dBm, CI run of commit d5d8048), and
 it was 3.56 dB before the cascode was split. Four attempts and the probes
 at the cascode node are recorded, and none that keeps the nMOS cascode
 passed 5.75 dB. With ideal elements holding x the
@@ -370,7 +366,7 @@ output swings 13 dB less. The design and its review are in the design note
 Power-down and gain-step modes and in the design review.
 
 The figures below come from `signoff run signoff/brolix.toml` in a run of
-`.ci/run` on a clean clone of commit 1e92ff4 (2026-12-26), with both drawn
+`.ci/run` on a clean clone of commit d5d8048 (2026-12-26), with both drawn
 blocks extracted. Each gives typical and the worst corner.
 
 .. table:: Modes, extracted core
@@ -382,14 +378,14 @@ blocks extracted. Each gives typical and the worst corner.
                                                          5 uA
    Wake-up, gain within 1 dB and T1 current within 5%    at most 2 us        1.00 / 1.58 us (ff_cold)
    T1 current 10 us after en over the need               0.8 to 1.25         0.94 / 1.17 (ff_hot)
-   Gain step, 2.40 to 2.48 GHz                           10 to 14 dB         12.03 to 12.41 / 11.01 dB
+   Gain step, 2.40 to 2.48 GHz                           10 to 14 dB         12.03 to 12.40 / 11.01 dB
                                                                              (ss_hot), 13.39 dB (ff_cold)
    S11 in low gain                                       at most -8 dB       -31.3 / -18.4 dB (ss_cold)
    mu to 20 GHz in low gain                              above 1             1.087 / 1.077 (ff_cold)
    mu over the package range in low gain                 above 1             1.088 / 1.078 (ff_cold)
    IIP3 in low gain, -25 dBm tones                       at least -4 dBm,    13.24 / 8.85 dBm (ss_hot)
                                                          stretch 10 dBm
-   NF in low gain                                        reported            9.22 / 10.54 dB (ss_hot)
+   NF in low gain                                        reported            9.21 / 10.53 dB (ss_hot)
    ====================================================  ==================  ===========================
 
 In high gain the package stability row is 1.068 at tt and 1.032 at ff_cold

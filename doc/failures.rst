@@ -962,3 +962,11 @@ low-gain operating point with Sparse 1.3 (140 s of 146 s in a lone run).
 With 10 Gohm node shunts (option rshunt) that operating point converges in
 3 s, the gain and NF at ff_hot and tt stay within 0.002 dB, and the
 low-gain gain and NF within 0.005 dB.
+
+The clean-clone CI run of commit d5d8048, with the shunts, still took
+44 min 23 s, 1978 s of it in the amplifier's rows and 634 s in its planted
+faults. No ac or noise run took over a minute there. The longest runs were
+the bipolar-off two-tone at tt (730 s), the model bench at ss_hot (617 s),
+and the two-tone at ss_hot (601 s), against 194 s for that deck alone on
+the circuit before the 1.8 nH load (item 28). CI stays over the 30 minutes
+aimed for, and this is not mended.

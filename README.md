@@ -55,7 +55,7 @@ The pins of the IP are listed below.
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 1e92ff4
+The figures below come from `.ci/run` on a clean clone of commit d5d8048
 (2026-12-26), whose `signoff run signoff/brolix.toml` ended SIGNOFF OPEN
 with only the IIP3 over the bipolar-off core unmet and the four faults
 caught. The transconductor and the bias generator are drawn and extracted
@@ -66,7 +66,7 @@ gain_low low.
 
 | Row | Limit | Extracted, tt / worst | Status |
 |---|---|---|---|
-| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.48 / 15.08 dB (ss_hot) | met |
+| Gain, 2.40 to 2.48 GHz | at least 14 dB | 17.49 / 15.08 dB (ss_hot) | met |
 | Noise figure | at most 4.5 dB | 3.36 / 4.24 dB (ss_hot) | met |
 | S11 | at most -8 dB | -19.3 / -15.7 dB (ss_hot) | met |
 | IIP3, -25 dBm tones | at least -4 dBm | 6.68 / 4.58 dBm (ff_hot) | met |
@@ -88,12 +88,12 @@ The modes are judged in the same run, also on the extracted core.
 | Supply current with en low | at most 1 uA at tt, 5 uA | 0.093 / 1.12 uA (ff_hot) | met |
 | Wake-up, en rising with the supply up | at most 2 us | 1.00 / 1.58 us (ff_cold) | met |
 | T1 current after wake-up over the need | 0.8 to 1.25 | 0.94 (tt) to 1.17 (ff_hot) | met |
-| Gain step, 2.40 to 2.48 GHz | 10 to 14 dB | 12.03 to 12.41 / 11.01 (ss_hot) to 13.39 dB (ff_cold) | met |
+| Gain step, 2.40 to 2.48 GHz | 10 to 14 dB | 12.03 to 12.40 / 11.01 (ss_hot) to 13.39 dB (ff_cold) | met |
 | S11 in low gain | at most -8 dB | -31.3 / -18.4 dB (ss_cold) | met |
 | mu to 20 GHz in low gain | above 1 | 1.087 / 1.077 (ff_cold) | met |
 | mu over the package range in low gain | above 1 | 1.088 / 1.078 (ff_cold) | met |
 | IIP3 in low gain, -25 dBm tones | at least -4 dBm, stretch 10 dBm at tt | 13.24 / 8.85 dBm (ss_hot) | met |
-| NF in low gain | reported | 9.22 / 10.54 dB (ss_hot) | reported |
+| NF in low gain | reported | 9.21 / 10.53 dB (ss_hot) | reported |
 
 The own rows of the core hold in the same run: mu to 20 GHz at least
 1.065 (ff_cold), mu over the package range at least 1.032 (ff_cold), M1's
@@ -101,18 +101,13 @@ cubic negative (-19.8 mA/V3 at ff_cold), the tank's gm times impedance at
 most 0.052, T1's Vce at most 1.33 V, IIP3 of at least 5.95 dBm and gain of
 at least 17.38 dB in every mismatch sample, and T1's current 0.94 to 1.17
 of the need at the five corners. The model agrees with the transistors
-within 0.40 dB at four corners. At ff_hot the model bench stopped in that
-run, because a solver note on stderr landed inside a printed line of its
-shared log. Its runner now reads stdout alone (design failures, item 31),
-and `signoff sim signoff/brolix.toml model --corner ff_hot` then gives
-0.07 dB there. The crossing configuration (`signoff/brolix_crossings.toml`)
+within 0.40 dB at the five corners. The crossing configuration (`signoff/brolix_crossings.toml`)
 holds the gain to 14 dB at ss_cold_bcs and ss_hot_bcs, with 15.88 and
 15.58 dB. It, the bias block's own configuration and the transconductor's
 end SIGNOFF PASS, the last two with DRC, LVS, every row and their faults,
 and the own LU.b and wide-metal spacing check (`layout/rule_check.py`)
-passes on both drawn blocks. The run took 32 min 13 s on 8 cores, against
-the 30 minutes aimed for, with other simulations sharing the cores in its
-last minutes.
+passes on both drawn blocks. The run took 44 min 23 s on 8 cores, over
+the 30 minutes aimed for (design failures, item 32).
 
 Open rows and parts not built yet are listed in `signoff/pending`, which
 `make test` prints. The documents under `doc/` hold the base current law,
