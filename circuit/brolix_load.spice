@@ -17,8 +17,9 @@ XCT    vdd  ct   cap_cmim   w=34.8u  l=34.8u
 
 * Part of the tank loss sits in series with Ct. 2 ohm is about 620 ohm in
 * parallel at 2.44 GHz, but it damps the output near 8 GHz, where mu over
-* the package range fell to 0.990 on the extracted core without it. Keep the
-* wiring of this branch short, because each 0.5 ohm more costs about 0.5 dB.
+* the package range fell to 0.990 on the extracted core with the whole loss
+* in Rl. Keep the wiring of this branch short, because each 0.5 ohm more
+* costs about 0.5 dB.
 XRCT   ct   out  vss  rsil  w=10u  l=1.6u  b=0
 
 * Supply decoupling, about 34 pF. The 5 ohm rsil in series damps the

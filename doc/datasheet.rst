@@ -442,8 +442,8 @@ Five faults are planted as patches that a test applies to a copy. The first
 removes the start-up leg of the constant-gm core, from the schematic and the
 drawn block, and must fail the start-up current row. The second returns the
 capacitor of the emitter tank to vss instead of s, which moves the model's
-IIP3 at tt from 7.14 to 2.81 dBm and must fail the model_iip3 row (at least
-5 dBm). The third drops a via in the drawn transconductor and must fail
+IIP3 at tt from 6.88 to 3.40 dBm in the CI run of commit d5d8048 and must
+fail the model_iip3 row (at least 5 dBm). The third drops a via in the drawn transconductor and must fail
 LVS. The fourth removes the start-up of the base law's bipolar core, its
 kicks and keep-alive, from the schematic and the drawn block, and must fail
 the law_start row of the bias block and the amplifier's wake_law row. With

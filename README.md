@@ -166,8 +166,9 @@ batch and simulates it on the extracted blocks at the run's corner:
 
 It prints the lowest gain from 2.40 to 2.48 GHz and the two-tone IIP3, in
 about 2.5 minutes on one core, and the row gain_xschem holds that gain to
-14 dB at tt, so that a broken symbol fails CI. At tt it gives 17.06 dB and
-6.94 dBm, the figures of the ac and iip3 benches within 0.01 dB.
+14 dB at tt, so that a broken symbol fails CI. At tt it gives 17.48 dB and
+6.68 dBm in the CI run of commit d5d8048, the figures of the ac and iip3
+benches within 0.01 dB.
 
 ## Tools
 
